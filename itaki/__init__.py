@@ -1,0 +1,1 @@
+"""Measurement and netlist helpers of the itaki-filter testbenches."""

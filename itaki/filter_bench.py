@@ -1,0 +1,140 @@
+"""Testbench around itaki_filter for the trim search and the rejection measurement."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+TRIM_SOURCES = ("vtrim0", "vtrim1", "vtrim2", "vtrim3")
+READING = "mag(v(outp)-v(outn))"
+LOAD = 0.5e-12
+PARENTS = ("spice/itaki_core.spice", "spice/itaki_filter.spice")
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class BenchError(Exception):
+    pass
+
+
+def pdk_path(relative):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(root) / relative
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    return path
+
+
+def kit_header(corner):
+    """Model and standard-cell lines for a scratch run at a process corner."""
+    if not re.fullmatch(r"[a-z]{2}(_mm)?", corner):
+        raise BenchError(f"corner {corner!r} is not a section of the kit's model library")
+    return f".lib {pdk_path(MODELS)} {corner}\n.include {pdk_path(CELL_LIBRARY)}\n"
+
+
+def defines_subcircuit(paths, name):
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(name)}\s", re.IGNORECASE | re.MULTILINE)
+    return any(pattern.search(Path(path).read_text(errors="replace")) for path in paths)
+
+
+def parents_missing_from(paths, root):
+    """The parent levels to include when the given netlists hold only leaf cells."""
+    if defines_subcircuit(paths, "itaki_filter"):
+        return []
+    parents = [Path(root) / parent for parent in PARENTS]
+    missing = [str(path) for path in parents if not path.is_file()]
+    if missing:
+        raise BenchError(f"itaki_filter is in no netlist and {', '.join(missing)} is missing")
+    return parents
+
+
+def _value(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{name} {value!r} is not a finite number")
+    return f"{value:.9g}"
+
+
+def testbench(header, includes, vdd, vcm, rsrc, temp=None):
+    """Deck with the macro driven in common mode, ready for the trim search.
+
+    Each input is fed through rsrc from one source at vcm that carries the AC
+    tone. The two half sources vdmp and vdmn sit in series with it at zero AC,
+    so a later alter of their acmag turns the drive differential without a new
+    deck. The trim pins come from vtrim0 to vtrim3 and rst_n is held at vdd.
+    """
+    if float(_value(rsrc, "rsrc")) <= 0 or float(_value(vdd, "vdd")) <= 0:
+        raise BenchError("vdd and rsrc must be above zero")
+    lines = ["* itaki_filter trim and rejection testbench", header.rstrip()]
+    lines += [f".include {path}" for path in includes]
+    if temp is not None:
+        lines.append(f".temp {_value(temp, 'temperature')}")
+
+    supply = _value(vdd, "vdd")
+    lines += [
+        "",
+        "* supplies and references",
+        f"vvdd vdd 0 {supply}",
+        "vvss vss 0 0",
+        f"vvcm vcm 0 {_value(vcm, 'vcm')}",
+        "",
+        "* drive through the source resistance",
+        f"vcmin cmin 0 dc {_value(vcm, 'vcm')} ac 1",
+        "vdmp dmp cmin dc 0 ac 0 0",
+        "vdmn dmn cmin dc 0 ac 0 180",
+        f"rsrcp dmp inp {_value(rsrc, 'rsrc')}",
+        f"rsrcn dmn inn {_value(rsrc, 'rsrc')}",
+        "",
+        "* trim code and reset",
+    ]
+    lines += [f"{source} trim{bit} 0 0" for bit, source in enumerate(TRIM_SOURCES)]
+    lines += [
+        f"vrst rst_n 0 {supply}",
+        "",
+        "xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n itaki_filter",
+        f"cloadp outp vss {LOAD:g}",
+        f"cloadn outn vss {LOAD:g}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def rejection_lines(ftone, passband=100e3):
+    """Control lines that read the CM-to-DM gain at ftone and the DM gain in the passband."""
+    return [
+        f"ac lin 1 {_value(ftone, 'ftone')} {_value(ftone, 'ftone')}",
+        f"let rejection_cm_gain = {READING}",
+        "print rejection_cm_gain",
+        "alter vcmin acmag=0",
+        "alter vdmp acmag=0.5",
+        "alter vdmn acmag=0.5",
+        f"ac lin 1 {_value(passband, 'passband')} {_value(passband, 'passband')}",
+        f"let rejection_dm_gain = {READING}",
+        "print rejection_dm_gain",
+    ]
+
+
+def parse_gain(output, name):
+    """One gain that rejection_lines printed, finite and above zero."""
+    matches = re.findall(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
+    if len(matches) != 1:
+        raise BenchError(f"{len(matches)} values of {name}, 1 expected")
+    try:
+        value = float(matches[0])
+    except ValueError:
+        raise BenchError(f"{name} {matches[0]!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise BenchError(f"{name} {value} must be finite and above zero")
+    return value
+
+
+def rejection_db(dm_gain, cm_gain):
+    """Passband DM gain over CM-to-DM gain, in dB."""
+    for name, value in (("DM gain", dm_gain), ("CM-to-DM gain", cm_gain)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise BenchError(f"{name} {value!r} is not a number")
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"{name} {value} must be finite and above zero")
+    return 20 * math.log10(dm_gain / cm_gain)

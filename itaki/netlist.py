@@ -1,0 +1,278 @@
+"""Pair-width imbalance and Cc removal on copies of a netlist that holds subckt ota."""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CELL = "ota"
+PAIR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+GATES = {"p": "inp", "n": "inn"}
+
+# pfet_01v8_lvt W bins in the kit's continuous models
+BIN_EDGES_UM = (0.42, 0.55, 1.0, 3.0, 5.0, 7.0)
+BIN_MARGIN = 0.02
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+            "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?([a-z]*)$", re.I)
+PARAMETER = re.compile(r"(?<![\w.])(w|as|ad|ps|pd)(\s*=\s*)([^\s=]+)", re.I)
+COMMENT = re.compile(r"\s\$|;")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass
+class Statement:
+    lines: list
+    tokens: list
+    name: str = ""
+    nodes: list = field(default_factory=list)
+    model: str = ""
+    parameters: dict = field(default_factory=dict)
+
+
+def code_part(line):
+    match = COMMENT.search(line)
+    return line if match is None else line[: match.start()]
+
+
+def parse_number(text):
+    """Value of a SPICE number, and the written number and suffix to rebuild it."""
+    match = NUMBER.match(text)
+    if match is None:
+        raise NetlistError(f"cannot read {text!r} as a number")
+    written, suffix = match.group(1), match.group(2) or ""
+    return float(written) * SUFFIXES.get(suffix.lower(), 1.0), written, suffix
+
+
+def micrometres(text):
+    # The kit runs with scale=1u, so a bare 4 is 4 um. Values of 1e-3 and below are
+    # taken as metres (4e-6, 4u), anything larger as micrometres (4, 4e+06u).
+    value = parse_number(text)[0]
+    return value * 1e6 if abs(value) <= 1e-3 else value
+
+
+def rescale(text, ratio):
+    """The written number times ratio, in the form it was written."""
+    _, written, suffix = parse_number(text)
+    return f"{float(written) * ratio:.10g}{suffix}"
+
+
+def split_statements(lines):
+    statements = []
+    for index, line in enumerate(lines):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not statements:
+                raise NetlistError(f"line {index + 1}: continuation with no line before it")
+            statements[-1].lines.append(index)
+            continue
+        statements.append(Statement([index], []))
+
+    for statement in statements:
+        text = " ".join(code_part(lines[i]).strip().lstrip("+") for i in statement.lines)
+        statement.tokens = re.sub(r"\s*=\s*", "=", text).split()
+        describe(statement)
+    return statements
+
+
+def describe(statement):
+    tokens = statement.tokens
+    if not tokens:
+        return
+    statement.name = tokens[0]
+    positional = []
+    for token in tokens:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            statement.parameters[key.lower()] = value
+        elif not statement.parameters:
+            positional.append(token.lower())
+    kind = statement.name[0].lower()
+    if kind == "x" and len(positional) > 2:
+        statement.nodes, statement.model = positional[1:-1], positional[-1]
+    elif kind == "m" and len(positional) > 5:
+        statement.nodes, statement.model = positional[1:5], positional[5]
+    elif kind == "c" and len(positional) > 3:
+        statement.nodes, statement.model = positional[1:3], positional[3]
+
+
+def cell_body(statements):
+    """Ports of subckt ota and the statements directly inside it."""
+    stack = []
+    ports = None
+    body = []
+    for statement in statements:
+        directive = statement.name.lower()
+        if directive == ".subckt" and len(statement.tokens) > 1:
+            stack.append(statement.tokens[1].lower())
+            if stack[-1] == CELL:
+                if ports is not None:
+                    raise NetlistError(f"subckt {CELL} is defined twice")
+                ports = [t.lower() for t in statement.tokens[2:] if "=" not in t and t.lower() != "params:"]
+            continue
+        if directive == ".ends":
+            if stack:
+                stack.pop()
+            continue
+        if stack and stack[-1] == CELL:
+            body.append(statement)
+    if ports is None:
+        raise NetlistError(f"no subckt {CELL} in the netlist")
+    if CELL in stack:
+        raise NetlistError(f"subckt {CELL} has no .ends")
+    missing = [gate for gate in GATES.values() if gate not in ports]
+    if missing:
+        raise NetlistError(f"subckt {CELL} has no port {', '.join(missing)}")
+    return ports, body
+
+
+def pair_devices(body, gate):
+    devices = []
+    for statement in body:
+        if statement.model != PAIR_MODEL:
+            continue
+        if len(statement.nodes) != 4:
+            raise NetlistError(f"{statement.name}: {PAIR_MODEL} needs 4 nodes, found {len(statement.nodes)}")
+        if statement.nodes[1] == gate:
+            devices.append(statement)
+    return devices
+
+
+def multiplicity(statement):
+    count = 1.0
+    for key in ("m", "mult"):
+        if key in statement.parameters:
+            count *= parse_number(statement.parameters[key])[0]
+    return count
+
+
+def finger_width(statement):
+    if "w" not in statement.parameters:
+        raise NetlistError(f"{statement.name}: no W")
+    fingers = parse_number(statement.parameters.get("nf", "1"))[0]
+    if fingers < 1 or fingers != int(fingers):
+        raise NetlistError(f"{statement.name}: nf={statement.parameters['nf']} is not a finger count")
+    return micrometres(statement.parameters["w"]) / fingers
+
+
+def check_bins(width, name):
+    for edge in BIN_EDGES_UM:
+        if abs(width - edge) < BIN_MARGIN * edge:
+            raise NetlistError(
+                f"{name}: finger width {width:.4g} um lies within {100 * BIN_MARGIN:g} %"
+                f" of the {edge:g} um bin edge of {PAIR_MODEL}"
+            )
+
+
+def imbalance(text, side, fraction):
+    """Copy with the W of every pair device on one side scaled by 1 + fraction.
+
+    Returns the new text and the new finger width in um.
+    """
+    if side not in GATES:
+        raise NetlistError(f"side must be one of {', '.join(GATES)}, got {side!r}")
+    if not (math.isfinite(fraction) and fraction > -1):
+        raise NetlistError(f"fraction {fraction} would not leave a positive width")
+    lines = text.splitlines(keepends=True)
+    _, body = cell_body(split_statements(lines))
+
+    # both sides must match before one is scaled
+    sides = {key: pair_devices(body, gate) for key, gate in GATES.items()}
+    if not sides[side]:
+        raise NetlistError(f"no {PAIR_MODEL} with its gate on {GATES[side]} in subckt {CELL}")
+    counts = {key: sum(multiplicity(d) for d in devices) for key, devices in sides.items()}
+    if counts["p"] != counts["n"]:
+        raise NetlistError(f"pair sides hold {counts['p']:g} (inp) and {counts['n']:g} (inn) devices")
+    for device in sides["p"] + sides["n"]:
+        check_bins(finger_width(device), device.name)
+
+    widths = set()
+    for device in sides[side]:
+        old = micrometres(device.parameters["w"])
+        added = old * fraction
+        width = finger_width(device) * (1 + fraction)
+        check_bins(width, device.name)
+        widths.add(round(width, 9))
+        keys = []
+        for i in device.lines:
+            code = code_part(lines[i])
+            lines[i] = PARAMETER.sub(lambda match: scaled(match, fraction, added, keys), code) + lines[i][len(code):]
+        if keys.count("w") != 1:
+            raise NetlistError(f"{device.name}: found W {keys.count('w')} times where it can be rewritten")
+    if len(widths) != 1:
+        raise NetlistError(f"pair fingers on {GATES[side]} differ in width: {sorted(widths)} um")
+    return "".join(lines), widths.pop()
+
+
+def scaled(match, fraction, added, keys):
+    key, equals, value = match.groups()
+    kind = key.lower()
+    keys.append(kind)
+    if kind in ("w", "as", "ad"):
+        value = rescale(value, 1 + fraction)
+    elif kind in ("ps", "pd"):
+        # Extraction gives a shared diffusion's area and perimeter to one device and
+        # zero to the others, so a zero perimeter stays zero.
+        old = micrometres(value)
+        if old != 0:
+            value = rescale(value, (old + 2 * added) / old)
+    return key + equals + value
+
+
+def remove_cc(text):
+    """Copy without the two cap_mim_m3_1 of subckt ota that touch inp or inn."""
+    lines = text.splitlines(keepends=True)
+    _, body = cell_body(split_statements(lines))
+    gates = set(GATES.values())
+    found = [s for s in body if s.model == CAP_MODEL and set(s.nodes) & gates]
+    if len(found) != 2:
+        names = ", ".join(s.name for s in found) or "none"
+        raise NetlistError(f"expected 2 {CAP_MODEL} on inp or inn in subckt {CELL}, found {names}")
+    touched = [set(s.nodes) & gates for s in found]
+    if touched[0] | touched[1] != gates or any(len(t) != 1 for t in touched):
+        raise NetlistError(f"{found[0].name} and {found[1].name} are not one Cc on each of inp and inn")
+    dropped = {i for statement in found for i in statement.lines}
+    return "".join(line for i, line in enumerate(lines) if i not in dropped), [s.name for s in found]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m itaki.netlist", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    scale = commands.add_parser("imbalance", help="scale W of one side of the pair")
+    scale.add_argument("source", type=Path)
+    scale.add_argument("target", type=Path)
+    scale.add_argument("--side", choices=sorted(GATES), required=True)
+    scale.add_argument("--fraction", type=float, required=True)
+    strip = commands.add_parser("remove-cc", help="take out the two Cc")
+    strip.add_argument("source", type=Path)
+    strip.add_argument("target", type=Path)
+    arguments = parser.parse_args(argv)
+
+    try:
+        text = arguments.source.read_text()
+        if arguments.command == "imbalance":
+            result, width = imbalance(text, arguments.side, arguments.fraction)
+        else:
+            result, names = remove_cc(text)
+        arguments.target.write_text(result)
+    except (OSError, ValueError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    if arguments.command == "imbalance":
+        print(f"finger_width_um = {width:.6g}")
+    else:
+        print("removed " + " ".join(names))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

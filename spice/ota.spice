@@ -1,0 +1,92 @@
+* ota: folded-cascode transconductor, body-biased PMOS pair with Cc to the common source
+.subckt ota vdd vss inp inn outp outn vb vcm ib
+
+* input pair, own n-well on vb
+* 8 fingers a side at 4*I0 give gm 245 uS at tt with the body at the source; L=0.6 clears the 0.5 um bin edge
+xpa0 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 sits mid-bin (3 to 5 um), so W +1 % stays 20 % clear
+xpa1 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa2 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa3 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa4 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa5 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa6 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa7 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb0 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb1 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb2 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb3 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb4 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb5 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb6 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb7 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CM null capacitors
+* Cs is twice the 76 fF of junction and intrinsic source capacitance, so the cap corner moves C_s / C_i little.
+* Cc puts the tt null near code 8 (0.15 V reverse), from a sweep of vb against ideal bias (doc/attempts/ota_null.md).
+xcca inp cs sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ 362 fF, about 9x the pair's own Cgs
+xccb inn cs sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ mirror of xcca
+xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, makes the untrimmed quadrature term dominate
+
+* tail, 8*I0
+* long L keeps g_ss near 1 uS, a thirtieth of w C_s at 30 MHz; Vds is 0.37 V at ss_1v62_m40 against Vdsat 0.13 V
+xtl0 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit PMOS source, one I0
+xtl1 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtl2 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtl3 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtl4 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtl5 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtl6 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtl7 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* bias from ib
+xnd ib ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit NMOS diode, takes I0
+xnbp bp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ I0 into the PMOS diode
+xpd bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit PMOS diode
+xpvcn vcn bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I0 into the cascode diode
+xnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=3 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ narrow, long: folding nodes sit 0.19 V (ss) to 0.38 V (ff) up
+xnvcp vcp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ I0 out of the PMOS cascode diode
+xpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves the top sources 0.2 V (ss) to 0.4 V (ff)
+xncm cmb ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ I0 out of the CMFB bias diode
+
+* folding sinks, 6*I0 a side
+* 4 fixed units plus 2 that the CMFB steers; sized at ff_1v98_125, where Vdsat is 0.21 V under a 0.38 V node
+xsfp0 fp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit NMOS sink
+xsfp1 fp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsfp2 fp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsfp3 fp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xscp0 fp ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copies the CMFB diode, lvt so ctl stays low at ff
+xscp1 fp ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsfn0 fn ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsfn1 fn ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsfn2 fn ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsfn3 fn ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xscn0 fn ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xscn1 fn ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* NMOS cascodes, 2*I0 a side
+xncp0 outp vcn fp vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L for a high folding-node pole
+xncp1 outp vcn fp vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncn0 outn vcn fn vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncn1 outn vcn fn vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PMOS sources and cascodes, 2*I0 a side
+xtpp0 tp bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit PMOS source
+xtpp1 tp bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtpn0 tn bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtpn1 tn bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcpp0 outp vcp tp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L is enough, the long-L source under it sets the output resistance
+xcpp1 outp vcp tp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpn0 outn vcp tn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpn1 outn vcp tn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* common-mode feedback
+xcm vdd vss outp outn vcm ctl cmb cmfb
+
+* wire and well loads, estimated
+cwcs cs vss 5f
+cwfp fp vss 5f
+cwfn fn vss 5f
+cwop outp vss 10f
+cwon outn vss 10f
+cwell vb vss 50f $ pair n-well to substrate, about 20 x 15 um
+.ends ota

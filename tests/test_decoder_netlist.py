@@ -1,0 +1,67 @@
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from itaki.synth_decoder import KIT_SPICE, NetlistError, read_kit_pins, write_subcircuit
+
+CASES = Path(__file__).parent / "cases" / "decoder"
+
+
+@pytest.fixture(scope="module")
+def kit_pins():
+    return read_kit_pins(Path(os.environ["PDK_ROOT"]) / KIT_SPICE)
+
+
+def netlist(name, kit_pins):
+    return write_subcircuit(json.loads((CASES / name).read_text()), kit_pins)
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line.startswith("x")]
+
+
+def test_pins_follow_the_kit_order(kit_pins):
+    assert kit_pins["sky130_fd_sc_hd__nand2_1"] == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    text = netlist("plain.json", kit_pins)
+    header = text.splitlines()[0].split()
+    assert header[:7] == [".subckt", "trim_decoder", "trim0", "trim1", "trim2", "trim3", "rst_n"]
+    assert header[-2:] == ["vdd", "vss"] and header[7] == "sel0" and header[23] == "seln0"
+    rows = instances(text)
+    assert ["x1", "trim0", "vss", "vss", "vdd", "vdd", "sel0", "sky130_fd_sc_hd__buf_1"] in rows
+    assert ["x2", "sel0", "vss", "vss", "vdd", "vdd", "seln0", "sky130_fd_sc_hd__inv_1"] in rows
+
+
+def test_copies_and_constants_get_cells(kit_pins):
+    rows = instances(netlist("copies_and_constants.json", kit_pins))
+    by_output = {row[-2]: row for row in rows if row[-1] != "sky130_fd_sc_hd__conb_1"}
+
+    # an output repeating an input or another output is buffered
+    assert by_output["seln0"][1:] == ["trim0", "vss", "vss", "vdd", "vdd", "seln0", "sky130_fd_sc_hd__buf_2"]
+    assert by_output["seln1"][1] == "sel1" and by_output["seln1"][-1] == "sky130_fd_sc_hd__buf_2"
+
+    # constant outputs and inputs come from tie cells (VGND VNB VPB VPWR HI LO)
+    ties = [row[1:7] for row in rows if row[-1] == "sky130_fd_sc_hd__conb_1"]
+    assert any(tie[:4] == ["vss", "vss", "vdd", "vdd"] and tie[5] == "sel2" for tie in ties)
+    assert any(tie[4] == "seln2" for tie in ties)
+    nand = next(row for row in rows if row[-1] == "sky130_fd_sc_hd__nand2_1")
+    assert any(tie[4] == nand[2] for tie in ties)
+    assert len({row[0] for row in rows}) == len(rows)
+
+
+@pytest.mark.parametrize("name", [
+    "undefined_output.json",
+    "undriven_output.json",
+    "unknown_cell.json",
+    "open_input.json",
+    "wrong_port.json",
+])
+def test_broken_netlists_are_errors(name, kit_pins):
+    with pytest.raises(NetlistError):
+        netlist(name, kit_pins)
+
+
+def test_missing_module_is_an_error(kit_pins):
+    with pytest.raises(NetlistError):
+        write_subcircuit({"modules": {}}, kit_pins)

@@ -1,0 +1,123 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from itaki import filter_bench, synth_decoder
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDIN = Path(__file__).parent / "cases" / "filter" / "itaki_filter_standin.spice"
+
+
+def test_rejection_known_answers():
+    assert filter_bench.rejection_db(1.0, 1e-3) == pytest.approx(60.0, abs=1e-9)
+    assert filter_bench.rejection_db(0.5, 1e-3) == pytest.approx(53.979, abs=1e-3)
+    assert filter_bench.rejection_db(1e-3, 1.0) == pytest.approx(-60.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("dm, cm", [(1.0, 0.0), (0.0, 1e-3), (math.nan, 1e-3), (1.0, math.inf),
+                                    (-1.0, 1e-3), (None, 1e-3)])
+def test_rejection_bad_gains_fail(dm, cm):
+    with pytest.raises(filter_bench.BenchError):
+        filter_bench.rejection_db(dm, cm)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "rejection_dm_gain = 1.0\nrejection_dm_gain = 1.0\n",
+    "rejection_dm_gain = 1.0,0.5\n",
+    "rejection_dm_gain = nan\n",
+    "rejection_dm_gain = 0\n",
+])
+def test_parse_gain_fails_on_garbled_output(text):
+    with pytest.raises(filter_bench.BenchError):
+        filter_bench.parse_gain(text, "rejection_dm_gain")
+
+
+def test_parse_gain_reads_one_value():
+    assert filter_bench.parse_gain("x\nrejection_cm_gain = 2.5e-04\n", "rejection_cm_gain") == 2.5e-4
+
+
+def test_testbench_wiring():
+    deck = filter_bench.testbench("* header", ["/a/cells.spice"], vdd=1.62, vcm=0.55, rsrc=50, temp=-40)
+    lines = deck.splitlines()
+    assert "xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n itaki_filter" in lines
+    assert {"rsrcp dmp inp 50", "rsrcn dmn inn 50", "cloadp outp vss 5e-13",
+            "cloadn outn vss 5e-13", "vrst rst_n 0 1.62", ".temp -40", ".include /a/cells.spice",
+            "vcmin cmin 0 dc 0.55 ac 1", "vtrim3 trim3 0 0"} <= set(lines)
+    assert lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("settings", [dict(vdd=0), dict(rsrc=-50), dict(vcm=math.nan), dict(temp="hot")])
+def test_testbench_rejects_bad_settings(settings):
+    values = dict(vdd=1.8, vcm=0.55, rsrc=50, temp=27)
+    values.update(settings)
+    with pytest.raises(filter_bench.BenchError):
+        filter_bench.testbench("* header", [], **values)
+
+
+# the command bench on a stand-in filter
+
+@pytest.fixture(scope="module")
+def project(tmp_path_factory):
+    root = tmp_path_factory.mktemp("project")
+    (root / "spice").mkdir()
+    (root / "spice" / "itaki_filter.spice").write_text(STANDIN.read_text())
+    (root / "spice" / "itaki_core.spice").write_text("* empty core for the stand-in\n")
+    decoder = root / "trim_decoder.spice"
+    assert synth_decoder.main(["--output", str(decoder)]) == 0
+    header = root / "header.spice"
+    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
+    return root
+
+
+def run_bench(project, workdir, **changes):
+    env = dict(os.environ, SIGNOFF_HEADER=str(project / "header.spice"),
+               SIGNOFF_NETLIST=str(project / "trim_decoder.spice"), SIGNOFF_DIR=str(workdir),
+               SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_VCM="0.55", SIGNOFF_RSRC="50",
+               SIGNOFF_FTONE="30e6", SIGNOFF_REJ_MIN_DB="50")
+    env.update({f"SIGNOFF_{name}": value for name, value in changes.items()})
+    workdir.mkdir(parents=True, exist_ok=True)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "filter_trim.py")], cwd=project,
+                          env=env, capture_output=True, text=True)
+
+
+def figures(stdout):
+    return dict(re.findall(r"^(\w+) = (\S+)$", stdout, re.MULTILINE))
+
+
+def test_bench_on_standin(project, tmp_path):
+    run = run_bench(project, tmp_path)
+    assert run.returncode == 0, run.stderr
+    values = figures(run.stdout)
+    assert set(values) == {"rej_db", "rej_ok", "code"}
+    assert len(run.stdout.splitlines()) == 3
+    assert values["code"] == "10"
+
+    log = (tmp_path / "trim_search.log").read_text()
+    dm = filter_bench.parse_gain(log, "rejection_dm_gain")
+    cm = filter_bench.parse_gain(log, "rejection_cm_gain")
+    assert dm == pytest.approx(1.0, abs=0.01)
+    assert float(values["rej_db"]) == pytest.approx(20 * math.log10(dm / cm), abs=1e-3)
+    assert values["rej_ok"] == ("1" if float(values["rej_db"]) >= 50 else "0")
+
+
+def test_bench_limit_turns_rej_ok_off(project, tmp_path):
+    values = figures(run_bench(project, tmp_path, REJ_MIN_DB="200").stdout)
+    assert values["rej_ok"] == "0" and values["code"] == "10"
+
+
+def test_bench_fails_on_bad_setting(project, tmp_path):
+    run = run_bench(project, tmp_path, FTONE="thirty")
+    assert run.returncode != 0 and figures(run.stdout) == {}
+
+
+def test_bench_fails_when_the_simulation_fails(project, tmp_path):
+    empty = project / "empty.spice"
+    empty.write_text("* no decoder\n")
+    run = run_bench(project, tmp_path, NETLIST=str(empty))
+    assert run.returncode != 0 and figures(run.stdout) == {}
