@@ -5,10 +5,11 @@
 
 * integrators
 * G2 and G4 are wired with crossed outputs, so they subtract
-xg1 vdd vss inp inn n1ap n1an vb vcm ib1 ota
-xg2 vdd vss n1bp n1bn n1an n1ap vb vcm ib2 ota
-xg3 vdd vss n1bp n1bn n2ap n2an vb vcm ib3 ota
-xg4 vdd vss outp outn n1an n1ap vb vcm ib4 ota
+* outputs drive the a side of each node, the CMFBs sense its b side
+xg1 vdd vss inp inn n1ap n1an vb vcm ib1 n1bp n1bn ota
+xg2 vdd vss n1bp n1bn n1an n1ap vb vcm ib2 n1bn n1bp ota
+xg3 vdd vss n1bp n1bn n2ap n2an vb vcm ib3 outp outn ota
+xg4 vdd vss outp outn n1an n1ap vb vcm ib4 n1bn n1bp ota
 
 * node 1, C1 = 6 pF less 0.93 pF of OTA loads (make size FC=4.77e6)
 xc1p0 n1bp vss sky130_fd_pr__cap_mim_m3_1 w=28.92 l=28.92

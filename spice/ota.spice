@@ -1,5 +1,5 @@
 * ota: folded-cascode transconductor, body-biased PMOS pair with Cc to the common source
-.subckt ota vdd vss inp inn outp outn vb vcm ib
+.subckt ota vdd vss inp inn outp outn vb vcm ib senp senn
 
 * input pair, own n-well on vb
 * 8 fingers a side at 4*I0 give gm 245 uS at tt with the body at the source; L=0.6 clears the 0.5 um bin edge
@@ -80,7 +80,9 @@ xcpn0 outn vcp tn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=
 xcpn1 outn vcp tn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * common-mode feedback
-xcm vdd vss outp outn vcm ctl cmb cmfb
+* The sense inputs have their own pins, tied to the outputs by the parent, so that a
+* testbench can break the CM loop between the output and the sense.
+xcm vdd vss senp senn vcm ctl cmb cmfb
 
 * wire and well loads, estimated
 cwcs cs vss 5f

@@ -1,0 +1,29 @@
+# itaki-filter: builds, benches and tests
+
+PYTHON ?= python3
+CONFIG := signoff/itaki.toml
+CORNER ?= tt_1v80_27
+BENCHES := ota_trim filter_trim filter_ac filter_hd3 filter_noise supply fbb function cmfb_loop vb_loop startup
+
+include mk/logic_trim.mk
+
+.PHONY: all bench test signoff layout mc tables model
+
+all: decoder
+
+# every bench at one corner, while designing
+bench: decoder
+	@set -e; for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER); \
+	done
+
+# unit tests, the decoder from source, then the whole sign-off
+test: test-python decoder
+	signoff run $(CONFIG)
+
+signoff: decoder
+	signoff run $(CONFIG)
+
+# parts of the specification not built yet; each is listed in signoff/pending
+layout mc tables model:
+	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 1

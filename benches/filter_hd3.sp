@@ -1,0 +1,36 @@
+* filter_hd3: third harmonic at fhd3 with vout_pp differential at the output
+.include $ROOT/spice/itaki_core.spice
+.include $ROOT/spice/itaki_filter.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vcm}
+
+* the passband gain is 0 dB, so the input carries vout_pp too
+vsp sp 0 sin({vcm} {vout_pp/4} {fhd3} 0 0 0)
+vsn sn 0 sin({vcm} {vout_pp/4} {fhd3} 0 0 180)
+rsp sp inp {rsrc}
+rsn sn inn {rsrc}
+
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vrst rst_n 0 0
+
+xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n itaki_filter
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* 10 periods to settle, 10 for the spectrum, at most 10 ns a step
+.tran 10n {20/fhd3} 0 10n
+
+.control
+set num_threads=1
+save outp outn
+run
+let vout = v(outp) - v(outn)
+wrdata hd3.dat vout
+.endc
+.end

@@ -1,0 +1,37 @@
+* function: the whole macro from power-up, reset, code pins and a tone in one transient
+.include $ROOT/spice/itaki_core.spice
+.include $ROOT/spice/itaki_filter.spice
+
+* supply ramp
+vdd vdd 0 pwl(0 0 1u {vdd})
+vss vss 0 0
+vcm vcm 0 pwl(0 0 1u {vcm})
+
+* tone at fhd3, vout_pp differential, through the source resistance
+vsp sp 0 sin({vcm} {vout_pp/4} {fhd3} 0 0 0)
+vsn sn 0 sin({vcm} {vout_pp/4} {fhd3} 0 0 180)
+rsp sp inp {rsrc}
+rsn sn inn {rsrc}
+
+* reset released at 3 us, then the pins go from code 0 to code 7 with 2 ns edges
+vrst rst_n 0 pwl(0 0 3u 0 3.002u {vdd})
+vt0 trim0 0 pwl(0 0 4u 0 4.002u {vdd})
+vt1 trim1 0 pwl(0 0 4u 0 4.002u {vdd})
+vt2 trim2 0 pwl(0 0 4u 0 4.002u {vdd})
+vt3 trim3 0 0
+
+xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n itaki_filter
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.tran 10n {20/fhd3} 0 10n
+.meas tran vout_pp pp v(outp,outn) from={15/fhd3} to={20/fhd3}
+.meas tran vin_pp pp v(sp,sn) from={15/fhd3} to={20/fhd3}
+.meas tran gain_db param='20*log10(vout_pp/vin_pp)'
+
+.control
+set num_threads=1
+save outp outn sp sn
+run
+.endc
+.end
