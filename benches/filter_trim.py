@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from itaki import filter_bench  # noqa: E402
-from itaki.trim import TrimError, run_search  # noqa: E402
+from itaki.trim import TrimError, check_reapplied, run_search  # noqa: E402
 
 
 def setting(name):
@@ -58,11 +58,7 @@ def main():
         # the CM reading again at the kept code proves the code was applied
         cm_gain = filter_bench.parse_gain(result.output, "rejection_cm_gain")
         dm_gain = filter_bench.parse_gain(result.output, "rejection_dm_gain")
-        searched = result.readings[result.code]
-        if not math.isclose(cm_gain, searched, rel_tol=1e-6):
-            raise filter_bench.BenchError(
-                f"CM-to-DM gain {cm_gain:.6g} at code {result.code} differs from "
-                f"the search's {searched:.6g}")
+        check_reapplied(result.readings, result.code, cm_gain)
         rej_db = filter_bench.rejection_db(dm_gain, cm_gain)
     except (filter_bench.BenchError, TrimError) as error:
         print(f"filter_trim: {error}", file=sys.stderr)

@@ -25,13 +25,19 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .tran 10n {20/fhd3} 0 10n
-.meas tran vout_pp pp v(outp,outn) from={15/fhd3} to={20/fhd3}
-.meas tran vin_pp pp v(sp,sn) from={15/fhd3} to={20/fhd3}
-.meas tran gain_db param='20*log10(vout_pp/vin_pp)'
+.csparam window_start = {15/fhd3}
+.csparam window_stop = {20/fhd3}
 
+* gain over the last five periods, well after the code change
 .control
 set num_threads=1
 save outp outn sp sn
 run
+let vout = v(outp) - v(outn)
+let vin = v(sp) - v(sn)
+meas tran vout_pp pp vout from=$&window_start to=$&window_stop
+meas tran vin_pp pp vin from=$&window_start to=$&window_stop
+let gain_db = db(vout_pp / vin_pp)
+print gain_db
 .endc
 .end

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from itaki import filter_bench, ota_bench  # noqa: E402
 from itaki.filter_bench import BenchError  # noqa: E402
 from itaki.netlist import NetlistError, imbalance, remove_cc  # noqa: E402
-from itaki.trim import TrimError, run_search  # noqa: E402
+from itaki.trim import TrimError, check_reapplied, run_search  # noqa: E402
 
 
 def setting(name):
@@ -50,10 +50,7 @@ def trimmed(netlist_text, name, workdir, settings):
                         settings["ftone"], ota_bench.READING,
                         after=ota_bench.rejection_lines(settings["ftone"], settings["fhigh"]))
     cm_gain = filter_bench.parse_gain(result.output, "ota_cm_ftone")
-    searched = result.readings[result.code]
-    if not math.isclose(cm_gain, searched, rel_tol=1e-6):
-        raise BenchError(f"{name}: CM-to-DM reading {cm_gain:.6g} at code {result.code} "
-                         f"differs from the search's {searched:.6g}")
+    check_reapplied(result.readings, result.code, cm_gain)
     return result, ota_bench.rejections(result.output)
 
 

@@ -7,7 +7,8 @@ import tomllib
 from pathlib import Path
 
 DEVICE_DATA = Path(__file__).resolve().parent / "device_data.toml"
-DEVICE_KEYS = ("eta", "cgs_ff", "cgd_ff", "cs_ff", "output_junction_ff", "cmfb_sense_ff", "wire_ff")
+DEVICE_KEYS = ("eta", "cgs_ff", "cgb_ff", "cgd_ff", "cs_ff", "cc_drawn_ff", "output_junction_ff",
+               "cmfb_sense_ff", "wire_ff")
 
 # Node capacitances per side, held at these values by the noise budget
 C1 = 6e-12
@@ -61,7 +62,10 @@ def size(fc, device):
     if cc <= 0:
         raise SizingError(f"Cc = {cc / FEMTO:.1f} fF, so Cgs alone overshoots the null")
 
-    gate = cc + (device["cgs_ff"] + device["cgd_ff"]) * FEMTO
+    # The loads take the drawn Cc, which the OTA trim runs set. The equation
+    # above is first order and leaves out the gate-body and junction terms.
+    drawn_cc = device["cc_drawn_ff"] * FEMTO if device["cc_drawn_ff"] > 0 else cc
+    gate = drawn_cc + (device["cgs_ff"] + device["cgb_ff"] + device["cgd_ff"]) * FEMTO
     output = device["output_junction_ff"] * FEMTO
     sense = device["cmfb_sense_ff"] * FEMTO
     wire = device["wire_ff"] * FEMTO
@@ -79,7 +83,7 @@ def size(fc, device):
         drawn[name] = total - sum(loads[name].values())
         if drawn[name] <= 0:
             raise SizingError(f"{name}: the loads alone exceed {total / 1e-12:g} pF")
-    return {"G": g, "Cc": cc, "C1": C1, "C2": C2, "loads": loads, "drawn": drawn}
+    return {"G": g, "Cc": cc, "Cc_drawn": drawn_cc, "C1": C1, "C2": C2, "loads": loads, "drawn": drawn}
 
 
 def report(fc, sizes):
@@ -88,7 +92,8 @@ def report(fc, sizes):
         f"G   {sizes['G'] / 1e-6:.2f} uS per OTA",
         f"C1  {sizes['C1'] / 1e-12:.3f} pF per side on node 1",
         f"C2  {sizes['C2'] / 1e-12:.3f} pF per side on node 2",
-        f"Cc  {sizes['Cc'] / FEMTO:.1f} fF per gate",
+        f"Cc  {sizes['Cc'] / FEMTO:.1f} fF per gate from the null condition",
+        f"Cc  {sizes['Cc_drawn'] / FEMTO:.1f} fF per gate as drawn",
     ]
     for name in ("C1", "C2"):
         lines.append(f"{name} drawn {sizes['drawn'][name] / 1e-12:.4f} pF per side")

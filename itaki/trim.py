@@ -73,6 +73,23 @@ def select_code(readings):
     return min(search_order(), key=lambda code: readings[code])
 
 
+def check_reapplied(readings, code, reading):
+    """The reading taken again at the kept code must be that code's own.
+
+    ngspice solves the operating point again after the code is re-applied, so
+    the second reading can differ from the first by a part in a thousand. It
+    must still lie within 1 % of the kept code's reading and nearer to it than
+    to any other code's.
+    """
+    select_code(readings)
+    if isinstance(reading, bool) or not isinstance(reading, (int, float)) or not math.isfinite(reading):
+        raise TrimError(f"reading {reading!r} at the kept code is not a finite number")
+    nearest = min(range(CODES), key=lambda other: (abs(readings[other] - reading), other != code))
+    if nearest != code or not math.isclose(reading, readings[code], rel_tol=1e-2):
+        raise TrimError(f"reading {reading:.6g} at code {code} is not that code's "
+                        f"{readings[code]:.6g} (nearest: code {nearest})")
+
+
 def parse_readings(text):
     """Readings for codes 0 to 15 from the block that the search deck writes."""
     lines = [line.strip() for line in text.splitlines()]

@@ -2,32 +2,29 @@
 .subckt ota vdd vss inp inn outp outn vb vcm ib senp senn
 
 * input pair, own n-well on vb
-* 8 fingers a side at 4*I0 give gm 245 uS at tt with the body at the source; L=0.6 clears the 0.5 um bin edge
-xpa0 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 sits mid-bin (3 to 5 um), so W +1 % stays 20 % clear
-xpa1 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa2 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa3 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa4 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa5 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa6 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa7 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb0 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb1 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb2 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb3 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb4 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb5 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb6 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb7 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 6 fingers a side at 3*I0 for gm 256 uS. L=1 lowers gm/Id, which HD3 needed at ss -40 C (doc/failures/hd3_cold.md).
+xpa0 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 sits mid-bin (3 to 5 um), so W +1 % stays 20 % clear
+xpa1 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa2 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa3 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa4 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa5 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb0 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb1 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb2 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb3 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb4 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb5 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CM null capacitors
-* Cs is twice the 76 fF of junction and intrinsic source capacitance, so the cap corner moves C_s / C_i little.
-* Cc puts the tt null near code 8 (0.15 V reverse), from a sweep of vb against ideal bias (doc/attempts/ota_null.md).
-xcca inp cs sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ 362 fF, about 9x the pair's own Cgs
-xccb inn cs sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ mirror of xcca
+* Cs is about twice the junction and intrinsic source capacitance, so the cap corner moves C_s / C_i little.
+* Cc is set by ota_trim runs over Cc (doc/attempts/ota_null.md): 17 um keeps the best code inside 1 to 14
+* at all three corners (2 at ff, 5 at ss, 14 at tt).
+xcca inp cs sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 589 fF
+xccb inn cs sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ mirror of xcca
 xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, makes the untrimmed quadrature term dominate
 
-* tail, 8*I0
+* tail, 6*I0
 * long L keeps g_ss near 1 uS, a thirtieth of w C_s at 30 MHz; Vds is 0.37 V at ss_1v62_m40 against Vdsat 0.13 V
 xtl0 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit PMOS source, one I0
 xtl1 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -35,8 +32,6 @@ xtl2 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.
 xtl3 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtl4 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtl5 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtl6 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtl7 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bias from ib
 xnd ib ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit NMOS diode, takes I0
@@ -48,18 +43,16 @@ xnvcp vcp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6
 xpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves the top sources 0.2 V (ss) to 0.4 V (ff)
 xncm cmb ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ I0 out of the CMFB bias diode
 
-* folding sinks, 6*I0 a side
-* 4 fixed units plus 2 that the CMFB steers; sized at ff_1v98_125, where Vdsat is 0.21 V under a 0.38 V node
+* folding sinks, 5*I0 a side
+* 3 fixed units plus 2 that the CMFB steers; sized at ff_1v98_125, where Vdsat is 0.21 V under a 0.38 V node
 xsfp0 fp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit NMOS sink
 xsfp1 fp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsfp2 fp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsfp3 fp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xscp0 fp ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copies the CMFB diode, lvt so ctl stays low at ff
 xscp1 fp ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsfn0 fn ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsfn1 fn ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsfn2 fn ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsfn3 fn ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xscn0 fn ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xscn1 fn ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

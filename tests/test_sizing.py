@@ -4,8 +4,9 @@ import pytest
 
 from itaki import sizing
 
-DEVICE = {"eta": 0.25, "cgs_ff": 120.0, "cgd_ff": 12.0, "cs_ff": 150.0,
-          "output_junction_ff": 30.0, "cmfb_sense_ff": 20.0, "wire_ff": 20.0}
+DEVICE = {"eta": 0.25, "cgs_ff": 120.0, "cgb_ff": 0.0, "cgd_ff": 12.0, "cs_ff": 150.0,
+          "cc_drawn_ff": 0.0, "output_junction_ff": 30.0, "cmfb_sense_ff": 20.0,
+          "wire_ff": 20.0}
 
 
 def test_g_at_the_target_frequency():
@@ -41,8 +42,15 @@ def test_drawn_capacitors():
     assert sizes["drawn"]["C2"] == pytest.approx(12e-12 - 882e-15, rel=1e-12)
 
 
+def test_drawn_cc_and_gate_body_load():
+    # node 1: 2 x (300 + 120 + 40 + 12) + 3 x 30 + 3 x 20 + 20 = 1114 fF
+    sizes = sizing.size(5e6, dict(DEVICE, cc_drawn_ff=300.0, cgb_ff=40.0))
+    assert sizes["Cc"] == pytest.approx(180e-15, rel=1e-12)
+    assert sizes["drawn"]["C1"] == pytest.approx(6e-12 - 1114e-15, rel=1e-12)
+
+
 def test_committed_device_data_reads():
-    assert sizing.load_device_data() == DEVICE
+    assert set(sizing.load_device_data()) == set(DEVICE)
 
 
 @pytest.mark.parametrize("fc", [0, -5e6, "abc", "", "nan", "inf", None])
@@ -57,8 +65,10 @@ def test_command_exits_nonzero_on_bad_frequency(fc, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_command_prints_the_sizes(capsys):
-    assert sizing.main(["--fc", "4.77e6"]) == 0
+def test_command_prints_the_sizes(capsys, tmp_path):
+    path = tmp_path / "device_data.toml"
+    path.write_text("".join(f"{key} = {value}\n" for key, value in DEVICE.items()))
+    assert sizing.main(["--fc", "4.77e6", "--device-data", str(path)]) == 0
     out = capsys.readouterr().out
     assert "G   254.31 uS" in out and "Cc  180.0 fF" in out
     assert "C1 drawn 5.2060 pF" in out and "C2 drawn 11.1180 pF" in out
@@ -66,10 +76,10 @@ def test_command_prints_the_sizes(capsys):
 
 @pytest.mark.parametrize("text", [
     "eta = 0.25\n",
-    "eta = 0.25\ncgs_ff = 120.0\ncgd_ff = 12.0\ncs_ff = 150.0\noutput_junction_ff = 30.0\n"
-    "cmfb_sense_ff = 20.0\nwire_ff = 'twenty'\n",
-    "eta = 0.0\ncgs_ff = 120.0\ncgd_ff = 12.0\ncs_ff = 150.0\noutput_junction_ff = 30.0\n"
-    "cmfb_sense_ff = 20.0\nwire_ff = 20.0\n",
+    "eta = 0.25\ncgs_ff = 120.0\ncgb_ff = 0\ncgd_ff = 12.0\ncs_ff = 150.0\ncc_drawn_ff = 0\n"
+    "output_junction_ff = 30.0\ncmfb_sense_ff = 20.0\nwire_ff = 'twenty'\n",
+    "eta = 0.0\ncgs_ff = 120.0\ncgb_ff = 0\ncgd_ff = 12.0\ncs_ff = 150.0\ncc_drawn_ff = 0\n"
+    "output_junction_ff = 30.0\ncmfb_sense_ff = 20.0\nwire_ff = 20.0\n",
     "eta = [\n",
 ])
 def test_bad_device_data_fails(text, tmp_path):

@@ -1,0 +1,119 @@
+* bias: constant-gm reference with start-up, six I0 outputs and a ready flag
+.subckt bias vdd vss ib1 ib2 ib3 ib4 ibs ibr rdy
+
+* gm-setting device
+* Two pair fingers at I0 run at the density of the six-finger pair at 3*I0, so the pairs' gm follows 1/R.
+* With the resistor below, six such fingers at 3*I0 have gm = 281 uS at tt, 1.8 V, with I0 = 11.8 uA.
+* That is 10 % over 256 uS, which centres f-3dB in its window.
+xgma pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pair finger, body at its own source
+xgmb pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* wide device, K = 4
+xwidea drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 8 fingers, own well on its source
+xwideb drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xwidec drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xwided drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xwidee drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xwidef drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xwideg drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xwideh drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xres1 vdd mid vss sky130_fd_pr__res_high_po w=1.41 l=24.2 $ 5.85 k each, 11.7 k in all at tt
+xres2 mid degen vss sky130_fd_pr__res_high_po w=1.41 l=24.2
+
+* cascodes
+* The diode under the gm device sets the cascode gate, so the wide device's drain sits near pgate and its
+* Vds no longer follows vdd. I0 now moves 6 % between 1.62 V and 1.98 V, against 14 % in a first core without them.
+xcascgma casc casc pgate pgate sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 8 fingers at I0, low Vsg leaves the sink 0.17 V at ss_1v62_m40
+xcascgmb casc casc pgate pgate sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascgmc casc casc pgate pgate sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascgmd casc casc pgate pgate sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascgme casc casc pgate pgate sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascgmf casc casc pgate pgate sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascgmg casc casc pgate pgate sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascgmh casc casc pgate pgate sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascwidea ngate casc drain drain sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same as the diode above, so the drains match
+xcascwideb ngate casc drain drain sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascwidec ngate casc drain drain sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascwided ngate casc drain drain sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascwidee ngate casc drain drain sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascwidef ngate casc drain drain sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascwideg ngate casc drain drain sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcascwideh ngate casc drain drain sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* NMOS mirror, I0 per four units
+xsinkgma casc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ long L for ratio accuracy, Vdsat 0.12 V at ss_1v62_m40
+xsinkgmb casc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsinkgmc casc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsinkgmd casc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsinkwidea ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsinkwideb ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsinkwidec ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsinkwided ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsinkrefa pmirror ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsinkrefb pmirror ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsinkrefc pmirror ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsinkrefd pmirror ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsinksensea startup ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsinksenseb startup ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* start-up
+* The pull-up is on for good but passes under 1 uA, which the I0/2 sink above overrides once the core runs.
+xpullupa pull vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ two long devices in series, 0.34 to 0.96 uA
+xpullupb startup vss pull vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xkick pgate startup vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.6 nf=1 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ strong enough to pull pgate a Vth down
+
+* output mirror, four units per I0
+xrefa pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ L=3 for output resistance, Vdsat 0.14 to 0.34 V leaves 0.4 V compliance
+xrefb pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xrefc pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xrefd pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib1a ib1 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib1b ib1 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib1c ib1 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib1d ib1 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib2a ib2 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib2b ib2 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib2c ib2 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib2d ib2 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib3a ib3 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib3b ib3 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib3c ib3 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib3d ib3 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib4a ib4 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib4b ib4 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib4c ib4 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib4d ib4 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xibsa ibs pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xibsb ibs pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xibsc ibs pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xibsd ibs pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xibra ibr pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xibrb ibr pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xibrc ibr pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xibrd ibr pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* ready
+* A dummy output must deliver more than half of its I0/4 into a block-like diode before sense may rise. sense has
+* no pull-up of its own, so with the core off or vdd short of compliance it stays low, and rdy with it.
+xdummy check pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ one output unit
+xcheck check check vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror unit as the load
+xcheckcopy fold check vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1
+xfold fold fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 1:1
+xevidence sense fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 1:1
+xthreshold sense ngate vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=3 nf=1 as=0.319 ad=0.319 ps=2.78 pd=2.78 $ about half a mirror unit, I0/7
+xdefault sense startup vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ holds sense low while the core is off
+xsensecap sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against coupling from vdd in a fast ramp, before startup has risen
+xbufp senseb sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.4 nf=1 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ lvt, so rdy is defined early in a ramp
+xbufn senseb sense vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xrdyp rdy senseb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ standard Vt, so rdy stays low below 0.6 V of supply at 125 C
+xrdyn rdy senseb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the usual width, wins at low supply
+
+* wire loads, estimated
+cwib1 ib1 vss 20f
+cwib2 ib2 vss 20f
+cwib3 ib3 vss 20f
+cwib4 ib4 vss 20f
+cwibs ibs vss 10f
+cwibr ibr vss 10f
+cwrdy rdy vss 10f
+.ends bias

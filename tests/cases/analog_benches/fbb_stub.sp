@@ -1,0 +1,48 @@
+* fbb bench stand-in: pair sources, replica and taps are known levels
+* spike_node carries a pulse of spike volts above vb at 0.5 us, in both transients.
+* Codes with trim3 high lift the replica source by coded volts above vb.
+.param vdd=1.8 vcm=0.55 rsrc=50 spike=0.5 coded=0.3 level=0.6
+vdd vdd 0 pwl(0 0 1u {vdd})
+vss vss 0 0
+vrst rst_n 0 pwl(0 0 1u {vdd})
+vlevel level 0 {vdd}
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+
+.subckt vbgen_stub trim3 vdd
+vtap6 pulse 0 pwl(0 {level} 0.4u {level} 0.5u {level + TAP6SPIKE*spike} 0.6u {level} 1 {level})
+etap6 tap6 pulse trim3 0 {coded/vdd}
+vtap0 tap0 0 0.30
+vtap1 tap1 0 0.31
+vtap2 tap2 0 0.32
+vtap3 tap3 0 0.33
+vtap4 tap4 0 0.34
+vtap5 tap5 0 0.35
+vtap7 tap7 0 0.37
+vtap8 tap8 0 0.38
+vtap9 tap9 0 0.39
+vtap10 tap10 0 0.40
+vtap11 tap11 0 0.41
+vtap12 tap12 0 0.42
+vtap13 tap13 0 0.43
+vtap14 tap14 0 0.44
+vtap15 tap15 0 0.45
+.ends
+.subckt ota_stub one gain=0
+vcs cs 0 pwl(0 {level-0.1} 0.4u {level-0.1} 0.5u {level-0.1+gain*(spike+0.1)} 0.6u {level-0.1} 1 {level-0.1})
+.ends
+.subckt core_stub trim3 vdd one
+xg1 one ota_stub gain=G1SPIKE
+xg2 one ota_stub
+xg3 one ota_stub
+xg4 one ota_stub gain=G4SPIKE
+xvbgen trim3 vdd vbgen_stub
+.ends
+.subckt filter_stub trim3 vdd one
+vvb vb 0 {level}
+xcore trim3 vdd one core_stub
+.ends
+xf trim3 vdd one filter_stub
+vone one 0 1

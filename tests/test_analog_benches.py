@@ -1,0 +1,161 @@
+"""The measurements inside the startup, fbb and vb_loop decks, run on stand-ins with known answers."""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "analog_benches"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+# meas lines may go on with "at= ..." after the value
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?=\s|$)", re.M)
+
+
+def measurement_part(bench):
+    """The deck from its first .tran or .control line on, which holds every measurement."""
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith((".tran", ".control")))
+    return "\n".join(lines[start:]) + "\n"
+
+
+def run(tmp_path, stub, bench, params=None, replace=None):
+    text = (CASES / stub).read_text()
+    for old, new in (replace or {}).items():
+        text = text.replace(old, new)
+    for name, value in (params or {}).items():
+        text, count = re.subn(rf"(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text)
+        assert count == 1, f"{stub} has no parameter {name}"
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text + measurement_part(bench))
+    result = subprocess.run(
+        ["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=600
+    )
+    figures = {}
+    for name, value in FIGURE.findall(result.stdout):
+        figures[name] = float(value)
+    return figures
+
+
+# startup
+
+
+def test_settle_time_after_the_ramp(tmp_path):
+    # the probe leaves the 5 % band above 0.1 V at 1 us + 3 us * 0.095 / 0.1 after the ramp
+    figures = run(tmp_path, "startup_stub.sp", "startup.sp", {"ramp_us": 2})
+    assert figures["settle_us"] == pytest.approx(3.85, abs=0.03)
+    assert figures["core_mv"] == pytest.approx(100, rel=1e-3)
+
+
+def test_settle_time_zero_when_settled_inside_the_ramp(tmp_path):
+    replace = {"{ramp_us*1u + 1u}": "{ramp_us*0.2u}", "{ramp_us*1u + 4u}": "{ramp_us*0.5u}"}
+    figures = run(tmp_path, "startup_stub.sp", "startup.sp", {"ramp_us": 10}, replace)
+    assert figures["settle_us"] == 0
+
+
+def test_core_that_never_starts_fails(tmp_path):
+    figures = run(tmp_path, "startup_stub.sp", "startup.sp", {"peak": 0, "final": 0})
+    assert figures["settle_us"] > 10
+
+
+def test_probe_with_swapped_sign_fails(tmp_path):
+    figures = run(tmp_path, "startup_stub.sp", "startup.sp", {"sign": -1})
+    assert figures["settle_us"] > 10
+
+
+def test_missing_probe_gives_no_figure(tmp_path):
+    figures = run(tmp_path, "startup_stub.sp", "startup.sp", replace={"vprobe vdd degen": "vprobe vdd other"})
+    assert "settle_us" not in figures
+
+
+# fbb
+
+
+def fbb(tmp_path, spike, coded, where):
+    holders = {"G1SPIKE": "0", "G4SPIKE": "0", "TAP6SPIKE": "0"}
+    holders[where] = "1"
+    return run(tmp_path, "fbb_stub.sp", "fbb.sp", {"spike": spike, "coded": coded}, holders)
+
+
+@pytest.mark.parametrize("where", ["G1SPIKE", "G4SPIKE", "TAP6SPIKE"])
+def test_fbb_takes_the_ramp_when_it_is_worst(tmp_path, where):
+    figures = fbb(tmp_path, 0.5, 0.3, where)
+    assert figures["fbb_ramp1_v"] == pytest.approx(0.5, abs=0.005)
+    assert figures["fbb_ramp100_v"] == pytest.approx(0.5, abs=0.005)
+    assert figures["fbb_v"] == pytest.approx(0.5, abs=0.005)
+
+
+def test_fbb_takes_the_codes_when_they_are_worst(tmp_path):
+    figures = fbb(tmp_path, 0.2, 0.3, "G1SPIKE")
+    assert figures["fbb_ramp1_v"] == pytest.approx(0.2, abs=0.005)
+    assert figures["fbb_v"] == pytest.approx(0.3, abs=0.005)
+    # codes 0 to 7 hold trim3 low, 8 to 15 high
+    assert figures["fbb_code7"] == pytest.approx(0, abs=0.005)
+    assert figures["fbb_code8"] == pytest.approx(0.3, abs=0.005)
+
+
+def test_fbb_prints_each_code_tap_and_vb(tmp_path):
+    figures = fbb(tmp_path, 0.2, 0.3, "G1SPIKE")
+    for code in range(16):
+        expected = 0.6 if code == 6 else 0.30 + 0.01 * code
+        assert figures[f"tap_code{code}"] == pytest.approx(expected, abs=1e-3)
+        assert figures[f"vb_code{code}"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_fbb_missing_node_gives_no_figure(tmp_path):
+    figures = run(tmp_path, "fbb_stub.sp", "fbb.sp", replace={"vtap9 tap9": "vtap9 other9"})
+    assert "fbb_v" not in figures
+
+
+# vb_loop
+
+
+def margin(gain, k, pole1, pole2):
+    def magnitude(f):
+        return gain * (1 - k) / math.hypot(1, f / pole1) / math.hypot(1, f / pole2)
+
+    low, high = pole1, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2)), low
+
+
+@pytest.mark.parametrize("pole2", [300e3, 30e3])
+def test_vb_loop_margin_of_a_two_pole_loop(tmp_path, pole2):
+    expected, unity = margin(100, 0.2, 1e3, pole2)
+    figures = run(tmp_path, "vb_loop_stub.sp", "vb_loop.sp", {"pole2": pole2})
+    assert figures["pm_deg"] == pytest.approx(expected, abs=1.0)
+    assert figures["ugf_khz"] == pytest.approx(unity / 1e3, rel=0.03)
+
+
+@pytest.mark.parametrize("tilt, worst", [(1.0, 15), (-0.5, 0)])
+def test_vb_loop_keeps_the_worst_code(tmp_path, tilt, worst):
+    # trim0 is high only at code 15, so tilt changes the gain there alone
+    figures = run(tmp_path, "vb_loop_stub.sp", "vb_loop.sp", {"tilt": tilt, "pole2": 30e3})
+    gain = {0: 100, 8: 100, 15: 100 * (1 + tilt)}
+    expected = {code: margin(gain[code], 0.2, 1e3, 30e3)[0] for code in gain}
+    for code in gain:
+        assert figures[f"pm_code{code}"] == pytest.approx(expected[code], abs=1.0)
+    assert figures["pm_deg"] == pytest.approx(expected[worst], abs=1.0)
+    assert figures["pm_deg"] == pytest.approx(min(expected.values()), abs=1.0)
+
+
+def test_vb_loop_positive_feedback_fails(tmp_path):
+    figures = run(tmp_path, "vb_loop_stub.sp", "vb_loop.sp", {"gain": -100})
+    assert figures["pm_deg"] < 0
+
+
+def test_vb_loop_held_vb_fails(tmp_path):
+    figures = run(tmp_path, "vb_loop_stub.sp", "vb_loop.sp", {"released": 0})
+    assert figures["pm_deg"] < 0
+
+
+def test_vb_loop_without_crossing_gives_no_figure(tmp_path):
+    figures = run(tmp_path, "vb_loop_stub.sp", "vb_loop.sp", {"gain": 0.5})
+    assert "pm_deg" not in figures
