@@ -36,5 +36,10 @@ meas ac peak_db max gain
 let f3db_mhz = f3db_hz / 1e6
 let peaking_db = peak_db - dc_gain_db
 print f3db_mhz dc_gain_db peaking_db
+
+* folding devices of the four OTAs, for saturation_post.py
+op
+show m : vds vdsat > devices.txt
+
 .endc
 .end

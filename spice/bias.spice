@@ -17,8 +17,8 @@ xwidee drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 
 xwidef drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xwideg drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xwideh drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xres1 vdd mid vss sky130_fd_pr__res_high_po w=1.41 l=24.2 $ 5.85 k each, 11.7 k in all at tt
-xres2 mid degen vss sky130_fd_pr__res_high_po w=1.41 l=24.2
+xres1 vdd mid vss sky130_fd_pr__res_high_po w=1.41 l=24.5 $ 5.9 k each, 11.8 k in all at tt
+xres2 mid degen vss sky130_fd_pr__res_high_po w=1.41 l=24.5
 
 * cascodes
 * The diode under the gm device sets the cascode gate, so the wide device's drain sits near pgate and its

@@ -15,6 +15,6 @@ xb2 ctl vcm tb tb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=
 
 * loads
 * the reference halves sum into ctl, whose copies in the OTA are twice this diode
-xnc ctl ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt keeps ctl near 0.6 V, under the sense sources at ff 125 C
-xnm dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the drain voltage of the ctl side
+xnc ctl ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps ctl near 0.6 V, under the sense sources at ff 125 C
+xnm dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the drain voltage of the ctl side
 .ends cmfb

@@ -17,15 +17,15 @@ xpb4 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 xpb5 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CM null capacitors
-* Cs is about twice the junction and intrinsic source capacitance, so the cap corner moves C_s / C_i little.
+* Cs is about twice the junction and intrinsic source capacitance, so the cap corner moves C_s / C_i less.
 * Cc is set by ota_trim runs over Cc (doc/attempts/ota_null.md): 17 um keeps the best code inside 1 to 14
-* at all three corners (2 at ff, 5 at ss, 14 at tt).
+* at all three corners (3 at ff, 5 at ss, 13 at tt).
 xcca inp cs sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 589 fF
 xccb inn cs sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ mirror of xcca
 xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, makes the untrimmed quadrature term dominate
 
 * tail, 6*I0
-* long L keeps g_ss near 1 uS, a thirtieth of w C_s at 30 MHz; Vds is 0.37 V at ss_1v62_m40 against Vdsat 0.13 V
+* long L keeps g_ss near 1 uS, a thirtieth of w C_s at 30 MHz
 xtl0 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit PMOS source, one I0
 xtl1 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtl2 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -34,33 +34,36 @@ xtl4 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.
 xtl5 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bias from ib
-xnd ib ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit NMOS diode, takes I0
-xnbp bp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ I0 into the PMOS diode
+xnd ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit NMOS diode, takes I0
+xnbp bp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 into the PMOS diode
 xpd bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit PMOS diode
 xpvcn vcn bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I0 into the cascode diode
-xnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=3 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ narrow, long: folding nodes sit 0.19 V (ss) to 0.38 V (ff) up
-xnvcp vcp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ I0 out of the PMOS cascode diode
-xpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves the top sources 0.2 V (ss) to 0.4 V (ff)
-xncm cmb ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ I0 out of the CMFB bias diode
+xnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ folding nodes at 0.15 V (ss) to 0.37 V (ff), 40 mV or more over Vdsat
+xnvcp vcp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 out of the PMOS cascode diode
+xpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ narrow: a top-source Vds of 0.2 V (ss) to 0.5 V (ff)
+xncm cmb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 out of the CMFB bias diode
 
 * folding sinks, 5*I0 a side
-* 3 fixed units plus 2 that the CMFB steers; sized at ff_1v98_125, where Vdsat is 0.21 V under a 0.38 V node
-xsfp0 fp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit NMOS sink
-xsfp1 fp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsfp2 fp ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xscp0 fp ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copies the CMFB diode, lvt so ctl stays low at ff
-xscp1 fp ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsfn0 fn ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsfn1 fn ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsfn2 fn ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xscn0 fn ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xscn1 fn ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3 fixed units plus 2 that the CMFB steers. Sized at ff_1v98_125, where sink and cascode
+* together need 0.53 V of Vdsat under the 0.55 V output.
+xsfp0 fp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit NMOS sink
+xsfp1 fp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfp2 fp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xscp0 fp ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the CMFB diode, lvt so ctl stays low at ff
+xscp1 fp ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfn0 fn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfn1 fn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfn2 fn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xscn0 fn ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xscn1 fn ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* NMOS cascodes, 2*I0 a side
+* NMOS cascodes, 2*I0 a side, three fingers to keep Vdsat low at ff
 xncp0 outp vcn fp vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L for a high folding-node pole
 xncp1 outp vcn fp vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncp2 outp vcn fp vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncn0 outn vcn fn vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncn1 outn vcn fn vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncn2 outn vcn fn vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS sources and cascodes, 2*I0 a side
 xtpp0 tp bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit PMOS source
