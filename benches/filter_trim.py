@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Filter rejection after the shared trim, run by signoff as a command bench."""
 
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -13,45 +11,20 @@ from itaki import filter_bench  # noqa: E402
 from itaki.trim import TrimError, check_reapplied, run_search  # noqa: E402
 
 
-def setting(name):
-    text = os.environ.get(f"SIGNOFF_{name}")
-    if text is None:
-        raise filter_bench.BenchError(f"SIGNOFF_{name} is not set")
-    return text
-
-
-def number(name):
-    text = setting(name)
-    try:
-        value = float(text)
-    except ValueError:
-        raise filter_bench.BenchError(f"SIGNOFF_{name}={text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise filter_bench.BenchError(f"SIGNOFF_{name}={text!r} is not finite")
-    return value
-
-
-def existing(path):
-    path = Path(path).resolve()
-    if not path.is_file():
-        raise filter_bench.BenchError(f"missing {path}")
-    return path
-
-
 def main():
     try:
-        vdd, ftone, rej_min_db = number("VDD"), number("FTONE"), number("REJ_MIN_DB")
-        workdir = Path(setting("DIR"))
+        vdd, ftone, rej_min_db = filter_bench.number("VDD"), filter_bench.number("FTONE"), filter_bench.number("REJ_MIN_DB")
+        workdir = Path(filter_bench.setting("DIR"))
 
         # The parents are no listed cells, so they come from the tree. ngspice
         # runs in the work folder, so every include is made absolute.
-        header = (f".include {existing(setting('HEADER'))}\n"
+        header = (f".include {filter_bench.existing(filter_bench.setting('HEADER'))}\n"
                   f".include {filter_bench.pdk_path(filter_bench.CELL_LIBRARY)}\n")
-        includes = [existing(setting("NETLIST"))]
-        includes += [existing(parent) for parent in filter_bench.PARENTS]
+        includes = [filter_bench.existing(filter_bench.setting("NETLIST"))]
+        includes += [filter_bench.existing(parent) for parent in filter_bench.PARENTS]
 
-        deck = filter_bench.testbench(header, includes, vdd=vdd, vcm=number("VCM"),
-                                      rsrc=number("RSRC"), temp=number("TEMP"))
+        deck = filter_bench.testbench(header, includes, vdd=vdd, vcm=filter_bench.number("VCM"),
+                                      rsrc=filter_bench.number("RSRC"), temp=filter_bench.number("TEMP"))
         result = run_search(deck, workdir, filter_bench.TRIM_SOURCES, vdd, ftone,
                             filter_bench.READING, after=filter_bench.rejection_lines(ftone))
 

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """OTA rejection after trim, with the pair-width imbalance on each side in turn."""
 
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -13,31 +11,6 @@ from itaki import filter_bench, ota_bench  # noqa: E402
 from itaki.filter_bench import BenchError  # noqa: E402
 from itaki.netlist import NetlistError, imbalance, remove_cc  # noqa: E402
 from itaki.trim import TrimError, check_reapplied, run_search  # noqa: E402
-
-
-def setting(name):
-    text = os.environ.get(f"SIGNOFF_{name}")
-    if text is None:
-        raise BenchError(f"SIGNOFF_{name} is not set")
-    return text
-
-
-def number(name):
-    text = setting(name)
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_{name}={text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"SIGNOFF_{name}={text!r} is not finite")
-    return value
-
-
-def existing(path):
-    path = Path(path).resolve()
-    if not path.is_file():
-        raise BenchError(f"missing {path}")
-    return path
 
 
 def trimmed(netlist_text, name, workdir, settings):
@@ -56,15 +29,15 @@ def trimmed(netlist_text, name, workdir, settings):
 
 def main():
     try:
-        workdir = Path(setting("DIR"))
+        workdir = Path(filter_bench.setting("DIR"))
         settings = {
-            "header": (f".include {existing(setting('HEADER'))}\n"
+            "header": (f".include {filter_bench.existing(filter_bench.setting('HEADER'))}\n"
                        f".include {filter_bench.pdk_path(filter_bench.CELL_LIBRARY)}\n"),
-            "vdd": number("VDD"), "vcm": number("VCM"), "rsrc": number("RSRC"),
-            "temp": number("TEMP"), "ftone": number("FTONE"), "fhigh": number("FHIGH"),
+            "vdd": filter_bench.number("VDD"), "vcm": filter_bench.number("VCM"), "rsrc": filter_bench.number("RSRC"),
+            "temp": filter_bench.number("TEMP"), "ftone": filter_bench.number("FTONE"), "fhigh": filter_bench.number("FHIGH"),
         }
-        fraction = number("IMBALANCE")
-        netlist = existing(setting("NETLIST")).read_text()
+        fraction = filter_bench.number("IMBALANCE")
+        netlist = filter_bench.existing(filter_bench.setting("NETLIST")).read_text()
 
         figures = {}
         for side in ("p", "n"):

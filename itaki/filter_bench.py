@@ -57,13 +57,62 @@ def _value(value, name):
     return f"{value:.9g}"
 
 
-def testbench(header, includes, vdd, vcm, rsrc, temp=None):
-    """Deck with the macro driven in common mode, ready for the trim search.
+def supply_and_drive(vdd, vcm, rsrc):
+    """Supplies, vcm and the input drive through rsrc, shared by the filter and OTA testbenches.
 
     Each input is fed through rsrc from one source at vcm that carries the AC
     tone. The two half sources vdmp and vdmn sit in series with it at zero AC,
     so a later alter of their acmag turns the drive differential without a new
-    deck. The trim pins come from vtrim0 to vtrim3 and rst_n is held at vdd.
+    deck.
+    """
+    common = _value(vcm, "vcm")
+    return [
+        "",
+        "* supplies and references",
+        f"vvdd vdd 0 {_value(vdd, 'vdd')}",
+        "vvss vss 0 0",
+        f"vvcm vcm 0 {common}",
+        "",
+        "* drive through the source resistance",
+        f"vcmin cmin 0 dc {common} ac 1",
+        "vdmp dmp cmin dc 0 ac 0 0",
+        "vdmn dmn cmin dc 0 ac 0 180",
+        f"rsrcp dmp inp {_value(rsrc, 'rsrc')}",
+        f"rsrcn dmn inn {_value(rsrc, 'rsrc')}",
+    ]
+
+
+def setting(name, environ=None):
+    """A SIGNOFF_<name> variable of a command bench."""
+    environ = os.environ if environ is None else environ
+    text = environ.get(f"SIGNOFF_{name}")
+    if text is None:
+        raise BenchError(f"SIGNOFF_{name} is not set")
+    return text
+
+
+def number(name, environ=None):
+    text = setting(name, environ)
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_{name}={text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"SIGNOFF_{name}={text!r} is not finite")
+    return value
+
+
+def existing(path):
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    return path
+
+
+def testbench(header, includes, vdd, vcm, rsrc, temp=None):
+    """Deck with the macro driven in common mode, ready for the trim search.
+
+    The trim pins come from vtrim0 to vtrim3 and rst_n is held at vdd.
     """
     if float(_value(rsrc, "rsrc")) <= 0 or float(_value(vdd, "vdd")) <= 0:
         raise BenchError("vdd and rsrc must be above zero")
@@ -73,22 +122,8 @@ def testbench(header, includes, vdd, vcm, rsrc, temp=None):
         lines.append(f".temp {_value(temp, 'temperature')}")
 
     supply = _value(vdd, "vdd")
-    lines += [
-        "",
-        "* supplies and references",
-        f"vvdd vdd 0 {supply}",
-        "vvss vss 0 0",
-        f"vvcm vcm 0 {_value(vcm, 'vcm')}",
-        "",
-        "* drive through the source resistance",
-        f"vcmin cmin 0 dc {_value(vcm, 'vcm')} ac 1",
-        "vdmp dmp cmin dc 0 ac 0 0",
-        "vdmn dmn cmin dc 0 ac 0 180",
-        f"rsrcp dmp inp {_value(rsrc, 'rsrc')}",
-        f"rsrcn dmn inn {_value(rsrc, 'rsrc')}",
-        "",
-        "* trim code and reset",
-    ]
+    lines += supply_and_drive(vdd, vcm, rsrc)
+    lines += ["", "* trim code and reset"]
     lines += [f"{source} trim{bit} 0 0" for bit, source in enumerate(TRIM_SOURCES)]
     lines += [
         f"vrst rst_n 0 {supply}",

@@ -2,7 +2,7 @@
 
 import math
 
-from itaki.filter_bench import BenchError, parse_gain, rejection_db
+from itaki.filter_bench import BenchError, parse_gain, rejection_db, supply_and_drive
 
 TRIM_SOURCES = ("vtrim0", "vtrim1", "vtrim2", "vtrim3")
 READING = "mag(i(vop)-i(von))"
@@ -19,34 +19,17 @@ def _value(value, name):
 def testbench(header, includes, vdd, vcm, rsrc, temp):
     """Deck with the OTA driven in common mode and its outputs held at vcm through ammeters.
 
-    The drive is built as in the filter testbench: one source at vcm carries
-    the CM tone, and two half sources in series turn it differential when
-    their acmag is altered. Bias outputs ib2 to ib4 are left open, because
-    the three other OTAs are not in this bench.
+    The drive is the filter testbench's. Bias outputs ib2 to ib4 are left
+    open, because the three other OTAs are not in this bench.
     """
     if float(_value(vdd, "vdd")) <= 0 or float(_value(rsrc, "rsrc")) <= 0:
         raise BenchError("vdd and rsrc must be above zero")
     supply = _value(vdd, "vdd")
-    common = _value(vcm, "vcm")
     lines = ["* ota trim testbench", header.rstrip()]
     lines += [f".include {path}" for path in includes]
-    lines += [
-        f".temp {_value(temp, 'temperature')}",
-        "",
-        "* supplies and references",
-        f"vvdd vdd 0 {supply}",
-        "vvss vss 0 0",
-        f"vvcm vcm 0 {common}",
-        "",
-        "* drive through the source resistance",
-        f"vcmin cmin 0 dc {common} ac 1",
-        "vdmp dmp cmin dc 0 ac 0 0",
-        "vdmn dmn cmin dc 0 ac 0 180",
-        f"rsrcp dmp inp {_value(rsrc, 'rsrc')}",
-        f"rsrcn dmn inn {_value(rsrc, 'rsrc')}",
-        "",
-        "* trim code and reset",
-    ]
+    lines += [f".temp {_value(temp, 'temperature')}"]
+    lines += supply_and_drive(vdd, vcm, rsrc)
+    lines += ["", "* trim code and reset"]
     lines += [f"{source} trim{bit} 0 0" for bit, source in enumerate(TRIM_SOURCES)]
     lines += [
         f"vrst rst_n 0 {supply}",
@@ -58,8 +41,8 @@ def testbench(header, includes, vdd, vcm, rsrc, temp):
         "xdut vdd vss inp inn outp outn vb vcm ib1 outp outn ota",
         "",
         "* outputs held at vcm",
-        f"vop outp 0 {common}",
-        f"von outn 0 {common}",
+        f"vop outp 0 {_value(vcm, 'vcm')}",
+        f"von outn 0 {_value(vcm, 'vcm')}",
         ".end",
     ]
     return "\n".join(lines) + "\n"

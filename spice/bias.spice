@@ -3,8 +3,8 @@
 
 * gm-setting device
 * Two pair fingers at I0 run at the density of the six-finger pair at 3*I0, so the pairs' gm follows 1/R.
-* With the resistor below, six such fingers at 3*I0 have gm = 281 uS at tt, 1.8 V, with I0 = 11.8 uA.
-* That is 10 % over 256 uS, which centres f-3dB in its window.
+* With the resistor below, six such fingers at 3*I0 have gm = 278 uS at tt, 1.8 V, with I0 = 11.6 uA.
+* That is 9 % over 256 uS, which centres f-3dB in its window.
 xgma pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pair finger, body at its own source
 xgmb pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 

@@ -121,3 +121,20 @@ def test_bench_fails_when_the_simulation_fails(project, tmp_path):
     empty.write_text("* no decoder\n")
     run = run_bench(project, tmp_path, NETLIST=str(empty))
     assert run.returncode != 0 and figures(run.stdout) == {}
+
+
+def test_corner_settings_read_and_checked():
+    environ = {"SIGNOFF_VDD": "1.62", "SIGNOFF_FTONE": "3e7", "SIGNOFF_BAD": "fast",
+               "SIGNOFF_NAN": "nan"}
+    assert filter_bench.number("VDD", environ) == 1.62
+    assert filter_bench.number("FTONE", environ) == 3e7
+    for name in ("BAD", "NAN", "MISSING"):
+        with pytest.raises(filter_bench.BenchError):
+            filter_bench.number(name, environ)
+
+
+def test_supply_and_drive_is_common_mode_until_altered():
+    lines = filter_bench.supply_and_drive(1.8, 0.55, 50)
+    assert "vcmin cmin 0 dc 0.55 ac 1" in lines
+    assert "vdmp dmp cmin dc 0 ac 0 0" in lines and "vdmn dmn cmin dc 0 ac 0 180" in lines
+    assert "rsrcp dmp inp 50" in lines and "rsrcn dmn inn 50" in lines

@@ -12,7 +12,7 @@ The null sits where C_s = eta C_i. We set Cs (MIM, common source to vss) and swe
 
 The null deepens as it moves to reverse bias, so a larger Cs raises the benefit of Cc mostly by lowering the untrimmed figure. We kept Cs = 150 fF and Cc = 13.3 um (362 fF), which puts the tt null near 0.15 V of reverse bias, about code 8.
 
-With the same ideal bias at ss (-40 C, 1.62 V, 4.5 uA, nominal caps) the null moved to 0.25 V of forward bias or beyond, and at ff (125 C, 1.98 V, 9 uA) to about 0.7 V of reverse bias. That span is nearly the whole range of the V_B string, so best_code at the corners is at risk. See doc/failures/null_spread.md.
+With the same ideal bias at ss (-40 C, 1.62 V, 4.5 uA, nominal caps) the null moved to 0.25 V of forward bias or beyond, and at ff (125 C, 1.98 V, 9 uA) to about 0.7 V of reverse bias. That span is nearly the whole range of the V_B string, so best_code at the corners is at risk. See doc/failures/null_spread.md and doc/failures/shallow_null.md.
 
 ## Second pair (6 fingers of 4/1.0 um)
 

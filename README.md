@@ -1,0 +1,79 @@
+# itaki-filter
+
+itaki-filter is a trimmed anti-alias filter hard macro for SKY130 mixed-signal SoCs. It is a fully differential second-order Butterworth gm-C low-pass near 5 MHz, meant to sit in front of an ADC beside noisy logic. Each OTA's pfet_01v8_lvt input pair sits in its own n-well on a DC body bias V_B, and a capacitor Cc from each gate to the pair's common source nulls the common-mode current into the tail node. Common-mode interference from nearby logic then stays common mode up to 30 MHz. One shared production trim of V_B sets the null for all four OTAs.
+
+```
+              vcm                      trim0..3, rst_n
+               |                              |
+ inp --Rs--+--[G1]--+--node1--+--[G3]--+--node2--+-- outp
+ inn --Rs--+        |  C1     |        |  C2     |-- outn
+                    +--[G2]---+        |         |
+                    +--[G4]------------+---------+
+   [bias] --I0--> each OTA, vbgen         [trim_decoder] --sel--> [vbgen] --vb--> every pair well
+```
+
+G1 feeds node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop. With equal G and C2 = 2 C1 the response is Butterworth with unity DC gain. This release is the schematic: every analog block is kit transistors, resistors and capacitors, and the decoder is synthesised to sky130_fd_sc_hd cells and simulated as transistors. The drawn core, the rejection model, the logic benches and the planted faults are not built yet and are listed in `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | one analog supply |
+| inp, inn | in | CM 0.55 V | 50 ohm per side in the testbenches |
+| outp, outn | out | CM 0.55 V | 0.5 pF per side to vss, counted in C2 |
+| vcm | in | 0.55 V | CMFB reference and replica gate, gates only |
+| trim0 to trim3 | in | CMOS | trim code, static |
+| rst_n | in | CMOS | low selects code 8 whatever the trim pins hold |
+
+## Blocks
+
+| Cell | File | Content |
+|---|---|---|
+| `ota` | spice/ota.spice | Folded cascode with a 6-finger pfet_01v8_lvt pair (4/1.0 um fingers) in its own well on vb, Cc = 589 fF from each gate and Cs = 150 fF to vss at the common source, long-L tail, CMFB-steered NMOS sinks |
+| `cmfb` | spice/cmfb.spice | Differential-difference pair, PMOS lvt, driving the steered sinks |
+| `bias` | spice/bias.spice | Constant-gm core on res_high_po with start-up and a supply-qualified rdy, six mirror outputs of I0 |
+| `vbgen` | spice/vbgen.spice | Pair replica, res_high_po string with the replica at tap 6, one-hot transmission-gate mux, NMOS-input follower, 24 pF bypass, hold PMOS |
+| `trim_decoder` | rtl/trim_decoder.sv | Combinational 4-to-16 one-hot decoder with its complement, synthesised by `make decoder` into build/rtl/trim_decoder.spice |
+| `itaki_core` | spice/itaki_core.spice | The four OTAs, C1 and C2, bias, vbgen and decoder, with the loop-break points brought out |
+| `itaki_filter` | spice/itaki_filter.spice | The macro, which ties the break points of itaki_core |
+
+We departed from the plan in three places. Each OTA has two CMFB sense pins (senp, senn) and vbgen has a follower sense pin (vbs), and `itaki_core` brings node 1, node 2 and vb out split into their driving and load sides. The CM loops and the follower loop can then be broken in a testbench, while `itaki_filter` keeps the macro's ports. The pair uses 6 fingers of 4/1.0 um a side instead of a shorter gate, because the shorter gate put HD3 over its limit at ss, -40 C (doc/failures/hd3_cold.md).
+
+## Trim
+
+The trim code is a pin and the search is product code (`itaki/trim.py`). It drives a common-mode tone through 50 ohm per side, steps all 16 codes with `alter` on the trim-pin sources in one ngspice run, reads the differential output at each code and keeps the least. Ties go to the code nearest 8, and between two codes equally far from 8 to the higher one. A missing, repeated, non-finite, negative or unparsed reading, or fewer than 16 codes, is an error and never a code.
+
+`make trim NETLIST=... FTONE=...` runs the search on a netlist (default: the schematic filter) and prints the 16 readings and the kept code. `make size FC=5e6` prints G, C1, C2, Cc and each drawn capacitor from the design equations (the netlists use FC=4.77e6).
+
+## Verification
+
+`signoff` is the project's sign-off tool and must be on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `signoff/itaki.toml` (kind models) includes the locked `signoff/itaki.limits.toml` and lists the leaf cells and every bench. Open items are in `signoff/pending`, which CI prints.
+
+| Bench | Kind | Rows |
+|---|---|---|
+| ota_trim | command | ota_rejection, best_code, ota_rejection_fhigh, cc_benefit |
+| filter_trim | command | filter_rejection (40 mismatch samples at ss_1v62_m40) |
+| filter_ac | deck, post | f3db, and a printout of the folding devices' saturation margin |
+| filter_hd3 | deck, post | hd3 |
+| filter_noise | deck, post | noise, with its thermal and flicker parts |
+| supply | deck | supply_current |
+| fbb | deck | forward_bias |
+| function | deck | function_typical, function |
+| cmfb_loop | deck, post | cmfb_margin |
+| vb_loop | deck | vb_margin |
+| startup | deck | startup |
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and commands
+
+On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Yosys and `signoff`:
+
+```
+make bench CORNER=tt_1v80_27    # every bench at one corner
+make test                       # unit tests, the decoder from source, then signoff run
+```
+
+`.ci/run` installs the Python packages (and make and git where they are missing) and calls `make test`. TIMING_NOTE
