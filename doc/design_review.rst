@@ -25,8 +25,8 @@ The plan was reviewed before design work by reading it against the requirements,
    * - 3
      - The NMOS folding stack does not fit under 0.55 V at 125 C.
      - high
-     - Sinks and cascodes sized at ff_1v98_125. The folding node sits at 0.38 V there with 0.21 V of Vdsat.
-     - f3db, hd3 and function at ff_1v98_125. The printed saturation check at ff is not built yet (pending).
+     - Sinks and cascodes sized at ff_1v98_125, with three cascode fingers a side. The folding node sits at 0.37 V there.
+     - f3db, hd3 and function at ff_1v98_125, and filter_ac, which prints the number of folding devices out of saturation and the least Vds - Vdsat at every corner (0 and 44 mV at ff_1v98_125 in the last signoff run).
    * - 4
      - Thermal noise near 160 uV with C1 = 3 pF.
      - high
@@ -55,7 +55,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - 9
      - A 100 mVpp CM tone takes the tail out of saturation at ss and swings the forward bias at 125 C.
      - medium
-     - Tail Vds 0.37 V against Vdsat 0.13 V at ss_1v62_m40, so the tone leaves 0.2 V of margin.
+     - Long-L tail with Vds well above Vdsat at ss_1v62_m40.
      - Not run yet: the recorded CM-tone transient (make target, pending).
    * - 10
      - f-3dB at the passive-against-transistor crossings fills the row's window.
@@ -80,8 +80,8 @@ The plan was reviewed before design work by reading it against the requirements,
    * - R2.1
      - Power-up at a forward code with rst_n high: rdy rises while vdd is low and releases vb before the follower can hold it.
      - high
-     - rdy also waits for vdd to reach a level at which the replica and the follower regulate.
-     - fbb ramps both supplies with rst_n high and trim at code 0.
+     - The hold PMOS is released only when rdy is high and a copy of the replica at code 6 carries 3/4 of its current, which needs vdd above V_R plus the source's Vdsat (1.24 to 1.46 V over the corners). The string's top end stays open until then.
+     - fbb ramps both supplies (1 us and 100 us) with rst_n high and trim at code 0, then steps every code. The worst was 0.22 V at 125 C in the last signoff run.
    * - R2.2
      - An ABBA pair cannot have mirror-image parasitics, and 0.1 fF of gate-and-source-to-drain asymmetry uses up the trim range.
      - high
