@@ -26,7 +26,7 @@ The plan was reviewed before design work by reading it against the requirements,
      - The NMOS folding stack does not fit under 0.55 V at 125 C.
      - high
      - Sinks and cascodes sized at ff_1v98_125, with three cascode fingers a side. The folding node sits at 0.37 V there.
-     - f3db, hd3 and function at ff_1v98_125, and filter_ac, which prints the number of folding devices out of saturation and the least Vds - Vdsat at every corner (0 and 44 mV at ff_1v98_125 in the last signoff run).
+     - f3db, hd3 and function at ff_1v98_125, and filter_ac, which prints the number of folding devices out of saturation and the least Vds - Vdsat at every corner (none out of saturation at any corner in the CI run recorded in the README).
    * - 4
      - Thermal noise near 160 uV with C1 = 3 pF.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reading it against the requirements,
      - Power-up at a forward code with rst_n high: rdy rises while vdd is low and releases vb before the follower can hold it.
      - high
      - The hold PMOS is released only when rdy is high and a copy of the replica at code 6 carries 3/4 of its current, which needs vdd above V_R plus the source's Vdsat (1.24 to 1.46 V over the corners). The string's top end stays open until then.
-     - fbb ramps both supplies (1 us and 100 us) with rst_n high and trim at code 0, then steps every code. The worst was 0.22 V at 125 C in the last signoff run.
+     - fbb ramps both supplies (1 us and 100 us) with rst_n high and trim at code 0, then steps every code. The worst was 0.22 V at 125 C in the CI run recorded in the README.
    * - R2.2
      - An ABBA pair cannot have mirror-image parasitics, and 0.1 fF of gate-and-source-to-drain asymmetry uses up the trim range.
      - high

@@ -65,7 +65,28 @@ The trim code is a pin and the search is product code (`itaki/trim.py`). It driv
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit fbf8474 (2026-12-23, 8 cores), read from `build/signoff/itaki/spec/table.md` and `values.csv` of that run. All are on the schematic, since no layout is drawn yet. The verdict of that run was SIGNOFF OPEN: every row with a bench was met, and the six rows below without one are in `signoff/pending`.
+
+| Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
+|---|---|---|---|---|
+| ota_rejection (dB) | at least 50 | 79.0 | 71.1 | 84.6 |
+| filter_rejection (share of 40 samples at or above 50 dB) | at least 0.9 | | 1.0 | |
+| best_code | 1 to 14 | 13 | 5 | 3 |
+| f3db (MHz) | 3.5 to 6.5 | 4.97 | 3.64 | 6.28 |
+| hd3 (dBc) | at most -40 | -56.1 | -47.2 | -64.9 |
+| noise (uV rms) | at most 200 | 153.5 | 141.4 | 172.5 |
+| supply_current (mA) | at most 1.6 | 0.915 | | |
+| forward_bias at 125 C, 1.62 V and 1.98 V (V) | at most 0.3 | 0.199, 0.209 | 0.212, 0.220 | 0.194, 0.198 |
+| function_typical (dB) | -1 to 1 | 0.015 | | |
+| function (dB) | -1 to 1 | 0.015 | -0.022 | -0.025 |
+| cmfb_margin (deg) | at least 45 | 83.9 | 84.6 | 84.8 |
+| vb_margin (deg) | at least 45 | 90.5 | 90.8 | 90.3 |
+| startup after 1 us and 100 us ramps (us) | at most 10 | 0, 0 | 0, 0 | 0, 0 |
+| ota_rejection_fhigh (dB, stretch) | at least 40 | 79.6 | 69.2 | 76.8 |
+| cc_benefit (dB, stretch) | at least 15 | 13.8 | | |
+| model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not measured: no bench yet | | |
+
+Startup reads 0 because the bias current is inside its 5 % band before the supply ramp ends. The stretch row cc_benefit is missed, and at tt the best code (13) and the noise (153.5 uV) miss the plan's aims of 6 to 9 and 150 uV. Each has a note in `doc/failures/`.
 
 ## Set-up and commands
 
@@ -76,4 +97,4 @@ make bench CORNER=tt_1v80_27    # every bench at one corner
 make test                       # unit tests, the decoder from source, then signoff run
 ```
 
-`.ci/run` installs the Python packages (and make and git where they are missing) and calls `make test`. TIMING_NOTE
+`.ci/run` installs the Python packages (and make and git where they are missing) and calls `make test`. The CI run above took 10 min 30 s of wall time on 8 cores (73 CPU-minutes), of which `signoff run` took 10 min. One trim search on the whole schematic filter (`make trim` at tt, with model loading) took 44 s. On the nominal schematic the two halves of the filter are identical, so its 16 readings are numerical noise near 1e-17 and the kept code means nothing there. Run it on a netlist with mismatch or an imbalance.
