@@ -2,7 +2,8 @@
 .subckt ota vdd vss inp inn outp outn vb vcm ib senp senn
 
 * input pair, own n-well on vb
-* 6 fingers a side at 3*I0 for gm 256 uS. L=1 lowers gm/Id, which HD3 needed at ss -40 C (doc/failures/hd3_cold.md).
+* 6 fingers a side at 3*I0, G about 278 uS at tt. L=1 lowers gm/Id, which HD3 needed at ss -40 C
+* (doc/failures/hd3_cold.md).
 xpa0 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 sits mid-bin (3 to 5 um), so W +1 % stays 20 % clear
 xpa1 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa2 fn inp cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -25,7 +26,7 @@ xccb inn cs sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ mirror of xcca
 xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, makes the untrimmed quadrature term dominate
 
 * tail, 6*I0
-* long L keeps g_ss near 1 uS, a thirtieth of w C_s at 30 MHz
+* long L for a low g_ss, which sets the floor of the trimmed null
 xtl0 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit PMOS source, one I0
 xtl1 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtl2 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -45,7 +46,7 @@ xncm cmb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.
 
 * folding sinks, 5*I0 a side
 * 3 fixed units plus 2 that the CMFB steers. Sized at ff_1v98_125, where sink and cascode
-* together need 0.53 V of Vdsat under the 0.55 V output.
+* together need 0.42 V of Vdsat under the 0.55 V output.
 xsfp0 fp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit NMOS sink
 xsfp1 fp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsfp2 fp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
