@@ -19,7 +19,7 @@ def trimmed(netlist_text, name, workdir, settings):
     cells.write_text(netlist_text)
     deck = ota_bench.testbench(settings["header"], [cells], vdd=settings["vdd"],
                                vcm=settings["vcm"], rsrc=settings["rsrc"], temp=settings["temp"])
-    result = run_search(deck, workdir / name, ota_bench.TRIM_SOURCES, settings["vdd"],
+    result = run_search(deck, workdir / name, filter_bench.TRIM_SOURCES, settings["vdd"],
                         settings["ftone"], ota_bench.READING,
                         after=ota_bench.rejection_lines(settings["ftone"], settings["fhigh"]))
     cm_gain = filter_bench.parse_gain(result.output, "ota_cm_ftone")

@@ -15,7 +15,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - 1
      - At ss_1v62_m40 the pair source sits near the follower ceiling and the cap corner moves a MIM-only C_s / C_i ratio, so the trim search would end at code 15.
      - high
-     - C_s mostly MIM (Cs = 150 fF against 76 fF of junction and intrinsic parts), string from vdd to vss with the replica at tap 6.
+     - C_s mostly MIM (Cs = 150 fF against an estimated 60 fF of junction and intrinsic parts), string from vdd to vss with the replica at tap 6.
      - ota_trim best_code at all three corners; the fbb bench prints every tap against vb.
    * - 2
      - Forward bias at code 0 above 0.3 V at ff_1v98_125 when the LSB is a current times a resistor.
@@ -35,7 +35,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - 5
      - With a pure width imbalance the tail conductance sets the floor, and an eq. 4 model misses by 20 dB.
      - high
-     - Long-L tail (g_ss about 1 uS), C_s = 150 fF.
+     - Long-L tail (L = 1.5 um), Cs = 150 fF of MIM.
      - cc_benefit at tt (ota_trim). The model and its closed-form test are not built yet (pending).
    * - 6
      - Body tied to source is no fault that any row catches.

@@ -58,7 +58,10 @@ def _value(value, name):
 
 
 def supply_and_drive(vdd, vcm, rsrc):
-    """Supplies, vcm and the input drive through rsrc, shared by the filter and OTA testbenches.
+    """Supplies, vcm, the input drive through rsrc, the trim pins and reset.
+
+    Shared by the filter and OTA testbenches. The trim pins come from vtrim0
+    to vtrim3 at 0 V and rst_n is held at vdd.
 
     Each input is fed through rsrc from one source at vcm that carries the AC
     tone. The two half sources vdmp and vdmn sit in series with it at zero AC,
@@ -79,6 +82,10 @@ def supply_and_drive(vdd, vcm, rsrc):
         "vdmn dmn cmin dc 0 ac 0 180",
         f"rsrcp dmp inp {_value(rsrc, 'rsrc')}",
         f"rsrcn dmn inn {_value(rsrc, 'rsrc')}",
+        "",
+        "* trim code and reset",
+        *[f"{source} trim{bit} 0 0" for bit, source in enumerate(TRIM_SOURCES)],
+        f"vrst rst_n 0 {_value(vdd, 'vdd')}",
     ]
 
 
@@ -110,10 +117,7 @@ def existing(path):
 
 
 def testbench(header, includes, vdd, vcm, rsrc, temp=None):
-    """Deck with the macro driven in common mode, ready for the trim search.
-
-    The trim pins come from vtrim0 to vtrim3 and rst_n is held at vdd.
-    """
+    """Deck with the macro driven in common mode, ready for the trim search."""
     if float(_value(rsrc, "rsrc")) <= 0 or float(_value(vdd, "vdd")) <= 0:
         raise BenchError("vdd and rsrc must be above zero")
     lines = ["* itaki_filter trim and rejection testbench", header.rstrip()]
@@ -121,12 +125,8 @@ def testbench(header, includes, vdd, vcm, rsrc, temp=None):
     if temp is not None:
         lines.append(f".temp {_value(temp, 'temperature')}")
 
-    supply = _value(vdd, "vdd")
     lines += supply_and_drive(vdd, vcm, rsrc)
-    lines += ["", "* trim code and reset"]
-    lines += [f"{source} trim{bit} 0 0" for bit, source in enumerate(TRIM_SOURCES)]
     lines += [
-        f"vrst rst_n 0 {supply}",
         "",
         "xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n itaki_filter",
         f"cloadp outp vss {LOAD:g}",

@@ -4,7 +4,6 @@ import math
 
 from itaki.filter_bench import BenchError, parse_gain, rejection_db, supply_and_drive
 
-TRIM_SOURCES = ("vtrim0", "vtrim1", "vtrim2", "vtrim3")
 READING = "mag(i(vop)-i(von))"
 SELECTS = " ".join(f"sel{code}" for code in range(16)) + " " + " ".join(
     f"seln{code}" for code in range(16))
@@ -24,15 +23,11 @@ def testbench(header, includes, vdd, vcm, rsrc, temp):
     """
     if float(_value(vdd, "vdd")) <= 0 or float(_value(rsrc, "rsrc")) <= 0:
         raise BenchError("vdd and rsrc must be above zero")
-    supply = _value(vdd, "vdd")
     lines = ["* ota trim testbench", header.rstrip()]
     lines += [f".include {path}" for path in includes]
     lines += [f".temp {_value(temp, 'temperature')}"]
     lines += supply_and_drive(vdd, vcm, rsrc)
-    lines += ["", "* trim code and reset"]
-    lines += [f"{source} trim{bit} 0 0" for bit, source in enumerate(TRIM_SOURCES)]
     lines += [
-        f"vrst rst_n 0 {supply}",
         "",
         "* the OTA with its real neighbours",
         f"xdec trim0 trim1 trim2 trim3 rst_n {SELECTS} vdd vss trim_decoder",

@@ -97,4 +97,4 @@ make bench CORNER=tt_1v80_27    # every bench at one corner
 make test                       # unit tests, the decoder from source, then signoff run
 ```
 
-`.ci/run` installs the Python packages (and make and git where they are missing) and calls `make test`. The CI run above took 10 min 30 s of wall time on 8 cores (73 CPU-minutes), of which `signoff run` took 10 min. One trim search on the whole schematic filter (`make trim` at tt, with model loading) took 44 s. On the nominal schematic the two halves of the filter are identical, so its 16 readings are numerical noise near 1e-17 and the kept code means nothing there. Run it on a netlist with mismatch or an imbalance.
+`.ci/run` installs the Python packages (and make and git where they are missing) and calls `make test`. The CI run above took 10 min 30 s of wall time on 8 cores (73 CPU-minutes), of which `signoff run` took 10 min. One trim search on the whole schematic filter (`make trim` at tt, with model loading, on the cells of commit fbf8474) took 44 s. On the nominal schematic the two halves of the filter are identical, so its 16 readings are numerical noise near 1e-17 and the kept code means nothing there. Run it on a netlist with mismatch or an imbalance.
