@@ -6,6 +6,8 @@ CORNER ?= tt_1v80_27
 BENCHES := ota_trim filter_trim filter_ac filter_hd3 filter_noise supply fbb function cmfb_loop vb_loop startup
 
 include mk/logic_trim.mk
+include mk/records.mk
+include mk/layout.mk
 
 .PHONY: all bench test signoff layout mc tables model
 
@@ -25,5 +27,5 @@ signoff: decoder
 	signoff run $(CONFIG)
 
 # parts of the specification not built yet; each is listed in signoff/pending
-layout mc tables model:
+tables model:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 1

@@ -1,4 +1,4 @@
-* fbb: largest source-to-well forward bias of the pairs and the replica, over both ramps and every code
+* fbb: largest source-to-well forward bias of the pairs and the replica over both ramps and every code, and vb against each tap
 .include $ROOT/spice/itaki_core.spice
 .include $ROOT/spice/itaki_filter.spice
 
@@ -77,13 +77,27 @@ let forward = source - v(xf.vb)
 meas tran fbb_ramp100_v max forward from=0 to=120u
 
 * each code settles for 5 us, read at the end of its window
+* vb one microsecond earlier shows whether the window was long enough
+let vb_tap_mv = 0
+let vb_drift_mv = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let t_start = 120e-6 + $code * 5e-6
   let t_end = t_start + 4.99e-6
+  let t_early = t_end - 1e-6
   meas tran tap_code$code find v(xf.xcore.xvbgen.tap$code) at=$&t_end
   meas tran vb_code$code find v(xf.vb) at=$&t_end
+  meas tran vb_early$code find v(xf.vb) at=$&t_early
   meas tran fbb_code$code max forward from=$&t_start to=$&t_end
+  let error = 1000 * abs(vb_code$code - tap_code$code)
+  if error gt vb_tap_mv
+    let vb_tap_mv = error
+  end
+  let drift = 1000 * abs(vb_code$code - vb_early$code)
+  if drift gt vb_drift_mv
+    let vb_drift_mv = drift
+  end
 end
+print vb_tap_mv vb_drift_mv
 
 let fbb_v = $ramp1
 let stepped = vecmax(forward)

@@ -1,4 +1,4 @@
-* filter_hd3: third harmonic at fhd3 with vout_pp differential at the output
+* filter_hd3: third harmonic at fhd3 with vout_pp differential at the output, at codes 8, 0 and 15
 .include $ROOT/spice/itaki_core.spice
 .include $ROOT/spice/itaki_filter.spice
 
@@ -13,6 +13,7 @@ vsn sn 0 sin({vcm} {vout_pp/4} {fhd3} 0 0 180)
 rsp sp inp {rsrc}
 rsn sn inn {rsrc}
 
+* reset held low selects code 8, then the control block releases it at codes 0 and 15
 vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
@@ -24,13 +25,31 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 * 10 periods to settle, 10 for the spectrum, at most 10 ns a step
-.tran 10n {20/fhd3} 0 10n
+.csparam tstop = {20/fhd3}
 
 .control
 set num_threads=1
+let supply = @vdd[dc]
 save outp outn
-run
+
+* code 8
+tran 10n $&tstop 0 10n
 let vout = v(outp) - v(outn)
 wrdata hd3.dat vout
+
+* code 0
+alter vrst dc = $&supply
+tran 10n $&tstop 0 10n
+let vout = v(outp) - v(outn)
+wrdata hd3_code0.dat vout
+
+* code 15
+alter vt0 dc = $&supply
+alter vt1 dc = $&supply
+alter vt2 dc = $&supply
+alter vt3 dc = $&supply
+tran 10n $&tstop 0 10n
+let vout = v(outp) - v(outn)
+wrdata hd3_code15.dat vout
 .endc
 .end

@@ -1,4 +1,4 @@
-* filter_noise: input-referred noise of the filter at the default code
+* filter_noise: input-referred noise of the filter at codes 8, 0 and 15
 .include $ROOT/spice/itaki_core.spice
 .include $ROOT/spice/itaki_filter.spice
 .options sparse
@@ -14,6 +14,7 @@ vin sp cmin dc 0 ac 1
 rsp sp inp {rsrc}
 rsn cmin inn {rsrc}
 
+* reset held low selects code 8, then the control block releases it at codes 0 and 15
 vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
@@ -25,12 +26,33 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 * a dec sweep stops at the last point under its end, so we run past fnoise_hi
-.noise v(outp,outn) vin dec 20 {fnoise_lo} {2*fnoise_hi}
+.csparam noise_start = {fnoise_lo}
+.csparam noise_stop = {2*fnoise_hi}
 
+* Each noise analysis leaves a spectrum plot and a totals plot, so the spectra are noise1,
+* noise3 and noise5.
 .control
 set num_threads=1
-run
+let supply = @vdd[dc]
+
+* code 8
+noise v(outp,outn) vin dec 20 $&noise_start $&noise_stop
 setplot noise1
 wrdata noise.dat inoise_spectrum
+
+* code 0
+alter vrst dc = $&supply
+noise v(outp,outn) vin dec 20 $&noise_start $&noise_stop
+setplot noise3
+wrdata noise_code0.dat inoise_spectrum
+
+* code 15
+alter vt0 dc = $&supply
+alter vt1 dc = $&supply
+alter vt2 dc = $&supply
+alter vt3 dc = $&supply
+noise v(outp,outn) vin dec 20 $&noise_start $&noise_stop
+setplot noise5
+wrdata noise_code15.dat inoise_spectrum
 .endc
 .end

@@ -13,12 +13,13 @@ vsn sn 0 sin({vcm} {vout_pp/4} {fhd3} 0 0 180)
 rsp sp inp {rsrc}
 rsn sn inn {rsrc}
 
-* reset released at 3 us, then the pins go from code 0 to code 7 with 2 ns edges
+* reset released at 3 us, then the pins go from code 0 to code 12 with 2 ns edges
+* Code 12 sits four taps above the reset code, so a dead decoder, hold or mux leaves vb off its tap.
 vrst rst_n 0 pwl(0 0 3u 0 3.002u {vdd})
-vt0 trim0 0 pwl(0 0 4u 0 4.002u {vdd})
-vt1 trim1 0 pwl(0 0 4u 0 4.002u {vdd})
+vt0 trim0 0 0
+vt1 trim1 0 0
 vt2 trim2 0 pwl(0 0 4u 0 4.002u {vdd})
-vt3 trim3 0 0
+vt3 trim3 0 pwl(0 0 4u 0 4.002u {vdd})
 
 xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n itaki_filter
 cloadp outp 0 0.5p
@@ -27,11 +28,12 @@ cloadn outn 0 0.5p
 .tran 10n {20/fhd3} 0 10n
 .csparam window_start = {15/fhd3}
 .csparam window_stop = {20/fhd3}
+.csparam last_period = {19/fhd3}
 
 * gain over the last five periods, well after the code change
 .control
 set num_threads=1
-save outp outn sp sn
+save outp outn sp sn xf.vb xf.xcore.xvbgen.tap12
 run
 let vout = v(outp) - v(outn)
 let vin = v(sp) - v(sn)
@@ -39,5 +41,11 @@ meas tran vout_pp pp vout from=$&window_start to=$&window_stop
 meas tran vin_pp pp vin from=$&window_start to=$&window_stop
 let gain_db = db(vout_pp / vin_pp)
 print gain_db
+
+* vb against the tap of code 12 over the last period
+meas tran vb_end avg v(xf.vb) from=$&last_period to=$&window_stop
+meas tran tap_end avg v(xf.xcore.xvbgen.tap12) from=$&last_period to=$&window_stop
+let vb_tap_mv = 1000 * abs(vb_end - tap_end)
+print vb_tap_mv
 .endc
 .end

@@ -21,10 +21,37 @@ def trimmed(netlist_text, name, workdir, settings):
                                vcm=settings["vcm"], rsrc=settings["rsrc"], temp=settings["temp"])
     result = run_search(deck, workdir / name, filter_bench.TRIM_SOURCES, settings["vdd"],
                         settings["ftone"], ota_bench.READING,
-                        after=ota_bench.rejection_lines(settings["ftone"], settings["fhigh"]))
+                        after=ota_bench.rejection_lines(settings["ftone"], settings["fhigh"]),
+                        extras=ota_bench.PARTS)
     cm_gain = filter_bench.parse_gain(result.output, "ota_cm_ftone")
     check_reapplied(result.readings, result.code, cm_gain)
+    ota_bench.check_parts(result.readings, result.parts["inphase"], result.parts["quadrature"])
     return result, ota_bench.rejections(result.output)
+
+
+def null_figures(side, result):
+    """Open end, quadrature crossing and depth of one side, with the parts at every code on stderr."""
+    inphase, quadrature = result.parts["inphase"], result.parts["quadrature"]
+    for code in range(len(result.readings)):
+        print(f"side {side} code {code:2d}: in-phase {inphase[code]:+.4e} A/V, "
+              f"quadrature {quadrature[code]:+.4e} A/V, CM-to-DM {result.readings[code]:.4e} A/V",
+              file=sys.stderr)
+
+    figures = {"open_end": result.open_end}
+    crossings = ota_bench.sign_changes(quadrature)
+    crossing = ota_bench.crossing_near(crossings, result.code)
+    if crossing is None:
+        sign = "positive" if quadrature[0] > 0 else "negative"
+        print(f"side {side}: the quadrature part stays {sign} from code 0 to 15 "
+              "and never changes sign, so no crossing code is given", file=sys.stderr)
+    else:
+        if len(crossings) > 1:
+            listed = ", ".join(f"{value:.2f}" for value in crossings)
+            print(f"side {side}: the quadrature part changes sign at codes {listed}; "
+                  f"the one nearest code {result.code} is given", file=sys.stderr)
+        figures["quad_cross"] = crossing
+    figures["depth_db"] = ota_bench.depth_db(result.readings)
+    return figures
 
 
 def main():
@@ -52,9 +79,9 @@ def main():
                 "rej100": rejection["fhigh"],
                 "code_nocc": bare_result.code,
                 "rej30_nocc": bare_rejection["ftone"],
+                **null_figures(side, result),
             }
-            for code, value in enumerate(result.readings):
-                print(f"side {side} code {code:2d}: CM-to-DM {value:.4e} A/V", file=sys.stderr)
+        depth = ota_bench.least_depth(values["depth_db"] for values in figures.values())
     except (BenchError, NetlistError, TrimError) as error:
         print(f"ota_trim: {error}", file=sys.stderr)
         return 1
@@ -69,6 +96,7 @@ def main():
     print(f"rej100_db = {min(v['rej100'] for v in figures.values()):.3f}")
     print(f"cc_gain_db = {min(v['rej30'] - v['rej30_nocc'] for v in figures.values()):.3f}")
     print(f"code = {ota_bench.worst_code(v['code'] for v in figures.values())}")
+    print(f"depth_db = {depth:.3f}")
     return 0
 
 

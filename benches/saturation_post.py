@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Prints whether every folding device of the four OTAs is saturated."""
+"""Saturation margins of the OTAs' pair, tail, CMFB tail and folding devices at codes 0, 8 and 15."""
 
 import sys
 from pathlib import Path

@@ -7,6 +7,9 @@ from pathlib import Path
 
 TRIM_SOURCES = ("vtrim0", "vtrim1", "vtrim2", "vtrim3")
 READING = "mag(v(outp)-v(outn))"
+VB_NODE = "xf.vb"
+TAP_NODE = "xf.xcore.xvbgen.tap{code}"
+CODES = 16
 LOAD = 0.5e-12
 PARENTS = ("spice/itaki_core.spice", "spice/itaki_filter.spice")
 
@@ -173,3 +176,87 @@ def rejection_db(dm_gain, cm_gain):
         if not (math.isfinite(value) and value > 0):
             raise BenchError(f"{name} {value} must be finite and above zero")
     return 20 * math.log10(dm_gain / cm_gain)
+
+
+def tap_lines():
+    """Control lines that print v(vb) and every tap of the string at the operating point."""
+    lines = ["op", f"let vb_op = v({VB_NODE})", "print vb_op"]
+    for code in range(CODES):
+        lines += [f"let tap_op_{code} = v({TAP_NODE.format(code=code)})", f"print tap_op_{code}"]
+    return lines
+
+
+def parse_value(output, name):
+    """One finite value printed as "name = number", of either sign."""
+    matches = re.findall(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
+    if len(matches) != 1:
+        raise BenchError(f"{len(matches)} values of {name}, 1 expected")
+    try:
+        value = float(matches[0])
+    except ValueError:
+        raise BenchError(f"{name} {matches[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} {value} is not finite")
+    return value
+
+
+def vb_tap_mv(output, code):
+    """|v(vb) - v(tap of code)| in mV from the lines that tap_lines printed."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise BenchError(f"{code!r} is not a trim code")
+    taps = [parse_value(output, f"tap_op_{index}") for index in range(CODES)]
+    return 1e3 * abs(parse_value(output, "vb_op") - taps[code])
+
+
+def sample_netlist(title, header, library, netlists):
+    """One file that holds the corner header and the netlists in full, in the order a bench includes them.
+
+    The kit's standard-cell library stays an include line. Everything else is
+    copied, so the file still reproduces the mismatch draw after the run
+    folder is emptied.
+    """
+    if "\n" in title:
+        raise BenchError("the title must be one line")
+    lines = [f"* {title}", Path(header).read_text().rstrip(), f".include {library}"]
+    for path in netlists:
+        lines += ["", Path(path).read_text().rstrip()]
+    return "\n".join(lines) + "\n"
+
+
+def carried_settings(paths):
+    """Temperature, supply and drive that netlists set for themselves, or {} when none has a .temp line.
+
+    A recorded mismatch sample holds its corner header, so its .temp and
+    .param lines decide the run. Only the top level of each file is read.
+    """
+    temps, params = set(), {}
+    for path in paths:
+        for line in Path(path).read_text(errors="replace").splitlines():
+            match = re.fullmatch(r"\s*\.temp\s+(\S+)\s*", line, re.IGNORECASE)
+            if match:
+                temps.add(match.group(1))
+            match = re.fullmatch(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*", line, re.IGNORECASE)
+            if match:
+                params.setdefault(match.group(1).lower(), set()).add(match.group(2))
+    if not temps:
+        return {}
+    if len(temps) > 1:
+        raise BenchError(f"the netlists set {len(temps)} temperatures")
+    if "vdd" not in params:
+        raise BenchError("the netlists set a temperature but no .param vdd")
+
+    settings = {"temp": temps.pop()}
+    for name, default in (("vdd", None), ("vcm", 0.55), ("rsrc", 50.0)):
+        values = params.get(name, {default})
+        if len(values) > 1:
+            raise BenchError(f"the netlists set {len(values)} values of {name}")
+        settings[name] = values.pop()
+    for name, text in settings.items():
+        try:
+            value = float(text)
+        except (TypeError, ValueError):
+            raise BenchError(f"{name} {text!r} in the netlist is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} {text!r} in the netlist is not finite")
+        settings[name] = value
+    return settings

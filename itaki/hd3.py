@@ -10,7 +10,9 @@ import numpy as np
 PERIODS = 10
 ORDER = 7
 POINTS_PER_PERIOD = 50
-RECORD = "hd3.dat"
+
+# records of filter_hd3 by trim code, and the suffix of each code's figures
+RECORDS = {8: ("hd3.dat", ""), 0: ("hd3_code0.dat", "_code0"), 15: ("hd3_code15.dat", "_code15")}
 
 
 def read_wrdata(path):
@@ -138,16 +140,21 @@ def environment_float(environ, name):
 
 def main(environ=None):
     environ = os.environ if environ is None else environ
+    lines = []
     try:
         folder = environ.get("SIGNOFF_DIR")
         if not folder:
             raise ValueError("SIGNOFF_DIR is not set")
         frequency = environment_float(environ, "SIGNOFF_FHD3")
-        time, value = read_record(Path(folder) / RECORD)
-        hd3_dbc, vout_pp = measure(time, value, frequency)
+        for name, suffix in RECORDS.values():
+            path = Path(folder) / name
+            try:
+                hd3_dbc, vout_pp = measure(*read_record(path), frequency)
+            except ValueError as error:
+                raise ValueError(f"{name}: {error}") from None
+            lines += [f"hd3{suffix}_dbc = {hd3_dbc:.3f}", f"vout_pp{suffix}_meas = {vout_pp:.6g}"]
     except (OSError, ValueError) as error:
         print(f"hd3: {error}", file=sys.stderr)
         return 1
-    print(f"hd3_dbc = {hd3_dbc:.3f}")
-    print(f"vout_pp_meas = {vout_pp:.6g}")
+    print("\n".join(lines))
     return 0

@@ -229,15 +229,38 @@ def scaled(match, fraction, added, keys):
 
 
 def remove_cc(text):
-    """Copy without the two cap_mim_m3_1 of subckt ota that touch inp or inn."""
+    """Copy without the two Cc of subckt ota.
+
+    A Cc is a cap_mim_m3_1 on inp or inn, or one from cs whose other plate
+    reaches inp or inn through a single resistor. The resistor stays behind,
+    open at its far end.
+    """
     lines = text.splitlines(keepends=True)
     _, body = cell_body(split_statements(lines))
     gates = set(GATES.values())
-    found = [s for s in body if s.model == CAP_MODEL and set(s.nodes) & gates]
+    series = {}
+    for statement in body:
+        if "res_" in statement.model and len(statement.nodes) >= 2:
+            ends = set(statement.nodes[:2])
+            for gate in ends & gates:
+                for node in ends - gates:
+                    series.setdefault(node, set()).add(gate)
+
+    found, touched = [], []
+    for statement in body:
+        if statement.model != CAP_MODEL:
+            continue
+        direct = set(statement.nodes) & gates
+        through = set()
+        if "cs" in statement.nodes:
+            for node in statement.nodes:
+                through |= series.get(node, set())
+        if direct or through:
+            found.append(statement)
+            touched.append(direct | through)
     if len(found) != 2:
         names = ", ".join(s.name for s in found) or "none"
         raise NetlistError(f"expected 2 {CAP_MODEL} on inp or inn in subckt {CELL}, found {names}")
-    touched = [set(s.nodes) & gates for s in found]
     if touched[0] | touched[1] != gates or any(len(t) != 1 for t in touched):
         raise NetlistError(f"{found[0].name} and {found[1].name} are not one Cc on each of inp and inn")
     dropped = {i for statement in found for i in statement.lines}

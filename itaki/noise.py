@@ -9,8 +9,10 @@ import numpy as np
 
 from itaki.hd3 import environment_float, read_wrdata
 
-RECORD = "noise.dat"
 MINIMUM_POINTS = 3
+
+# records of filter_noise by trim code
+RECORDS = {8: "noise.dat", 0: "noise_code0.dat", 15: "noise_code15.dat"}
 
 
 def read_spectrum(path):
@@ -113,11 +115,19 @@ def main(environ=None):
             raise ValueError("SIGNOFF_DIR is not set")
         low = environment_float(environ, "SIGNOFF_FNOISE_LO")
         high = environment_float(environ, "SIGNOFF_FNOISE_HI")
-        frequency, density = read_spectrum(Path(folder) / RECORD)
-        figures = measure(frequency, density, low, high)
+        by_code = {}
+        for code, name in RECORDS.items():
+            try:
+                by_code[code] = measure(*read_spectrum(Path(folder) / name), low, high)
+            except ValueError as error:
+                raise ValueError(f"{name}: {error}") from None
     except (OSError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+
+    # every part at the default code, the total at both ends of the range
+    for name, value in by_code[8].items():
         print(f"{name} = {value:.4g}")
+    for code in (0, 15):
+        print(f"in_code{code}_uvrms = {by_code[code]['in_uvrms']:.4g}")
     return 0

@@ -3,8 +3,10 @@
 import math
 
 from itaki.filter_bench import BenchError, parse_gain, rejection_db, supply_and_drive
+from itaki.trim import CODES, TrimError, select_code
 
 READING = "mag(i(vop)-i(von))"
+PARTS = {"inphase": "real(i(vop)-i(von))", "quadrature": "imag(i(vop)-i(von))"}
 SELECTS = " ".join(f"sel{code}" for code in range(16)) + " " + " ".join(
     f"seln{code}" for code in range(16))
 
@@ -31,7 +33,7 @@ def testbench(header, includes, vdd, vcm, rsrc, temp):
         "",
         "* the OTA with its real neighbours",
         f"xdec trim0 trim1 trim2 trim3 rst_n {SELECTS} vdd vss trim_decoder",
-        "xbias vdd vss ib1 ib2 ib3 ib4 ibs ibr rdy bias",
+        "xbias vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 seln9 seln10 seln11 seln12 seln13 seln14 seln15 ib1 ib2 ib3 ib4 ibs ibr rdy bias",
         f"xvbgen vdd vss vcm {SELECTS} ibs ibr rdy vb vb vbgen",
         "xdut vdd vss inp inn outp outn vb vcm ib1 outp outn ota",
         "",
@@ -76,3 +78,79 @@ def worst_code(codes):
         if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 15:
             raise BenchError(f"{code!r} is not a trim code")
     return max(codes, key=lambda code: (abs(code - 7.5), code))
+
+
+def _series(values, name):
+    values = list(values)
+    if len(values) != CODES:
+        raise BenchError(f"{len(values)} values of the {name}, {CODES} expected")
+    for code, value in enumerate(values):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"code {code}: {name} {value!r} is not a finite number")
+    return values
+
+
+def check_parts(readings, inphase, quadrature):
+    """The two parts at each code must give that code's reading as their magnitude."""
+    readings = _series(readings, "reading")
+    inphase, quadrature = _series(inphase, "in-phase part"), _series(quadrature, "quadrature part")
+    for code, (value, real, imaginary) in enumerate(zip(readings, inphase, quadrature)):
+        if not math.isclose(math.hypot(real, imaginary), value, rel_tol=1e-6, abs_tol=1e-30):
+            raise BenchError(f"code {code}: parts {real:.6g}, {imaginary:.6g} do not make "
+                             f"the reading {value:.6g}")
+
+
+def sign_changes(quadrature):
+    """Every fractional code where the quadrature part crosses or touches zero, in rising order.
+
+    Between two codes of opposite sign the crossing is interpolated linearly.
+    A part of exactly zero counts at its own code.
+    """
+    values = _series(quadrature, "quadrature part")
+    crossings = []
+    for code in range(CODES - 1):
+        low, high = values[code], values[code + 1]
+        if low == 0:
+            crossings.append(float(code))
+        elif low * high < 0:
+            crossings.append(code + low / (low - high))
+    if values[-1] == 0:
+        crossings.append(float(CODES - 1))
+    return crossings
+
+
+def crossing_near(crossings, code):
+    """The crossing nearest the kept code, the higher one on an equal distance; None when there is none."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise BenchError(f"{code!r} is not a trim code")
+    crossings = list(crossings)
+    for value in crossings:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value <= CODES - 1:
+            raise BenchError(f"crossing {value!r} is not a code in the range")
+    if not crossings:
+        return None
+    return min(crossings, key=lambda value: (abs(value - code), -value))
+
+
+def depth_db(readings):
+    """Largest of the 16 readings over the kept one, in dB."""
+    try:
+        code = select_code(readings)
+    except TrimError as error:
+        raise BenchError(str(error)) from None
+    if readings[code] == 0:
+        raise BenchError(f"the reading at kept code {code} is zero, so the depth has no value")
+    return 20 * math.log10(max(readings) / readings[code])
+
+
+def least_depth(depths):
+    """The shallower of the sides' depths, which decides the bench."""
+    depths = list(depths)
+    if not depths:
+        raise BenchError("no depths")
+    for value in depths:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"depth {value!r} is not a finite number")
+        if value < 0:
+            raise BenchError(f"depth {value} is below zero")
+    return min(depths)

@@ -1,4 +1,4 @@
-"""Saturation margin of the OTAs' folding devices, from ngspice's `show` table."""
+"""Saturation margins of the OTAs' pair, tail, CMFB tail and folding devices, from ngspice's `show` tables."""
 
 import math
 import os
@@ -6,9 +6,22 @@ import re
 import sys
 from pathlib import Path
 
-# folding sinks, CMFB-steered sinks, NMOS cascodes, PMOS sources and cascodes
-FOLDING = re.compile(r"\.x(sf|sc|nc|tp|cp)[pn]\d+\.")
+# Each pattern must match inside one of the four OTAs (xg1 to xg4).
+GROUPS = {
+    "pair": re.compile(r"\.xg\d+\.xp[ab]\d+(?=[.:]|$)"),
+    "tail": re.compile(r"\.xg\d+\.xtl\d+(?=[.:]|$)"),
+    "cmfb_tail": re.compile(r"\.xg\d+\.xcm\.xt[ab](?=[.:]|$)"),
+    # folding sinks, CMFB-steered sinks, NMOS cascodes, PMOS sources and cascodes
+    "folding": re.compile(r"\.xg\d+\.x(sf|sc|nc|tp|cp)[pn]\d+(?=[.:]|$)"),
+}
+
+# the operating points that filter_ac writes, by trim code
+TABLES = {8: "devices.txt", 0: "devices_code0.txt", 15: "devices_code15.txt"}
+
 QUANTITIES = ("vds", "vdsat")
+
+# model family, e.g. "BSIM4v5: Berkeley Short Channel IGFET Model-4"
+HEADING = re.compile(r"^\s*\w+: .*\bmodel\b", re.IGNORECASE)
 
 
 class SaturationError(Exception):
@@ -16,41 +29,89 @@ class SaturationError(Exception):
 
 
 def read_show(text):
-    """Device name to {vds, vdsat} from the blocks that `show m : vds vdsat` prints."""
-    devices = {}
-    names = None
+    """(name, {vds, vdsat}) of every device in the blocks that `show m : vds vdsat` prints.
+
+    ngspice cuts every column to 21 characters, so m.xf.xcore.xg1.xcm.xta.msky130... and
+    its xtb twin print the same device name. The model column starts with the instance
+    path without the "m.", so we take the name from it, up to the colon, where it has one.
+    """
+    devices = []
+    block = None
+
+    def close(block):
+        if block is None:
+            return
+        missing = [quantity for quantity in QUANTITIES if quantity not in block["values"]]
+        if missing:
+            raise SaturationError(f"{block['names'][0]}: no {', '.join(missing)}")
+        for index, name in enumerate(block["names"]):
+            values = {quantity: block["values"][quantity][index] for quantity in QUANTITIES}
+            devices.append((name, values))
+
     for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
-        if fields[0] == "device":
-            names = fields[1:]
+        key = fields[0]
+        if key == "device":
+            close(block)
+            block = {"names": fields[1:], "values": {}}
             continue
-        if fields[0] in QUANTITIES:
-            if names is None or len(fields) != len(names) + 1:
-                raise SaturationError(f"unparsed line: {line.strip()!r}")
-            for name, text_value in zip(names, fields[1:]):
-                try:
-                    value = float(text_value)
-                except ValueError:
-                    raise SaturationError(f"{name}: {fields[0]} {text_value!r} is no number") from None
-                if not math.isfinite(value):
-                    raise SaturationError(f"{name}: {fields[0]} is {value}")
-                devices.setdefault(name, {})[fields[0]] = value
-    for name, values in devices.items():
-        missing = [quantity for quantity in QUANTITIES if quantity not in values]
-        if missing:
-            raise SaturationError(f"{name}: no {', '.join(missing)}")
+        if HEADING.match(line) and key.lower() not in ("error:", "warning:", "note:"):
+            continue
+        if block is None or len(fields) != len(block["names"]) + 1:
+            raise SaturationError(f"unparsed line: {line.strip()!r}")
+        if key == "model":
+            block["names"] = [
+                model.split(":")[0] if ":" in model else name
+                for name, model in zip(block["names"], fields[1:])
+            ]
+            continue
+        if key not in QUANTITIES or key in block["values"]:
+            raise SaturationError(f"unparsed line: {line.strip()!r}")
+        numbers = []
+        for name, text_value in zip(block["names"], fields[1:]):
+            try:
+                value = float(text_value)
+            except ValueError:
+                raise SaturationError(f"{name}: {key} {text_value!r} is no number") from None
+            if not math.isfinite(value):
+                raise SaturationError(f"{name}: {key} is {value}")
+            numbers.append(value)
+        block["values"][key] = numbers
+    close(block)
     return devices
 
 
-def folding_margins(devices):
-    """|Vds| - Vdsat in volts for every folding device."""
-    margins = {name: abs(values["vds"]) - abs(values["vdsat"])
-               for name, values in devices.items() if FOLDING.search(name)}
-    if not margins:
-        raise SaturationError("no folding device in the table")
-    return margins
+def group_margins(devices):
+    """Group to a list of (|Vds| - Vdsat in volts, name); every group must hold a device."""
+    groups = {group: [] for group in GROUPS}
+    for name, values in devices:
+        for group, pattern in GROUPS.items():
+            if pattern.search(name):
+                groups[group].append((abs(values["vds"]) - abs(values["vdsat"]), name))
+                break
+    empty = [group for group, margins in groups.items() if not margins]
+    if empty:
+        raise SaturationError(f"no {', '.join(empty)} device in the table")
+    return groups
+
+
+def summarise(tables):
+    """Per group over every code: least margin, its device and code, and the most devices
+    out of saturation at any one code."""
+    by_code = {code: group_margins(devices) for code, devices in tables.items()}
+    summary = {}
+    for group in GROUPS:
+        counts = {code: len(groups[group]) for code, groups in by_code.items()}
+        if len(set(counts.values())) != 1:
+            raise SaturationError(f"{group}: device counts differ between codes {counts}")
+        points = [(margin, code, name) for code, groups in by_code.items() for margin, name in groups[group]]
+        margin, code, name = min(points)
+        unsaturated = max(sum(1 for value, _ in groups[group] if value <= 0) for groups in by_code.values())
+        summary[group] = {"margin": margin, "device": name, "code": code,
+                          "unsaturated": unsaturated, "devices": next(iter(counts.values()))}
+    return summary
 
 
 def main(environ=None):
@@ -59,17 +120,20 @@ def main(environ=None):
     if not folder:
         print("saturation: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    path = Path(folder) / "devices.txt"
     try:
-        margins = folding_margins(read_show(path.read_text()))
+        tables = {code: read_show((Path(folder) / name).read_text()) for code, name in TABLES.items()}
+        summary = summarise(tables)
     except (OSError, SaturationError) as error:
         print(f"saturation: {error}", file=sys.stderr)
         return 1
-    worst = min(margins, key=lambda name: (margins[name], name))
-    print(f"folding_devices = {len(margins)}")
-    print(f"folding_unsaturated = {sum(1 for value in margins.values() if value <= 0)}")
-    print(f"folding_margin_mv = {1000 * margins[worst]:.1f}")
-    print(f"worst folding device: {worst}", file=sys.stderr)
+
+    for group, figures in summary.items():
+        print(f"{group}_margin_mv = {1000 * figures['margin']:.1f}")
+        print(f"{group}_unsaturated = {figures['unsaturated']}")
+    print(f"unsaturated = {sum(figures['unsaturated'] for figures in summary.values())}")
+    for group, figures in summary.items():
+        print(f"{group}: {figures['devices']} devices, least margin in {figures['device']}"
+              f" at code {figures['code']}", file=sys.stderr)
     return 0
 
 

@@ -21,14 +21,14 @@ LOG_FILE = "trim_search.log"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?i:nan|inf)"
-READING_LINE = re.compile(rf"trim_reading_(\d+) = ({NUMBER})")
+SERIES_LINE = re.compile(rf"trim_([a-z]+)_(\d+) = ({NUMBER})")
 KEPT_LINE = re.compile(rf"trim_kept = ({NUMBER})")
 BEGIN = "trim_search_begin"
 END = "trim_search_end"
 
 # ngspice reports most failures on a line of its own and still exits 0
 FAILURE = re.compile(
-    r"^\s*error\b|simulation\(s\) aborted|^\s*doanalyses:|warning from checkvalid|\bfatal\b",
+    r"^[ \t]*error\b|simulation\(s\) aborted|^[ \t]*doanalyses:|warning from checkvalid|\bfatal\b",
     re.IGNORECASE | re.MULTILINE,
 )
 
@@ -41,6 +41,8 @@ class SearchResult(NamedTuple):
     readings: list
     code: int
     output: str
+    open_end: int
+    parts: dict
 
 
 def search_order():
@@ -73,6 +75,20 @@ def select_code(readings):
     return min(search_order(), key=lambda code: readings[code])
 
 
+def open_end(readings):
+    """1 when the kept code is 0 or 15 and the readings still fall over the last two steps toward it.
+
+    The null then lies beyond that end of the range. A flat or rising step
+    next to the end, or any kept code from 1 to 14, gives 0.
+    """
+    code = select_code(readings)
+    if code == 0:
+        return int(readings[2] > readings[1] > readings[0])
+    if code == CODES - 1:
+        return int(readings[CODES - 3] > readings[CODES - 2] > readings[CODES - 1])
+    return 0
+
+
 def check_reapplied(readings, code, reading):
     """The reading taken again at the kept code must be that code's own.
 
@@ -90,8 +106,14 @@ def check_reapplied(readings, code, reading):
                         f"{readings[code]:.6g} (nearest: code {nearest})")
 
 
-def parse_readings(text):
-    """Readings for codes 0 to 15 from the block that the search deck writes."""
+def parse_series(text, labels=()):
+    """Per-code values from the block that the search deck writes.
+
+    Returns the readings under "reading" and one list for each extra label.
+    A reading may parse as nan or below zero and is refused by select_code
+    later, but an extra value must be finite here.
+    """
+    names = ("reading", *labels)
     lines = [line.strip() for line in text.splitlines()]
     if lines.count(BEGIN) != 1 or lines.count(END) != 1:
         raise TrimError("reading block markers missing or repeated")
@@ -99,22 +121,30 @@ def parse_readings(text):
     if stop < start:
         raise TrimError("reading block ends before it begins")
 
-    readings = {}
+    values = {name: {} for name in names}
     for line in lines[start + 1:stop]:
-        match = READING_LINE.fullmatch(line)
-        if not match:
+        match = SERIES_LINE.fullmatch(line)
+        if not match or match.group(1) not in values:
             raise TrimError(f"unparsed line in the reading block: {line!r}")
-        code, value = int(match.group(1)), float(match.group(2))
+        name, code, value = match.group(1), int(match.group(2)), float(match.group(3))
         if code >= CODES:
             raise TrimError(f"code {code} out of range")
-        if code in readings:
-            raise TrimError(f"code {code} read twice")
-        readings[code] = value
+        if code in values[name]:
+            raise TrimError(f"code {code} read twice ({name})")
+        if name != "reading" and not math.isfinite(value):
+            raise TrimError(f"code {code}: {name} {value} is not finite")
+        values[name][code] = value
 
-    missing = [code for code in range(CODES) if code not in readings]
-    if missing:
-        raise TrimError(f"no reading for code {', '.join(map(str, missing))}")
-    return [readings[code] for code in range(CODES)]
+    for name, series in values.items():
+        missing = [code for code in range(CODES) if code not in series]
+        if missing:
+            raise TrimError(f"no {name} for code {', '.join(map(str, missing))}")
+    return {name: [series[code] for code in range(CODES)] for name, series in values.items()}
+
+
+def parse_readings(text):
+    """Readings for codes 0 to 15 from a block that holds nothing else."""
+    return parse_series(text)["reading"]
 
 
 def parse_kept_code(text):
@@ -134,6 +164,16 @@ def _check_name(name, what):
         raise TrimError(f"{what} {name!r} is not a plain name")
 
 
+def _check_extras(extras):
+    extras = dict(extras or {})
+    for label, expression in extras.items():
+        if not isinstance(label, str) or not re.fullmatch(r"[a-z]+", label) or label == "reading":
+            raise TrimError(f"extra label {label!r} must be lower-case letters other than 'reading'")
+        if not isinstance(expression, str) or not expression.strip() or "\n" in expression:
+            raise TrimError(f"the expression for {label} must be one non-empty line")
+    return extras
+
+
 def _check_positive(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise TrimError(f"{what} {value!r} is not a number")
@@ -147,15 +187,16 @@ def _code_levels(trim_sources, vdd, code):
 
 
 def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
-                      readings_file=READINGS_FILE):
+                      readings_file=READINGS_FILE, extras=None):
     """The DUT deck with a control block that steps every code and applies the least one again.
 
     dut_deck has no control block of its own, and trim_sources names the
     voltage sources of trim bits 0 to 3. A bit is high at vdd and low at 0 V.
     Each code is followed by a single-frequency AC analysis at freq, and the
-    reading is reading_expr evaluated on it. The lines in after run once the
-    kept code is applied again, so a bench can measure at that code in the
-    same run.
+    reading is reading_expr evaluated on it. Each entry of extras (label to
+    expression) is evaluated on the same analysis and written beside the
+    reading. The lines in after run once the kept code is applied again, so a
+    bench can measure at that code in the same run.
     """
     trim_sources = list(trim_sources)
     if len(trim_sources) != 4:
@@ -170,6 +211,7 @@ def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
     if any(not isinstance(line, str) or "\n" in line for line in after):
         raise TrimError("every extra control line must be one line of text")
     _check_name(readings_file, "readings file")
+    extras = _check_extras(extras)
 
     body = dut_deck.rstrip().splitlines()
     if any(line.strip().lower().startswith(".control") for line in body):
@@ -191,8 +233,11 @@ def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
             f"ac lin 1 {freq:.9g} {freq:.9g}",
             f"let trim_reading_{code} = {reading_expr}",
             f"print trim_reading_{code} >> {readings_file}",
-            f'set trim_plot_{code} = "$curplot"',
         ]
+        for label, expression in extras.items():
+            control += [f"let trim_{label}_{code} = {expression}",
+                        f"print trim_{label}_{code} >> {readings_file}"]
+        control.append(f'set trim_plot_{code} = "$curplot"')
     control.append(f"echo {END} >> {readings_file}")
 
     # pick the least reading in the same order as select_code
@@ -222,8 +267,11 @@ def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
 
 
 def run_search(deck_text, workdir, trim_sources, vdd, freq, reading_expr, after=(),
-               ngspice="ngspice"):
-    """Run the search in workdir and return the 16 readings, the kept code and ngspice's output.
+               ngspice="ngspice", extras=None):
+    """Run the search in workdir and return the readings, the kept code and ngspice's output.
+
+    The result also holds the open-end figure of the readings and, under
+    parts, the 16 values of each extra expression.
 
     Raises TrimError when ngspice fails, reports an error, or leaves readings
     that are missing or garbled. The output holds stdout and stderr, where the
@@ -231,7 +279,9 @@ def run_search(deck_text, workdir, trim_sources, vdd, freq, reading_expr, after=
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    deck = build_search_deck(deck_text, trim_sources, vdd, freq, reading_expr, after)
+    deck = build_search_deck(deck_text, trim_sources, vdd, freq, reading_expr, after,
+                             extras=extras)
+    labels = tuple(_check_extras(extras))
     (workdir / DECK_FILE).write_text(deck)
     readings_path = workdir / READINGS_FILE
     readings_path.unlink(missing_ok=True)
@@ -262,11 +312,12 @@ def run_search(deck_text, workdir, trim_sources, vdd, freq, reading_expr, after=
         raise TrimError(f"ngspice wrote no readings (see {workdir / LOG_FILE})")
 
     text = readings_path.read_text()
-    readings = parse_readings(text)
+    series = parse_series(text, labels)
+    readings = series.pop("reading")
     code = select_code(readings)
     if parse_kept_code(text) != code:
         raise TrimError(f"ngspice applied code {parse_kept_code(text)}, the search keeps {code}")
-    return SearchResult(readings, code, output)
+    return SearchResult(readings, code, output, open_end(readings), series)
 
 
 def main(argv=None):
@@ -275,11 +326,11 @@ def main(argv=None):
     parser.add_argument("--netlist", nargs="+", required=True,
                         help="SPICE files with the cells (and the parents, if they are in them)")
     parser.add_argument("--ftone", type=float, default=30e6)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float, default=27.0)
-    parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--vcm", type=float, default=0.55)
-    parser.add_argument("--rsrc", type=float, default=50.0)
+    parser.add_argument("--corner", help="kit model section (default tt)")
+    parser.add_argument("--temp", type=float, help="default 27")
+    parser.add_argument("--vdd", type=float, help="default 1.8")
+    parser.add_argument("--vcm", type=float, help="default 0.55")
+    parser.add_argument("--rsrc", type=float, help="default 50")
     parser.add_argument("--workdir", default=str(root / "build" / "trim"))
     args = parser.parse_args(argv)
 
@@ -289,25 +340,51 @@ def main(argv=None):
         if missing:
             raise TrimError(f"missing netlist {', '.join(missing)}")
         includes += filter_bench.parents_missing_from(includes, root)
-        header = filter_bench.kit_header(args.corner)
-        deck = filter_bench.testbench(header, includes, vdd=args.vdd, vcm=args.vcm,
-                                      rsrc=args.rsrc, temp=args.temp)
+
+        # A recorded mismatch sample brings its own models, seed, temperature and supply.
+        carried = filter_bench.carried_settings(includes)
+        given = {name: getattr(args, name) for name in ("corner", "temp", "vdd", "vcm", "rsrc")}
+        if carried:
+            clashes = [f"--{name}" for name, value in given.items() if value is not None]
+            if clashes:
+                raise TrimError(f"the netlist sets its own corner, so {', '.join(clashes)} "
+                                "cannot be given")
+            settings, header = carried, ""
+            where = f"corner, seed and models of {', '.join(args.netlist)}"
+        else:
+            defaults = {"corner": "tt", "temp": 27.0, "vdd": 1.8, "vcm": 0.55, "rsrc": 50.0}
+            settings = {name: defaults[name] if value is None else value
+                        for name, value in given.items()}
+            header = filter_bench.kit_header(settings["corner"])
+            where = f"corner {settings['corner']}"
+        deck = filter_bench.testbench(header, includes, vdd=settings["vdd"], vcm=settings["vcm"],
+                                      rsrc=settings["rsrc"], temp=settings["temp"])
+
+        # ngspice draws another mismatch sample from the same seed under other
+        # .spiceinit lines, so the search folder always gets ours.
+        workdir = Path(args.workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / ".spiceinit").write_text(SPICEINIT)
+
         start = time.monotonic()
-        result = run_search(deck, args.workdir, filter_bench.TRIM_SOURCES, args.vdd,
+        result = run_search(deck, workdir, filter_bench.TRIM_SOURCES, settings["vdd"],
                             args.ftone, filter_bench.READING)
         seconds = time.monotonic() - start
     except (TrimError, filter_bench.BenchError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    print(f"CM-to-DM gain at {args.ftone:g} Hz, corner {args.corner}, {args.temp:g} C, "
-          f"vdd {args.vdd:g} V")
+    print(f"CM-to-DM gain at {args.ftone:g} Hz, {where}, {settings['temp']:g} C, "
+          f"vdd {settings['vdd']:g} V")
     print("code  gain        dB")
     for code, value in enumerate(result.readings):
         level = 20 * math.log10(value) if value > 0 else float("-inf")
         mark = "  kept" if code == result.code else ""
         print(f"{code:4d}  {value:.4e}  {level:7.2f}{mark}")
-    print(f"kept code {result.code} ({seconds:.1f} s, {args.workdir})")
+    print(f"kept code {result.code}, open_end = {result.open_end} ({seconds:.1f} s, {workdir})")
+    if result.open_end:
+        print(f"The readings still fall toward code {result.code}, so the null lies outside "
+              "the trim range.")
     return 0
 
 

@@ -5,8 +5,13 @@ FC ?= 5e6
 FTONE ?= 30e6
 DECODER_SPICE := build/rtl/trim_decoder.spice
 NETLIST ?= $(filter-out $(DECODER_SPICE),$(wildcard spice/*.spice)) $(DECODER_SPICE)
+CONFIG ?= signoff/itaki.toml
+VDD ?= 1.62
+MC_SAMPLES := 40
+MC_CORNER := $(if $(filter 1.62,$(VDD)),ss_1v62_m40)
+MC_DIR := build/mc
 
-.PHONY: decoder size trim test-python
+.PHONY: decoder size trim test-python mc
 
 decoder: $(DECODER_SPICE)
 
@@ -22,3 +27,16 @@ trim: $(filter $(DECODER_SPICE),$(NETLIST))
 
 test-python:
 	$(PYTHON) -m pytest tests -q
+
+# Mismatch samples of filter_trim, two at a time. Each seed's netlist goes to
+# build/mc/seedNN.spice, and make trim NETLIST=build/mc/seedNN.spice runs it
+# again with its own corner and seed. The summary is written even when a row
+# fails, and the exit status is then signoff's.
+mc: decoder
+	@test -n "$(MC_CORNER)" || { echo "make mc: VDD=$(VDD) has no corner (1.62 gives ss_1v62_m40)" >&2; exit 1; }
+	rm -rf $(MC_DIR)/signoff $(MC_DIR)/summary.txt $(MC_DIR)/seed*.spice
+	signoff sim $(CONFIG) filter_trim --corner $(MC_CORNER) --samples $(MC_SAMPLES) -j 2 --out $(MC_DIR)/signoff; \
+	status=$$?; \
+	$(PYTHON) -m itaki.mc --runs $(MC_DIR)/signoff --corner $(MC_CORNER) --samples $(MC_SAMPLES) --out $(MC_DIR) || exit 1; \
+	exit $$status
+

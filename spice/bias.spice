@@ -1,5 +1,5 @@
 * bias: constant-gm reference with start-up, six I0 outputs and a ready flag
-.subckt bias vdd vss ib1 ib2 ib3 ib4 ibs ibr rdy
+.subckt bias vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 seln9 seln10 seln11 seln12 seln13 seln14 seln15 ib1 ib2 ib3 ib4 ibs ibr rdy
 
 * gm-setting device
 * Two pair fingers at I0 run at the density of the six-finger pair at 3*I0, so the pairs' gm follows 1/R.
@@ -62,27 +62,76 @@ xpullupa pull vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 nf=1 as=0.145 ad=0.
 xpullupb startup vss pull vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xkick pgate startup vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.6 nf=1 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ strong enough to pull pgate a Vth down
 
+* OTA reference, I0 scaled by code
+* The body bias moves the pairs' gm by about -7 % (code 0) to +5 % (code 15) at tt, so the four OTAs
+* are fed from their own reference, which each forward code raises and each reverse code lowers. The
+* selected code's branch adds up to 12 % or removes up to 7 % of I0, 1.55 times the gm error, which is
+* what the runs at three corners needed to flatten f-3dB over the codes (doc/attempts/f3db_code.md).
+* Long L keeps the small branches above minimum width.
+xorefsinka oref ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ I0, as the main reference
+xorefsinkb oref ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xorefsinkc oref ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xorefsinkd oref ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xorefa oref oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ four units, as pmirror
+xorefb oref oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xorefc oref oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xorefd oref oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* forward codes add
+xadd0 add0 ngate vss vss sky130_fd_pr__nfet_01v8 w=3.72 l=12 nf=1 as=1.078 ad=1.078 ps=8.02 pd=8.02 $ W/L sets the share of I0
+xaddsw0 oref sel0 add0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xadd1 add1 ngate vss vss sky130_fd_pr__nfet_01v8 w=3.22 l=12 nf=1 as=0.934 ad=0.934 ps=7.02 pd=7.02
+xaddsw1 oref sel1 add1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xadd2 add2 ngate vss vss sky130_fd_pr__nfet_01v8 w=2.74 l=12 nf=1 as=0.794 ad=0.794 ps=6.06 pd=6.06
+xaddsw2 oref sel2 add2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xadd3 add3 ngate vss vss sky130_fd_pr__nfet_01v8 w=2.26 l=12 nf=1 as=0.656 ad=0.656 ps=5.10 pd=5.10
+xaddsw3 oref sel3 add3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xadd4 add4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.82 l=12 nf=1 as=0.528 ad=0.528 ps=4.22 pd=4.22
+xaddsw4 oref sel4 add4 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xadd5 add5 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.38 l=12 nf=1 as=0.401 ad=0.401 ps=3.34 pd=3.34
+xaddsw5 oref sel5 add5 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xadd6 add6 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=12 nf=1 as=0.279 ad=0.279 ps=2.51 pd=2.51
+xaddsw6 oref sel6 add6 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xadd7 add7 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=12 nf=1 as=0.134 ad=0.134 ps=1.50 pd=1.50
+xaddsw7 oref sel7 add7 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+
+* reverse codes remove
+xcut9 cut9 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.30 l=12 nf=1 as=0.376 ad=0.376 ps=3.17 pd=3.17 $ standard-Vt switches below, held off by seln high
+xcutsw9 oref seln9 cut9 vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xcut10 cut10 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.49 l=12 nf=1 as=0.721 ad=0.721 ps=5.55 pd=5.55
+xcutsw10 oref seln10 cut10 vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xcut11 cut11 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.54 l=12 nf=1 as=1.027 ad=1.027 ps=7.66 pd=7.66
+xcutsw11 oref seln11 cut11 vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xcut12 cut12 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.54 l=12 nf=1 as=1.317 ad=1.317 ps=9.66 pd=9.66
+xcutsw12 oref seln12 cut12 vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xcut13 cut13 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.44 l=12 nf=1 as=1.579 ad=1.579 ps=11.47 pd=11.47
+xcutsw13 oref seln13 cut13 vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xcut14 cut14 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.28 l=12 nf=1 as=1.821 ad=1.821 ps=13.14 pd=13.14
+xcutsw14 oref seln14 cut14 vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xcut15 cut15 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.01 l=12 nf=1 as=2.032 ad=2.032 ps=14.60 pd=14.60
+xcutsw15 oref seln15 cut15 vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 as=0.19 ad=0.19 ps=1.88 pd=1.88
+
 * output mirror, four units per I0
 xrefa pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ L=3 for output resistance, Vdsat 0.14 to 0.34 V leaves 0.4 V compliance
 xrefb pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xrefc pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xrefd pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib1a ib1 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib1b ib1 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib1c ib1 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib1d ib1 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib2a ib2 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib2b ib2 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib2c ib2 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib2d ib2 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib3a ib3 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib3b ib3 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib3c ib3 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib3d ib3 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib4a ib4 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib4b ib4 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib4c ib4 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xib4d ib4 pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib1a ib1 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib1b ib1 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib1c ib1 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib1d ib1 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib2a ib2 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib2b ib2 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib2c ib2 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib2d ib2 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib3a ib3 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib3b ib3 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib3c ib3 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib3d ib3 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib4a ib4 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib4b ib4 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib4c ib4 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xib4d ib4 oref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xibsa ibs pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xibsb ibs pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xibsc ibs pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58

@@ -36,7 +36,7 @@ xc2n5 outn vss sky130_fd_pr__cap_mim_m3_1 w=27.60 l=27.60
 xc2n6 outn vss sky130_fd_pr__cap_mim_m3_1 w=27.60 l=27.60
 
 * bias, body bias and trim
-xbias vdd vss ib1 ib2 ib3 ib4 ibs ibr rdy bias
+xbias vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 seln9 seln10 seln11 seln12 seln13 seln14 seln15 ib1 ib2 ib3 ib4 ibs ibr rdy bias
 xvbgen vdd vss vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 ibs ibr rdy vb vbs vbgen
 xdec trim0 trim1 trim2 trim3 rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 vdd vss trim_decoder
 

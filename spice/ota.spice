@@ -17,22 +17,31 @@ xpb3 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 xpb4 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb5 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* CM null capacitors
-* Cs is about twice the junction and intrinsic source capacitance, so the cap corner moves C_s / C_i less.
-* Cc is set by ota_trim runs over Cc (doc/attempts/ota_null.md): 17 um keeps the best code inside 1 to 14
-* at all three corners (3 at ff, 5 at ss, 13 at tt).
-xcca inp cs sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 589 fF
-xccb inn cs sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ mirror of xcca
-xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, makes the untrimmed quadrature term dominate
+* CM null
+* C_s = eta C_i nulls the quadrature part of the CM-to-DM current. With a pair-width imbalance the
+* wider side's own drain charge adds a term that the body bias cannot reach, and the body-bias term
+* turns by the phase of the cs node, so a plain Cc leaves a floor about as large as the untrimmed
+* reading. The series resistor gives Cc the in-phase part that lines the two up at 30 MHz, and the
+* null then has 13 to 18 dB of depth at the code the trim keeps (doc/attempts/ota_null.md).
+* Top plates are on cs, so each met3 bottom plate and its parasitic load the gate side.
+xrcca inp cca vss sky130_fd_pr__res_high_po w=0.69 l=3 $ about 2 k, its spread moves the null the way the corners need
+xrccb inn ccb vss sky130_fd_pr__res_high_po w=0.69 l=3
+xcca cs cca sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 589 fF
+xccb cs ccb sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ mirror of xcca
+xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 45 fF, the rest of C_s is the tail's drain and the pair's sources
 
 * tail, 6*I0
-* long L for a low g_ss, which sets the floor of the trimmed null
-xtl0 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit PMOS source, one I0
-xtl1 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtl2 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtl3 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtl4 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtl5 cs bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Vdsat 0.11 V at ss_1v62_m40 and g_ss 2.4 uS there, a twentieth of w C_s at 30 MHz. Its drain
+* capacitance grows as ss -40 C squeezes its Vsd, which raises C_s where eta is largest and keeps
+* the null inside the codes at all three corners.
+xnbt bt ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 into the tail's own diode
+xpdt bt bt vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ tail unit as a diode
+xtl0 cs bt vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ one I0 a finger
+xtl1 cs bt vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xtl2 cs bt vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xtl3 cs bt vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xtl4 cs bt vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xtl5 cs bt vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * bias from ib
 xnd ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit NMOS diode, takes I0
@@ -81,11 +90,4 @@ xcpn1 outn vcp tn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=
 * testbench can break the CM loop between the output and the sense.
 xcm vdd vss senp senn vcm ctl cmb cmfb
 
-* wire and well loads, estimated
-cwcs cs vss 5f
-cwfp fp vss 5f
-cwfn fn vss 5f
-cwop outp vss 10f
-cwon outn vss 10f
-cwell vb vss 50f $ pair n-well to substrate, about 20 x 15 um
 .ends ota

@@ -37,9 +37,10 @@ xdraine rdrain rdrain vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 as=1.16 ad=
 xdrainf rdrain rdrain vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * string
-* tap6 is V_R. Below it 32 units to vss give V_R (1 - j/32), above it 12 double units to the top switch give
-* V_R + i (vdd - V_R)/12. The double units balance the two segments, so the net string current into
-* V_R stays within 1.5 uA of zero against 3*I0, which moves V_R by under 10 mV.
+* tap6 is V_R. Below it 32 units to vss give V_R (1 - j/32), above it 9 double units and three of 10/3
+* to the top switch give V_R + i (vdd - V_R)/14. tap15 then stays 0.19 V under vdd at 1.62 V, 125 C,
+* where the follower can still reach it. The net string current into V_R stays within 1.5 uA of zero
+* against 3*I0, which moves V_R by under 10 mV.
 xlow0 low1 vss vss sky130_fd_pr__res_high_po w=0.69 l=41 $ 19.9 k unit, 1.9 uA at tt
 xlow1 low2 low1 vss sky130_fd_pr__res_high_po w=0.69 l=41
 xlow2 low3 low2 vss sky130_fd_pr__res_high_po w=0.69 l=41
@@ -81,9 +82,9 @@ xhigh5 tap12 tap11 vss sky130_fd_pr__res_high_po w=0.69 l=82.5
 xhigh6 tap13 tap12 vss sky130_fd_pr__res_high_po w=0.69 l=82.5
 xhigh7 tap14 tap13 vss sky130_fd_pr__res_high_po w=0.69 l=82.5
 xhigh8 tap15 tap14 vss sky130_fd_pr__res_high_po w=0.69 l=82.5
-xhigh9 high1 tap15 vss sky130_fd_pr__res_high_po w=0.69 l=82.5
-xhigh10 high2 high1 vss sky130_fd_pr__res_high_po w=0.69 l=82.5
-xhigh11 top high2 vss sky130_fd_pr__res_high_po w=0.69 l=82.5
+xhigh9 high1 tap15 vss sky130_fd_pr__res_high_po w=0.69 l=137.5 $ 5/3 of a double unit
+xhigh10 high2 high1 vss sky130_fd_pr__res_high_po w=0.69 l=137.5
+xhigh11 top high2 vss sky130_fd_pr__res_high_po w=0.69 l=137.5
 
 * one-hot mux
 xswn0 mux sel0 tap0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ L=0.6 keeps the 15 open switches' leakage small at 125 C
@@ -126,10 +127,10 @@ xinpa mirror mux tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 as=1.16 ad=1.16
 xinpb mirror mux tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xinna vb vbs tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xinnb vb vbs tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xloada mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt: pfet_01v8 needs 1.24 V of Vsg at ss_1v62_m40 and starves the input pair
-xloadb mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xouta vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xoutb vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xloada mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ lvt: pfet_01v8 needs 1.24 V of Vsg at ss_1v62_m40 and starves the input pair
+xloadb mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xouta vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ wide for a low Vdsat: code 15 sits 0.15 V under vdd at 125 C, 1.62 V
+xoutb vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * bypass, 23.6 pF (20.9 pF at the low cap corner)
 xbypass0 vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ largest allowed plate
@@ -148,16 +149,16 @@ xbypass12 vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * headroom sentinel
 * A one-finger replica at code 6 (body at its source, gate on vcm, I0/2) whose source sees the same
-* headroom as V_R. hcompare goes low once it carries 3/4 of its current, which needs vdd above
-* V_R plus the source's Vdsat. Its own well keeps it from tracking the held vb.
+* headroom as V_R. hcompare goes low once it carries a quarter of its current, which needs vdd about
+* 0.1 V short of V_R plus the source's Vdsat. A 3/4 threshold sat within 10 % of the steady current at
+* ss_1v62_m40, so mirror mismatch kept the hold on in some parts; 4:1 leaves mismatch no say.
+* Its own well keeps it from tracking the held vb.
 xhsourcea hsource pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ same units as the replica source
 xhsourceb hsource pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xsentinel hdrain vcm hsource hsource sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pair finger, pair density
 xhdrain hdrain hdrain vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same density as the replica's drain diode
 xhcopy hcompare hdrain vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1
-xhthresholda hcompare pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ half units, 3/8 of I0
-xhthresholdb hcompare pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xhthresholdc hcompare pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xhthreshold hcompare pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ half unit, I0/8
 
 * release
 * permit rises only with rdy high and hcompare low. It is a NOR whose only pull-up is an I0/4 source, and

@@ -107,9 +107,63 @@ def test_fbb_prints_each_code_tap_and_vb(tmp_path):
         assert figures[f"vb_code{code}"] == pytest.approx(0.6, abs=1e-3)
 
 
+def tracking(tmp_path, **params):
+    holders = {"G1SPIKE": "0", "G4SPIKE": "0", "TAP6SPIKE": "0"}
+    return run(tmp_path, "fbb_stub.sp", "fbb.sp", {"spike": 0.2, "track": 1, **params}, holders)
+
+
+def test_fbb_vb_on_its_tap_reads_zero(tmp_path):
+    figures = tracking(tmp_path)
+    assert figures["vb_tap_mv"] == pytest.approx(0, abs=0.1)
+    assert figures["vb_drift_mv"] == pytest.approx(0, abs=0.1)
+
+
+@pytest.mark.parametrize("first_mv, second_mv", [(30, 25), (25, 30), (-30, 25)])
+def test_fbb_vb_tap_keeps_the_largest_error(tmp_path, first_mv, second_mv):
+    figures = tracking(tmp_path, first_code=3, first_mv=first_mv, second_code=12, second_mv=second_mv)
+    assert figures["vb_tap_mv"] == pytest.approx(30, abs=0.1)
+    assert 1000 * (figures["vb_code3"] - figures["tap_code3"]) == pytest.approx(first_mv, abs=0.1)
+    assert 1000 * (figures["vb_code12"] - figures["tap_code12"]) == pytest.approx(second_mv, abs=0.1)
+
+
+def test_fbb_stuck_vb_fails_the_tap_check(tmp_path):
+    # vb held at 0.6 V while the taps run from 0.30 V (code 0) to 0.45 V
+    figures = tracking(tmp_path, track=0)
+    assert figures["vb_tap_mv"] == pytest.approx(300, abs=0.5)
+
+
+def test_fbb_slow_vb_is_caught_late_in_the_window(tmp_path):
+    # a 250 mV step into code 6 through a 3 us lag is 47 mV short after 4.99 us
+    figures = tracking(tmp_path, lag="3u")
+    assert figures["vb_tap_mv"] == pytest.approx(250 * math.exp(-4.99 / 3), rel=0.05)
+    assert figures["vb_drift_mv"] > 15
+
+
 def test_fbb_missing_node_gives_no_figure(tmp_path):
     figures = run(tmp_path, "fbb_stub.sp", "fbb.sp", replace={"vtap9 tap9": "vtap9 other9"})
     assert "fbb_v" not in figures
+    assert "vb_tap_mv" not in figures
+
+
+# function
+
+
+@pytest.mark.parametrize("offset_mv", [12, -15])
+def test_function_vb_against_tap12(tmp_path, offset_mv):
+    figures = run(tmp_path, "function_stub.sp", "function.sp", {"offset_mv": offset_mv, "ripple_mv": 30})
+    assert figures["vb_tap_mv"] == pytest.approx(abs(offset_mv), abs=0.2)
+    assert figures["gain_db"] == pytest.approx(0, abs=0.01)
+
+
+def test_function_gain_and_vb_are_separate(tmp_path):
+    figures = run(tmp_path, "function_stub.sp", "function.sp", {"gain": 0.5, "offset_mv": 40})
+    assert figures["gain_db"] == pytest.approx(-6.02, abs=0.02)
+    assert figures["vb_tap_mv"] == pytest.approx(40, abs=0.2)
+
+
+def test_function_missing_tap_gives_no_figure(tmp_path):
+    figures = run(tmp_path, "function_stub.sp", "function.sp", replace={"vtap12 tap12": "vtap12 other12"})
+    assert "vb_tap_mv" not in figures
 
 
 # vb_loop

@@ -79,7 +79,8 @@ def run_bench(project, workdir, **changes):
     env = dict(os.environ, SIGNOFF_HEADER=str(project / "header.spice"),
                SIGNOFF_NETLIST=str(project / "trim_decoder.spice"), SIGNOFF_DIR=str(workdir),
                SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_VCM="0.55", SIGNOFF_RSRC="50",
-               SIGNOFF_FTONE="30e6", SIGNOFF_REJ_MIN_DB="50")
+               SIGNOFF_FTONE="30e6", SIGNOFF_REJ_MIN_DB="50", SIGNOFF_CORNER="tt_1v80_27",
+               SIGNOFF_SEED="1")
     env.update({f"SIGNOFF_{name}": value for name, value in changes.items()})
     workdir.mkdir(parents=True, exist_ok=True)
     return subprocess.run([sys.executable, str(ROOT / "benches" / "filter_trim.py")], cwd=project,
@@ -94,9 +95,12 @@ def test_bench_on_standin(project, tmp_path):
     run = run_bench(project, tmp_path)
     assert run.returncode == 0, run.stderr
     values = figures(run.stdout)
-    assert set(values) == {"rej_db", "rej_ok", "code"}
-    assert len(run.stdout.splitlines()) == 3
-    assert values["code"] == "10"
+    assert set(values) == {"rej_db", "rej_ok", "code", "open_end", "vb_tap_mv", "seed"}
+    assert len(run.stdout.splitlines()) == 6
+    assert values["code"] == "10" and values["open_end"] == "0" and values["seed"] == "1"
+
+    # vb sits a quarter step of 1.8 V / 17 above tap 10, and 3/4 below tap 11
+    assert float(values["vb_tap_mv"]) == pytest.approx(1e3 * 1.8 / 17 / 4, abs=0.01)
 
     log = (tmp_path / "trim_search.log").read_text()
     dm = filter_bench.parse_gain(log, "rejection_dm_gain")
@@ -138,3 +142,83 @@ def test_supply_and_drive_is_common_mode_until_altered():
     assert "vcmin cmin 0 dc 0.55 ac 1" in lines
     assert "vdmp dmp cmin dc 0 ac 0 0" in lines and "vdmn dmn cmin dc 0 ac 0 180" in lines
     assert "rsrcp dmp inp 50" in lines and "rsrcn dmn inn 50" in lines
+
+
+# v(vb) against the kept tap
+
+TAPS = "".join(f"tap_op_{code} = {0.1 * (code + 1):.6e}\n" for code in range(16))
+
+
+def test_vb_tap_known_answer_and_sign():
+    output = "vb_op = 1.020000e+00\n" + TAPS
+    assert filter_bench.vb_tap_mv(output, 9) == pytest.approx(20.0, abs=1e-6)
+    assert filter_bench.vb_tap_mv(output, 10) == pytest.approx(80.0, abs=1e-6)
+    assert filter_bench.vb_tap_mv(output, 0) == pytest.approx(920.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("output, code", [
+    (TAPS, 3),
+    ("vb_op = 1.0\n" + TAPS.replace("tap_op_7 = ", "tap_op_x = "), 3),
+    ("vb_op = 1.0\n" + TAPS + "tap_op_3 = 0.4\n", 3),
+    ("vb_op = nan\n" + TAPS, 3),
+    ("vb_op = 1.0\n" + TAPS, 16),
+    ("vb_op = 1.0\n" + TAPS, 3.0),
+    ("vb_op = 1.0\nvb_op = 1.1\n" + TAPS, 3),
+])
+def test_vb_tap_garbled_fails(output, code):
+    with pytest.raises(filter_bench.BenchError):
+        filter_bench.vb_tap_mv(output, code)
+
+
+def test_tap_lines_probe_vb_and_every_tap():
+    lines = filter_bench.tap_lines()
+    assert lines[0] == "op" and "let vb_op = v(xf.vb)" in lines
+    assert "let tap_op_0 = v(xf.xcore.xvbgen.tap0)" in lines
+    assert "let tap_op_15 = v(xf.xcore.xvbgen.tap15)" in lines
+    assert sum(line.startswith("print tap_op_") for line in lines) == 16
+
+
+# recorded samples
+
+def test_carried_settings_read_from_the_header(tmp_path):
+    sample = tmp_path / "sample.spice"
+    sample.write_text("* sample\n.option seed=7\n.temp -40\n.param vdd=1.62\n.param vcm = 0.6\n"
+                      ".param ftone=30000000.0\n.subckt x a\n.ends\n")
+    assert filter_bench.carried_settings([sample]) == {"temp": -40.0, "vdd": 1.62, "vcm": 0.6,
+                                                       "rsrc": 50.0}
+
+
+def test_netlist_without_temp_carries_nothing(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n.param vdd=1.62\n.subckt x a\n.ends\n")
+    assert filter_bench.carried_settings([cells]) == {}
+
+
+@pytest.mark.parametrize("text", [
+    ".temp -40\n",
+    ".temp -40\n.temp 27\n.param vdd=1.62\n",
+    ".temp -40\n.param vdd=1.62\n.param vdd=1.8\n",
+    ".temp cold\n.param vdd=1.62\n",
+    ".temp -40\n.param vdd={supply}\n",
+])
+def test_unclear_carried_settings_fail(tmp_path, text):
+    sample = tmp_path / "sample.spice"
+    sample.write_text("* sample\n" + text)
+    with pytest.raises(filter_bench.BenchError):
+        filter_bench.carried_settings([sample])
+
+
+def test_sample_netlist_copies_in_include_order(tmp_path):
+    header, cells, parent = (tmp_path / name for name in ("header.spice", "cells.spice", "parent.spice"))
+    header.write_text("* tt sample 3\n.option seed=3\n.temp 27\n")
+    cells.write_text(".subckt cell a\n.ends cell\n")
+    parent.write_text(".subckt top a\nx1 a cell\n.ends top\n")
+    text = filter_bench.sample_netlist("itaki_filter at tt, seed 3", header, "/kit/cells.spice",
+                                       [cells, parent])
+    lines = text.splitlines()
+    assert lines[0] == "* itaki_filter at tt, seed 3"
+    order = [lines.index(line) for line in (".option seed=3", ".include /kit/cells.spice",
+                                            ".subckt cell a", ".subckt top a")]
+    assert order == sorted(order)
+    with pytest.raises(filter_bench.BenchError):
+        filter_bench.sample_netlist("two\nlines", header, "/kit/cells.spice", [cells])

@@ -187,14 +187,36 @@ def run_post(folder, **extra):
     )
 
 
-def test_hd3_post_prints_figures(tmp_path):
+def write_records(folder, levels=(-45, -50, -55), amplitudes=(0.05, 0.05, 0.05)):
+    """hd3.dat, hd3_code0.dat and hd3_code15.dat, each with its own third harmonic and swing."""
     time = uneven_time()
-    write(tmp_path / "hd3.dat", time, tone(time, components=[(3, -45, 0)]))
+    for name, dbc, amplitude in zip(("hd3.dat", "hd3_code0.dat", "hd3_code15.dat"), levels, amplitudes):
+        write(folder / name, time, tone(time, amplitude, components=[(3, dbc, 0)]))
+
+
+def figures_of(result):
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_hd3_post_prints_figures(tmp_path):
+    write_records(tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["hd3_dbc"]) == pytest.approx(-45, abs=0.1)
-    assert float(figures["vout_pp_meas"]) == pytest.approx(0.1, rel=1e-3)
+    figures = figures_of(result)
+    assert figures["hd3_dbc"] == pytest.approx(-45, abs=0.1)
+    assert figures["vout_pp_meas"] == pytest.approx(0.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("levels", [(-45, -50, -55), (-55, -45, -50), (-50, -55, -45)])
+def test_hd3_post_keeps_each_code_to_its_record(tmp_path, levels):
+    write_records(tmp_path, levels, amplitudes=(0.05, 0.04, 0.025))
+    figures = figures_of(run_post(tmp_path))
+    assert figures["hd3_dbc"] == pytest.approx(levels[0], abs=0.1)
+    assert figures["hd3_code0_dbc"] == pytest.approx(levels[1], abs=0.1)
+    assert figures["hd3_code15_dbc"] == pytest.approx(levels[2], abs=0.1)
+    assert figures["vout_pp_meas"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["vout_pp_code0_meas"] == pytest.approx(0.08, rel=1e-3)
+    assert figures["vout_pp_code15_meas"] == pytest.approx(0.05, rel=1e-3)
 
 
 @pytest.mark.parametrize(
@@ -202,16 +224,26 @@ def test_hd3_post_prints_figures(tmp_path):
     [{"SIGNOFF_FHD3": None}, {"SIGNOFF_FHD3": "1MHz"}, {"SIGNOFF_FHD3": "nan"}, {"SIGNOFF_DIR": None}],
 )
 def test_hd3_post_bad_environment_fails(tmp_path, extra):
-    time = uneven_time()
-    write(tmp_path / "hd3.dat", time, tone(time, components=[(3, -45, 0)]))
+    write_records(tmp_path)
     result = run_post(tmp_path, **extra)
     assert result.returncode != 0
     assert "hd3_dbc" not in result.stdout
 
 
-def test_hd3_post_missing_or_garbled_file_fails(tmp_path):
+@pytest.mark.parametrize("name", ["hd3.dat", "hd3_code0.dat", "hd3_code15.dat"])
+def test_hd3_post_missing_or_garbled_file_fails(tmp_path, name):
+    write_records(tmp_path)
+    (tmp_path / name).unlink()
     result = run_post(tmp_path)
-    assert result.returncode != 0 and "hd3.dat" in result.stderr
-    (tmp_path / "hd3.dat").write_text("Error: no such vector\n")
+    assert result.returncode != 0 and name in result.stderr and result.stdout == ""
+    (tmp_path / name).write_text("Error: no such vector\n")
     result = run_post(tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
+    assert result.returncode != 0 and name in result.stderr and result.stdout == ""
+
+
+def test_hd3_post_dead_output_at_one_code_fails(tmp_path):
+    write_records(tmp_path)
+    time = uneven_time()
+    write(tmp_path / "hd3_code15.dat", time, np.full_like(time, 0.55))
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "hd3_code15.dat" in result.stderr and result.stdout == ""

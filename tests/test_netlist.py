@@ -212,3 +212,29 @@ def test_netlist_cli_failures(tmp_path, arguments):
     assert result.returncode != 0
     assert not target.exists()
     assert "finger_width_um" not in result.stdout
+
+
+def series_cc(text):
+    return (text.replace("xcc1 inp cs", "xr1 inp ca vss sky130_fd_pr__res_high_po w=0.69 l=3\nxcc1 cs ca")
+                .replace("xcc2 cs inn", "xr2 inn cb vss sky130_fd_pr__res_high_po w=0.69 l=3\nxcc2 cs cb"))
+
+
+def test_netlist_remove_cc_through_series_resistor():
+    text = series_cc(read("ota_pair.spice"))
+    result, names = netlist.remove_cc(text)
+    assert names == ["xcc1", "xcc2"]
+    assert "xr1 inp ca vss" in result and "xr2 inn cb vss" in result
+    assert "xcs cs vss sky130_fd_pr__cap_mim_m3_1" in result
+
+
+@pytest.mark.parametrize(
+    "edit, message",
+    [
+        (lambda t: t.replace("xr2 inn cb", "xr2 inp cb"), "not one Cc on each"),
+        (lambda t: t.replace("xr2 inn cb", "xr2 fn cb"), "found xcc1$"),
+        (lambda t: t.replace("xcc2 cs cb", "xcc2 vss cb"), "found xcc1$"),
+    ],
+)
+def test_netlist_remove_cc_series_resistor_faults(edit, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.remove_cc(edit(series_cc(read("ota_pair.spice"))))

@@ -180,17 +180,38 @@ def run_post(folder, **extra):
     )
 
 
-def test_noise_post_prints_figures(tmp_path):
+def write_records(folder, parts=((115, 80), (100, 60), (130, 90))):
+    """noise.dat, noise_code0.dat and noise_code15.dat from (thermal, flicker) uV over the band."""
     frequency = sweep()
-    white = 115e-6 / math.sqrt(HIGH - LOW)
-    corner_power = (80e-6) ** 2 / math.log(HIGH / LOW)
-    write(tmp_path / "noise.dat", frequency, density(frequency, white, corner_power))
+    for name, (thermal, flicker) in zip(("noise.dat", "noise_code0.dat", "noise_code15.dat"), parts):
+        white = thermal * 1e-6 / math.sqrt(HIGH - LOW)
+        corner_power = (flicker * 1e-6) ** 2 / math.log(HIGH / LOW)
+        write(folder / name, frequency, density(frequency, white, corner_power))
+
+
+def figures_of(result):
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_noise_post_prints_figures(tmp_path):
+    write_records(tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    figures = figures_of(result)
     assert figures["in_uvrms"] == pytest.approx(math.hypot(115, 80), rel=3e-3)
     assert figures["thermal_uvrms"] == pytest.approx(115, rel=1e-3)
     assert figures["flicker_uvrms"] == pytest.approx(80, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1), (1, 2, 0)])
+def test_noise_post_keeps_each_code_to_its_record(tmp_path, order):
+    parts = [(115, 80), (60, 30), (170, 110)]
+    parts = [parts[index] for index in order]
+    write_records(tmp_path, parts)
+    figures = figures_of(run_post(tmp_path))
+    assert figures["in_uvrms"] == pytest.approx(math.hypot(*parts[0]), rel=3e-3)
+    assert figures["in_code0_uvrms"] == pytest.approx(math.hypot(*parts[1]), rel=3e-3)
+    assert figures["in_code15_uvrms"] == pytest.approx(math.hypot(*parts[2]), rel=3e-3)
 
 
 @pytest.mark.parametrize(
@@ -198,13 +219,18 @@ def test_noise_post_prints_figures(tmp_path):
     [{"SIGNOFF_FNOISE_LO": None}, {"SIGNOFF_FNOISE_HI": None}, {"SIGNOFF_FNOISE_HI": "5 MHz"}, {"SIGNOFF_DIR": None}],
 )
 def test_noise_post_bad_environment_fails(tmp_path, extra):
-    frequency = sweep()
-    write(tmp_path / "noise.dat", frequency, density(frequency, 10e-9, 0))
+    write_records(tmp_path)
     result = run_post(tmp_path, **extra)
     assert result.returncode != 0
     assert "in_uvrms" not in result.stdout
 
 
-def test_noise_post_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("name", ["noise.dat", "noise_code0.dat", "noise_code15.dat"])
+def test_noise_post_missing_or_garbled_file_fails(tmp_path, name):
+    write_records(tmp_path)
+    (tmp_path / name).unlink()
     result = run_post(tmp_path)
-    assert result.returncode != 0 and "noise.dat" in result.stderr and result.stdout == ""
+    assert result.returncode != 0 and name in result.stderr and result.stdout == ""
+    (tmp_path / name).write_text(" 1e3  1e-8\n 2e3  nan\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and name in result.stderr and result.stdout == ""

@@ -66,3 +66,111 @@ def test_bad_testbench_values_fail(args):
     values.update(args)
     with pytest.raises(BenchError):
         ota_bench.testbench("", [], **values)
+
+
+# the null: quadrature crossing, depth and the worse side
+
+def line_through(crossing, slope=1e-8):
+    return [slope * (code - crossing) for code in range(16)]
+
+
+@pytest.mark.parametrize("crossing", [7.42, 0.25, 14.6])
+@pytest.mark.parametrize("slope", [1e-8, -3e-9])
+def test_crossing_of_a_straight_line_either_sign(crossing, slope):
+    crossings = ota_bench.sign_changes(line_through(crossing, slope))
+    assert crossings == [pytest.approx(crossing, abs=1e-9)]
+
+
+def test_crossing_is_interpolated_between_unequal_steps():
+    values = [-4e-8] * 16
+    values[5], values[6] = -1e-8, 3e-8
+    values[7:] = [5e-8] * 9
+    assert ota_bench.sign_changes(values) == [pytest.approx(5.25, abs=1e-12)]
+    assert ota_bench.sign_changes([-value for value in values]) == [pytest.approx(5.25, abs=1e-12)]
+
+
+def test_exact_zero_counts_once_at_its_code():
+    values = line_through(9)
+    assert values[9] == 0
+    assert ota_bench.sign_changes(values) == [9.0]
+    assert ota_bench.sign_changes(line_through(15)) == [15.0]
+    assert ota_bench.sign_changes(line_through(0)) == [0.0]
+
+
+@pytest.mark.parametrize("values", [line_through(-0.5), line_through(15.5), line_through(-3, -1e-8)])
+def test_one_sign_throughout_has_no_crossing(values):
+    assert ota_bench.sign_changes(values) == []
+    assert ota_bench.crossing_near([], 15) is None
+
+
+@pytest.mark.parametrize("crossings, code, nearest", [
+    ([2.5, 11.2], 3, 2.5), ([11.2, 2.5], 3, 2.5),
+    ([2.5, 11.2], 10, 11.2), ([11.2, 2.5], 10, 11.2),
+    ([6.0, 10.0], 8, 10.0), ([10.0, 6.0], 8, 10.0),
+    ([7.42], 0, 7.42),
+])
+def test_crossing_nearest_the_kept_code(crossings, code, nearest):
+    assert ota_bench.crossing_near(crossings, code) == nearest
+
+
+@pytest.mark.parametrize("crossings, code", [([3.0], 16), ([3.0], 2.0), ([15.5], 8), ([-0.1], 8),
+                                             ([math.nan], 8), (["3"], 8)])
+def test_bad_crossings_fail(crossings, code):
+    with pytest.raises(BenchError):
+        ota_bench.crossing_near(crossings, code)
+
+
+@pytest.mark.parametrize("values", [
+    line_through(7)[:15],
+    line_through(7) + [1e-8],
+    line_through(7)[:4] + [math.nan] + line_through(7)[5:],
+    line_through(7)[:4] + [None] + line_through(7)[5:],
+    line_through(7)[:4] + ["1e-8"] + line_through(7)[5:],
+])
+def test_garbled_quadrature_fails(values):
+    with pytest.raises(BenchError):
+        ota_bench.sign_changes(values)
+
+
+def test_depth_known_answers():
+    readings = [1e-7] * 16
+    readings[6], readings[0] = 1e-8, 1e-6
+    assert ota_bench.depth_db(readings) == pytest.approx(40.0, abs=1e-9)
+    assert ota_bench.depth_db([2e-8] * 16) == pytest.approx(0.0, abs=1e-12)
+    # the greatest over the least, never the inverse
+    readings[0] = 2e-8
+    assert ota_bench.depth_db(readings) == pytest.approx(20 * math.log10(10), abs=1e-9)
+
+
+@pytest.mark.parametrize("readings", [
+    [1e-7] * 15,
+    [1e-7] * 15 + [0.0],
+    [1e-7] * 15 + [math.nan],
+    [1e-7] * 15 + [-1e-8],
+])
+def test_bad_depth_readings_fail(readings):
+    with pytest.raises(BenchError):
+        ota_bench.depth_db(readings)
+
+
+@pytest.mark.parametrize("depths, least", [((18.3, 6.1), 6.1), ((6.1, 18.3), 6.1), ((4.0,), 4.0)])
+def test_least_depth_decides(depths, least):
+    assert ota_bench.least_depth(depths) == least
+
+
+@pytest.mark.parametrize("depths", [(), (math.nan, 3.0), (3.0, -1.0), ("3", 4.0), (True,)])
+def test_bad_depths_fail(depths):
+    with pytest.raises(BenchError):
+        ota_bench.least_depth(depths)
+
+
+def test_parts_must_make_the_reading():
+    inphase, quadrature = [3e-9] * 16, [-4e-9] * 16
+    readings = [5e-9] * 16
+    ota_bench.check_parts(readings, inphase, quadrature)
+    with pytest.raises(BenchError):
+        ota_bench.check_parts([1e-8] * 16, inphase, quadrature)
+    with pytest.raises(BenchError):
+        ota_bench.check_parts(readings, inphase[:15], quadrature)
+    with pytest.raises(BenchError):
+        ota_bench.check_parts(readings, inphase, quadrature[:3] + [math.inf] + quadrature[4:])

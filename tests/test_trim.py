@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from itaki.trim import (TrimError, build_search_deck, parse_kept_code, parse_readings,
-                        search_order, select_code)
+from itaki.trim import (TrimError, build_search_deck, open_end, parse_kept_code, parse_readings,
+                        parse_series, search_order, select_code)
 
 CASES = Path(__file__).parent / "cases" / "trim"
 SOURCES = ["vtrim0", "vtrim1", "vtrim2", "vtrim3"]
@@ -77,6 +77,57 @@ def test_bad_readings_are_errors(readings):
         select_code(readings)
 
 
+# open end
+
+def falling_to(end):
+    """Readings that fall by the same step all the way to one end of the range."""
+    return [1e-5 * (1 + abs(code - end)) for code in range(16)]
+
+
+@pytest.mark.parametrize("end", [0, 15])
+def test_open_end_at_either_end(end):
+    assert select_code(falling_to(end)) == end
+    assert open_end(falling_to(end)) == 1
+
+
+@pytest.mark.parametrize("best", [1, 8, 14])
+def test_interior_minimum_is_not_open(best):
+    assert open_end(v_shape(best)) == 0
+
+
+@pytest.mark.parametrize("end, inner, next_inner", [(0, 1, 2), (15, 14, 13)])
+def test_flat_step_next_to_the_end_is_not_open(end, inner, next_inner):
+    readings = falling_to(end)
+    readings[next_inner] = readings[inner]
+    assert select_code(readings) == end
+    assert open_end(readings) == 0
+
+
+@pytest.mark.parametrize("end, inner", [(0, 1), (15, 14)])
+def test_tie_with_the_end_keeps_the_inner_code(end, inner):
+    readings = falling_to(end)
+    readings[inner] = readings[end]
+    assert select_code(readings) == inner
+    assert open_end(readings) == 0
+
+
+@pytest.mark.parametrize("end, inner, next_inner", [(0, 1, 2), (15, 14, 13)])
+def test_rise_then_fall_at_the_end_is_not_open(end, inner, next_inner):
+    readings = [1e-3] * 16
+    readings[end], readings[inner], readings[next_inner] = 1e-6, 3e-6, 2e-6
+    assert select_code(readings) == end
+    assert open_end(readings) == 0
+    readings[inner], readings[next_inner] = 2e-6, 3e-6
+    assert open_end(readings) == 1
+
+
+def test_open_end_refuses_bad_readings():
+    with pytest.raises(TrimError):
+        open_end(falling_to(0)[:15])
+    with pytest.raises(TrimError):
+        open_end([math.nan] + falling_to(0)[1:])
+
+
 # parsing
 
 def read_case(name):
@@ -116,6 +167,48 @@ def test_bad_values_parse_but_never_give_a_code(name):
         select_code(readings)
 
 
+def with_parts(text, edit=None):
+    """The good block with an in-phase and a quadrature line after every reading."""
+    lines = []
+    for line in text.splitlines():
+        lines.append(line)
+        if line.startswith("trim_reading_"):
+            code = int(line.split()[0].rsplit("_", 1)[1])
+            lines += [f"trim_inphase_{code} = {1e-9 * code:.6e}",
+                      f"trim_quadrature_{code} = {-1e-6 * (code - 7.25):.6e}"]
+    if edit:
+        lines = edit(lines)
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_series_reads_the_parts():
+    series = parse_series(with_parts(read_case("good.txt")), ("inphase", "quadrature"))
+    assert series["reading"] == parse_readings(read_case("good.txt"))
+    assert series["inphase"][3] == pytest.approx(3e-9, rel=1e-9)
+    assert series["quadrature"][0] == pytest.approx(7.25e-6, rel=1e-9)
+    assert series["quadrature"][15] == pytest.approx(-7.75e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: [line for line in lines if line != "trim_inphase_4 = 4.000000e-09"],
+    lambda lines: lines[:5] + ["trim_quadrature_2 = 1.0e-06"] + lines[5:],
+    lambda lines: [line.replace("trim_inphase_6 = 6.000000e-09", "trim_inphase_6 = nan")
+                   for line in lines],
+    lambda lines: [line.replace("trim_inphase_6 = 6.000000e-09", "trim_inphase_6 = 6e-09,1e-9")
+                   for line in lines],
+    lambda lines: lines[:5] + ["trim_other_2 = 1.0e-06"] + lines[5:],
+    lambda lines: lines[:5] + ["trim_inphase_16 = 1.0e-06"] + lines[5:],
+])
+def test_garbled_parts_are_errors(edit):
+    with pytest.raises(TrimError):
+        parse_series(with_parts(read_case("good.txt"), edit), ("inphase", "quadrature"))
+
+
+def test_parts_in_a_plain_reading_block_are_errors():
+    with pytest.raises(TrimError, match="unparsed"):
+        parse_readings(with_parts(read_case("good.txt")))
+
+
 def test_kept_code_must_be_one_integral_code():
     with pytest.raises(TrimError):
         parse_kept_code("trim_kept = 8.5\n")
@@ -145,6 +238,24 @@ def test_deck_steps_every_code_with_alter():
     step = control.split("let trim_reading_5 =")[0].split("let trim_reading_4 =")[1]
     assert "alter vtrim0 dc=1.62\nalter vtrim1 dc=0\nalter vtrim2 dc=1.62\nalter vtrim3 dc=0" in step
     assert control.index("if trim_kept = 15") < control.index("print extra")
+
+
+def test_deck_writes_extras_beside_each_reading():
+    deck = build_search_deck(DUT, SOURCES, 1.8, 30e6, "mag(v(outp)-v(outn))",
+                             extras={"inphase": "real(v(outp)-v(outn))"})
+    step = deck.split("let trim_reading_8 =")[1].split("let trim_reading_9 =")[0]
+    assert "let trim_inphase_8 = real(v(outp)-v(outn))" in step
+    assert "print trim_inphase_8 >> trim_readings.txt" in step
+    assert deck.count("let trim_inphase_") == 16
+
+
+@pytest.mark.parametrize("extras", [
+    {"reading": "real(v(a))"}, {"in_phase": "real(v(a))"}, {"Inphase": "real(v(a))"},
+    {"inphase": ""}, {"inphase": "real(v(a))\nquit"}, {"inphase": None},
+])
+def test_deck_rejects_bad_extras(extras):
+    with pytest.raises(TrimError):
+        build_search_deck(DUT, SOURCES, 1.8, 30e6, "mag(v(outp)-v(outn))", extras=extras)
 
 
 @pytest.mark.parametrize("arguments", [

@@ -1,7 +1,10 @@
 * fbb bench stand-in: pair sources, replica and taps are known levels
 * spike_node carries a pulse of spike volts above vb at 0.5 us, in both transients.
 * Codes with trim3 high lift the replica source by coded volts above vb.
+* With track=1, vb follows the tap of the code through a lag, off by first_mv at first_code
+* and by second_mv at second_code. With track=0 it stays at level.
 .param vdd=1.8 vcm=0.55 rsrc=50 spike=0.5 coded=0.3 level=0.6
+.param track=0 lag=1n first_code=-1 first_mv=0 second_code=-1 second_mv=0
 vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 vrst rst_n 0 pwl(0 0 1u {vdd})
@@ -40,9 +43,14 @@ xg3 one ota_stub
 xg4 one ota_stub gain=G4SPIKE
 xvbgen trim3 vdd vbgen_stub
 .ends
-.subckt filter_stub trim3 vdd one
-vvb vb 0 {level}
+.subckt filter_stub trim0 trim1 trim2 trim3 vdd one
+bcode code 0 v = (v(trim0) > 0.9) + 2 * (v(trim1) > 0.9) + 4 * (v(trim2) > 0.9) + 8 * (v(trim3) > 0.9)
+btarget target 0 v = track ? ((abs(v(code) - 6) < 0.5 ? level : 0.30 + 0.01 * v(code))
++ + (abs(v(code) - first_code) < 0.5) * first_mv / 1000
++ + (abs(v(code) - second_code) < 0.5) * second_mv / 1000) : level
+rlag target vb 1k
+clag vb 0 {lag / 1000}
 xcore trim3 vdd one core_stub
 .ends
-xf trim3 vdd one filter_stub
+xf trim0 trim1 trim2 trim3 vdd one filter_stub
 vone one 0 1

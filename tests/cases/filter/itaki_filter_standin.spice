@@ -1,4 +1,30 @@
 * Stand-in for itaki_filter: an RC low-pass per side, the trim code picks the capacitor on outn
+* tap k sits at (k + 1)/17 of the supply, and vb a quarter step above tap 10
+.subckt standin_vbgen vdd vss vb
+rstring0 vss tap0 1k
+rstring1 tap0 tap1 1k
+rstring2 tap1 tap2 1k
+rstring3 tap2 tap3 1k
+rstring4 tap3 tap4 1k
+rstring5 tap4 tap5 1k
+rstring6 tap5 tap6 1k
+rstring7 tap6 tap7 1k
+rstring8 tap7 tap8 1k
+rstring9 tap8 tap9 1k
+rstring10 tap9 tap10 1k
+rstring11a tap10 vb 250
+rstring11b vb tap11 750
+rstring12 tap11 tap12 1k
+rstring13 tap12 tap13 1k
+rstring14 tap13 tap14 1k
+rstring15 tap14 tap15 1k
+rstring16 tap15 vdd 1k
+.ends standin_vbgen
+
+.subckt standin_core vdd vss vb
+xvbgen vdd vss vb standin_vbgen
+.ends standin_core
+
 .subckt itaki_filter vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n
 xdec trim0 trim1 trim2 trim3 rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 vdd vss trim_decoder
 
@@ -57,4 +83,6 @@ xd14 outp vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58
 xs15 outn sel15 cs15 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xc15 cs15 vss sky130_fd_pr__cap_mim_m3_1 w=12.450 l=12.450
 xd15 outp vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+xcore vdd vss vb standin_core
 .ends itaki_filter
