@@ -14,16 +14,18 @@ include mk/layout.mk
 all: decoder
 
 # every bench at one corner, while designing
-bench: decoder
+bench: decoder layout
 	@set -e; for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER); \
 	done
 
-# unit tests, the decoder from source, then the whole sign-off
-test: test-python decoder
+# unit tests, the decoder and the drawn core from source, then the whole sign-off of both configurations
+test: test-python decoder layout
+	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
 
-signoff: decoder
+signoff: decoder layout
+	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
 
 # parts of the specification not built yet; each is listed in signoff/pending

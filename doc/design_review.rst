@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was reviewed before design work by reading it against the requirements, and again in a second round on two further cases. Each row keeps the failing case, its severity, the fix and what covers it now. "Not run yet" names the part that will bring the check.
+The plan was reviewed before design work by reading it against the requirements, again in a second round on two further cases, and a third time on the first cut of the circuits (rows R3.1 to R3.7). Each row keeps the failing case, its severity, the fix and what covers it now. "Not run yet" names the part that will bring the check.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design work by reading it against the requirements,
    * - 1
      - At ss_1v62_m40 the pair source sits near the follower ceiling and the cap corner moves a MIM-only C_s / C_i ratio, so the trim search would end at code 15.
      - high
-     - C_s mostly MIM (Cs = 150 fF against an estimated 60 fF of junction and intrinsic parts), string from vdd to vss with the replica at tap 6.
-     - ota_trim best_code at all three corners; the fbb bench prints every tap against vb.
+     - String from vdd to vss with the replica at tap 6. The MIM Cs of the first cut is gone (R3.1).
+     - ota_trim best_code at all three corners on the extracted core; fbb judges vb against every tap (vb_tap_fbb).
    * - 2
      - Forward bias at code 0 above 0.3 V at ff_1v98_125 when the LSB is a current times a resistor.
      - high
@@ -35,13 +35,13 @@ The plan was reviewed before design work by reading it against the requirements,
    * - 5
      - With a pure width imbalance the tail conductance sets the floor, and an eq. 4 model misses by 20 dB.
      - high
-     - Long-L tail (L = 1.5 um), Cs = 150 fF of MIM.
+     - The floor turned out to be the wider device's own drain charge, not the tail (R3.1). A series resistor on Cc lines the trim up with it.
      - cc_benefit at tt (ota_trim). The model and its closed-form test are not built yet (pending).
    * - 6
      - Body tied to source is no fault that any row catches.
      - high
      - Planted fault "Cc returned to vss" instead.
-     - Not built yet (pending, with the other planted faults).
+     - [[fault]] cc_to_vss in signoff/itaki.toml, on the drawing and the schematic together. It keeps code 0 at tt and fails best_code.
    * - 7
      - Three CMFB loops share node 1, so breaking one reads the wrong margin.
      - medium
@@ -55,13 +55,13 @@ The plan was reviewed before design work by reading it against the requirements,
    * - 9
      - A 100 mVpp CM tone takes the tail out of saturation at ss and swings the forward bias at 125 C.
      - medium
-     - Long-L tail with Vds well above Vdsat at ss_1v62_m40.
-     - Not run yet: the recorded CM-tone transient (make target, pending).
+     - Tail of 6 x 48/4 um, Vdsat 0.11 V at ss_1v62_m40.
+     - `make cmtone` at ss_1v62_m40 and ff_1v98_125, codes 0, 8 and 15 (R3.6).
    * - 10
      - f-3dB at the passive-against-transistor crossings fills the row's window.
      - medium
      - tt target 4.77 MHz.
-     - Not run yet: the crossing runs (pending).
+     - `make crossings`, recorded in signoff/pending.
    * - 11
      - The trim search takes NaN for a valid reading.
      - medium
@@ -86,4 +86,39 @@ The plan was reviewed before design work by reading it against the requirements,
      - An ABBA pair cannot have mirror-image parasitics, and 0.1 fF of gate-and-source-to-drain asymmetry uses up the trim range.
      - high
      - The drawn core must be two exact mirror halves (A on one side, B on the other), with the extracted coupling difference budgeted at 0.02 fF.
-     - Not built yet: the drawn core (pending).
+     - layout/ota.py draws the halves as mirrors, and `make coupling` checks every mirror pair of the extracted core against 0.02 fF (all agree to 1e-5 fF).
+   * - R3.1
+     - The trim never reaches the null. The readings span 1.9 to 3.7 dB, the quadrature part keeps its sign at every code, and the in-phase part sets the kept code.
+     - high
+     - The floor is the wider device's own drain charge, which the code cannot reach, against a body-effect term turned by the cs node (doc/failures/null_floor.md). A 2 k res_high_po in series with each Cc lines the two up. The tail is 6 x 48/4 um, whose drain capacitance makes C_s grow at ss -40 C where eta is largest. ota_trim prints the in-phase and quadrature parts, the sign change and the depth, and the search flags an open end (open_end).
+     - ota_trim on the extracted core at every corner; doc/null_budget.md; doc/attempts/ota_null.md.
+   * - R3.2
+     - Cc's met3 bottom plate on cs adds about 13 fF that no MIM ratio follows.
+     - high
+     - Top plates on cs, bottom plates on the gate side behind the series resistor. A sensitivity run with 0.1 fF of one-sided coupling or 10 fF on cs is recorded.
+     - LVS of the drawn core; doc/null_budget.md (the 0.1 fF case moves the code by 3 to 8, over the aim of 2, and is listed in signoff/pending).
+   * - R3.3
+     - f3db is judged only at code 8, but the code moves the pairs' gm by about 5 %.
+     - high
+     - The OTAs' reference in `bias` is scaled by the selected code (doc/failures/f3db_code.md).
+     - Own rows f3db_code0 and f3db_code15 at every corner (filter_ac), and hd3 and noise at codes 0 and 15.
+   * - R3.4
+     - vb stays held at vdd in 2 of 10 mismatch samples at ss, because the release threshold sat within 10 % of its signal.
+     - high
+     - Threshold at a quarter of the sentinel's current (doc/failures/vb_release_margin.md).
+     - Own rows vb_tap_fbb (every code, both ramps, 125 C), vb_tap_function and vb_tap_trim (40 samples at ss_1v62_m40).
+   * - R3.5
+     - A reversed decoder, a hold that never releases or a follower that cannot reach its tap passes every row.
+     - medium
+     - function ends at code 12 and judges vb against tap 12. fbb judges vb against the tap of each code. The follower now reaches the top taps at 125 C (doc/failures/vb_top_taps.md).
+     - vb_tap_function and vb_tap_fbb at every corner.
+   * - R3.6
+     - The saturation printout leaves out the tail, the pair and the CMFB tails, and a 100 mVpp CM tone at ss leaves the tail 69 mV.
+     - medium
+     - filter_ac prints every device of those groups at codes 0, 8 and 15. The tail's Vdsat fell from 0.155 V to 0.11 V at ss_1v62_m40.
+     - filter_ac at every corner; `make cmtone` (results in signoff/pending where the 100 mV aim is missed).
+   * - R3.7
+     - The replica misses zero bias by 43 to 49 mV at code 6, 125 C, and the output CM sits 20 to 40 mV above vcm at ss and ff.
+     - medium
+     - Not fixed. The replica copies G1, whose gate is at vcm, while G2 to G4 sit at the nodes' CM, which the CMFB's systematic offset lifts by 20 to 30 mV. The forward-bias budget takes the lift, and the forward_bias row holds with 0.06 V to spare at 125 C.
+     - filter_ac prints out_cm_mv and node1_cm_mv at every corner; forward_bias row.

@@ -231,9 +231,9 @@ def scaled(match, fraction, added, keys):
 def remove_cc(text):
     """Copy without the two Cc of subckt ota.
 
-    A Cc is a cap_mim_m3_1 on inp or inn, or one from cs whose other plate
-    reaches inp or inn through a single resistor. The resistor stays behind,
-    open at its far end.
+    A Cc is a cap_mim_m3_1 on inp or inn, or one with a plate that reaches
+    inp or inn through a single resistor. The resistor stays behind, open at
+    its far end.
     """
     lines = text.splitlines(keepends=True)
     _, body = cell_body(split_statements(lines))
@@ -252,9 +252,8 @@ def remove_cc(text):
             continue
         direct = set(statement.nodes) & gates
         through = set()
-        if "cs" in statement.nodes:
-            for node in statement.nodes:
-                through |= series.get(node, set())
+        for node in statement.nodes:
+            through |= series.get(node, set())
         if direct or through:
             found.append(statement)
             touched.append(direct | through)

@@ -11,13 +11,15 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
             "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?(?:f)?", re.IGNORECASE)
 
-# Mirror pairs whose difference must vanish in a symmetric drawing: gate and source to each drain
+# Mirror pairs whose difference must vanish in a symmetric drawing: gate, Cc plate and source to each drain
 MIRROR_PAIRS = (
     (("inp", "fn"), ("inn", "fp")),
     (("inp", "fp"), ("inn", "fn")),
+    (("cca", "fn"), ("ccb", "fp")),
+    (("cca", "fp"), ("ccb", "fn")),
     (("cs", "fn"), ("cs", "fp")),
 )
-NETS = ("cs", "fn", "fp", "inp", "inn")
+NETS = ("cs", "fn", "fp", "inp", "inn", "cca", "ccb")
 
 
 class CouplingError(ValueError):
@@ -69,7 +71,7 @@ def between(pairs, first, second):
 def mirror_differences(pairs):
     """Side A coupling minus its mirror on side B, in farads, for each pair in MIRROR_PAIRS."""
     known = set().union(*pairs)
-    for net in ("cs", "fn", "fp", "inp", "inn"):
+    for net in NETS:
         if net not in known:
             raise CouplingError(f"net {net} has no capacitance in the netlist")
     return {f"{a[0]}-{a[1]} vs {b[0]}-{b[1]}": between(pairs, *a) - between(pairs, *b) for a, b in MIRROR_PAIRS}
@@ -77,8 +79,9 @@ def mirror_differences(pairs):
 
 def report(pairs):
     lines = [f"total_{net}_ff = {total(pairs, net) * 1e15:.4f}" for net in NETS]
-    for first, second in (("inp", "fn"), ("inp", "fp"), ("inn", "fp"), ("inn", "fn"), ("cs", "fn"), ("cs", "fp")):
-        lines.append(f"c_{first}_{second}_ff = {between(pairs, first, second) * 1e15:.5f}")
+    for pair in MIRROR_PAIRS:
+        for first, second in pair:
+            lines.append(f"c_{first}_{second}_ff = {between(pairs, first, second) * 1e15:.5f}")
     differences = mirror_differences(pairs)
     worst = max(differences.values(), key=abs)
     lines.append(f"mirror_difference_ff = {abs(worst) * 1e15:.5f}")

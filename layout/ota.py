@@ -63,7 +63,7 @@ RES_CLEAR = 0.8            # guard ring tap to rpm (poly.9 asks 0.48 from the bo
 RES_TO_PLATE = 0.6         # rpm to the plate tab
 
 # edge lines from the Cc plate outwards, side A names
-EDGE_NETS = ("vdd", "vcn", "vcp", "bp", "bt", "outn")
+EDGE_NETS = ("vdd", "vcn", "vcp", "bt", "bp", "outn")
 EDGE_PITCH = 1.0
 
 MIRROR_NETS = {"inp": "inn", "fn": "fp", "outn": "outp", "tn": "tp", "senn": "senp", "xcm.tb": "xcm.ta",
@@ -127,7 +127,7 @@ def read_devices():
     def add(name, words, rename):
         model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), None)
         if model is None:
-            raise ValueError(f"{name}: no kit model")
+            raise ValueError(f"{name}: no kit model, and an ideal element can't be drawn")
         index = words.index(model)
         params = dict(word.lower().split("=", 1) for word in words[index + 1:] if "=" in word)
         if "m" in params or params.get("nf", "1") != "1":
@@ -296,6 +296,8 @@ class Row:
     def place(self, paint, name, x, source_left, dummy_of=None, dummy_net=None):
         if name is None:
             device = dict(self.devices[dummy_of], name=None, nets=[dummy_net] * 4)
+        elif isinstance(name, dict):
+            device = name                  # one finger of a device split across the axis
         else:
             device = self.devices[name]
             self.used.append(name)
@@ -304,18 +306,22 @@ class Row:
         self.placed.append(item)
         return item
 
-    def mirrored(self, slots, offset, pitch, dummy_net):
+    def mirrored(self, slots, offset, pitch, dummy_net, flip=False):
         """Side A slots from the axis outwards, drawn with their mirror images on side B.
 
-        Sources face the axis in even slots, so neighbours share a net across each gap.
+        Sources face the axis in even slots (odd ones with flip), so neighbours share a net
+        across each gap. A slot may hold a half device, whose two fingers make one device.
         """
         paint = Painter(self.drawing, True)
-        reference = next(name for name in slots if name)
+        reference = next(name for name in slots if isinstance(name, str))
         for slot, name in enumerate(slots):
-            if name is not None:
+            if isinstance(name, str):
                 check_mirror(self.devices, name)
                 self.used.append(self.devices[name]["partner"])
-            self.place(paint, name, -(offset + slot * pitch), slot % 2 == 1, reference, dummy_net)
+            elif isinstance(name, dict):
+                self.used.append(name["name"])
+            source_left = (slot % 2 == 1) != flip
+            self.place(paint, name, -(offset + slot * pitch), source_left, reference, dummy_net)
 
     def strips(self, net):
         return [strip for item in self.placed if not item.dummy
@@ -469,6 +475,47 @@ def mim(paint, x0, y0, size, tab, strap):
     return plate, landing
 
 
+def half_finger(device):
+    """One of the two fingers of a device drawn split about the axis."""
+    width = snap(device["w"] / 2)
+    if abs(2 * width - device["w"]) > 1e-9:
+        raise ValueError(f"{device['name']}: w={device['w']} does not split into two fingers on grid")
+    return dict(device, w=width)
+
+
+# poly resistor
+
+def check_resistor(devices, name, gate, plate):
+    device = devices[name]
+    if device["model"] != "res_high_po" or device["w"] != 0.69:
+        raise ValueError(f"{name}: only the 0.69 um res_high_po is drawn")
+    if sorted(device["nets"][:2]) != sorted((gate, plate)) or device["nets"][2] != "vss":
+        raise ValueError(f"{name} must run from {gate} to {plate} over the substrate (vss)")
+    check_mirror(devices, name)
+
+
+def draw_resistor(paint, device, x, y):
+    """Straight res_high_po with its body centred on x, y, as Magic's own generator draws the 0.69 um one."""
+    half, body = device["w"] / 2, device["l"] / 2
+    head = 2.08                    # body end to the poly end, over the 2 um contact
+    paint.box("rpm", x - half - 0.29, y - body - head - 0.2, x + half + 0.29, y + body + head + 0.2)
+    paint.box("psdm", x - half - 0.11, y - body - head - 0.11, x + half + 0.11, y + body + head + 0.11)
+    paint.box("npc", x - half - 0.095, y - body - head - 0.095, x + half + 0.095, y + body + head + 0.095)
+    paint.box("poly", x - half, y - body - head, x + half, y + body + head)
+    paint.box("poly_res", x - half, y - body, x + half, y + body)
+    ends = []
+    for sign in (1, -1):
+        near, far = y + sign * body, y + sign * (body + 2.0)
+        paint.box("licon", x - 0.095, near, x + 0.095, far)
+        paint.box("li", x - half, y + sign * (body - 0.08), x + half, y + sign * (body + head))
+        for low in centred((near + far) / 2, 2.0, CONTACT, MCON_PITCH, 0.0):
+            for column in (x - 0.18, x + 0.18):
+                paint.box("mcon", column - 0.085, low, column + 0.085, low + CONTACT)
+        paint.box("met1", x - 0.295, y + sign * (body - 0.055), x + 0.295, y + sign * (body + 2.05))
+        ends.append(snap((near + far) / 2))
+    return ends
+
+
 # the cell
 
 def build():
@@ -514,90 +561,144 @@ def build():
     cs_pair_y = pair_row.track(side, "cs", 2, reach=(0.0,))
     drawing.label("met2", "cs", 0.0, cs_pair_y)
 
-    # Cc either side of the pair, inputs over the dummy and the rings to the plate tabs
+    # Cc series resistors between the guard ring and the Cc plates, inputs in at the top
     coupling = devices["xcca"]
     check_mirror_cap(devices)
+    gate_net = pair["nets"][1]
+    plate_net = coupling["nets"][1]
+    resistor = devices["xrcca"]
+    check_resistor(devices, "xrcca", gate_net, plate_net)
+    res_half = resistor["w"] / 2 + 0.29
+    res_x = snap(-(guard_x + TAP_HALF + RES_CLEAR + res_half))
+    res_y = snap(pair_gate - resistor["l"] / 2 - 1.0)
+    top_end, bottom_end = draw_resistor(side, resistor, res_x, res_y)
+    used += ["xrcca", "xrccb"]
+    via1(side, active[-1].x, pair_gate)
+    via1(side, res_x, top_end)
+    track(side, pair_gate, res_x - 0.16, active[-1].x)
+    drawing.label("met2", gate_net, res_x + 0.6, pair_gate)
+    drawing.label("met2", mirror_net(gate_net), -res_x - 0.6, pair_gate)
+
+    # Cc beyond the resistors, Cs above the pair at the height of the cs strap
     cc_size = coupling["w"]
     if coupling["l"] != cc_size:
         raise ValueError("Cc is drawn square")
-    cc_right = -(guard_x + TAP_HALF + CAP_GAP)
+    cc_right = snap(res_x - res_half - RES_TO_PLATE)
     cc_x0 = snap(cc_right - CAP_TAB - CAP_PLATE_OVER - cc_size)
-    cs_cap = devices["xcs"]
-    cs_size = cs_cap["w"]
+    cs_cap = devices.get("xcs")
     cc_y0 = snap(pair_gate - cc_size / 2)
     strap_top = snap(cc_y0 + cc_size - 0.1)
-    cs_low = guard_top + TAP_HALF + PLATE_CLEAR + CAP_TAB + CAP_PLATE_OVER
-    cs_y0 = snap(max(cs_low, strap_top - STRAP_WIDTH / 2 - cs_size / 2))
-    lift = snap(max(0.0, cs_y0 + STRAP_WIDTH + 0.2 - strap_top))
-    cc_y0, strap_top = cc_y0 + lift, strap_top + lift
-    if cc_y0 + 0.5 > pair_gate or strap_top > cs_y0 + cs_size - 0.1:
-        raise ValueError("Cc and Cs sizes leave no room for the cs strap; move Cs")
+    if cs_cap is not None:
+        cs_size = cs_cap["w"]
+        cs_low = guard_top + TAP_HALF + PLATE_CLEAR + CAP_TAB + CAP_PLATE_OVER
+        cs_y0 = snap(max(cs_low, strap_top - STRAP_WIDTH / 2 - cs_size / 2))
+        lift = snap(max(0.0, cs_y0 + STRAP_WIDTH + 0.2 - strap_top))
+        cc_y0, strap_top = cc_y0 + lift, strap_top + lift
+        if cc_y0 + 0.5 > bottom_end or strap_top > cs_y0 + cs_size - 0.1:
+            raise ValueError("Cc and Cs sizes leave no room for the cs strap; move Cs")
+    elif cc_y0 + 0.5 > bottom_end:
+        raise ValueError("Cc leaves no room for the resistor's far end")
     plate, landing = mim(side, cc_x0, cc_y0, cc_size, "right", "top")
     used += ["xcca", "xccb"]
-    via1(side, active[-1].x, pair_gate)
-    track(side, pair_gate, landing[0], active[-1].x)
-    via2(side, landing[0], pair_gate)
-    drawing.label("met3", "inp", landing[0], pair_gate + 1.0)
-    drawing.label("met3", "inn", -landing[0], pair_gate + 1.0)
+    via1(side, res_x, bottom_end)
+    track(side, bottom_end, landing[0], res_x + 0.16)
+    via2(side, landing[0], bottom_end)
+    drawing.label("met3", plate_net, landing[0], bottom_end - 1.0)
+    drawing.label("met3", mirror_net(plate_net), -landing[0], bottom_end - 1.0)
 
-    # Cs above the pair, its bottom plate down to the guard ring
-    cs_plate, cs_landing = mim(centre, -cs_size / 2, cs_y0, cs_size, "bottom", "centre")
-    used.append("xcs")
-    for x in (-cs_size / 2 + 1.0, cs_size / 2 - 1.0):
-        via2(centre, x, cs_landing[1])
-        via1(centre, x, guard_top)
-        centre.box("met2", x - 0.185, guard_top, x + 0.185, cs_landing[1])
+    # Cs, where the schematic has one, bottom plate down to the guard ring
+    band_top = plate[3]
+    if cs_cap is not None:
+        cs_plate, cs_landing = mim(centre, -cs_size / 2, cs_y0, cs_size, "bottom", "centre")
+        used.append("xcs")
+        for x in (-cs_size / 2 + 1.0, cs_size / 2 - 1.0):
+            via2(centre, x, cs_landing[1])
+            via1(centre, x, guard_top)
+            centre.box("met2", x - 0.185, guard_top, x + 0.185, cs_landing[1])
+        band_top = max(band_top, cs_plate[3])
 
     # cs spine in met4 on the axis, with a bar to both Cc top plates
     via2(centre, 0.0, cs_pair_y)
     via3(centre, 0.0, cs_pair_y)
     centre.box("met4", cc_x0 + 0.1, strap_top - STRAP_WIDTH, -cc_x0 - 0.1, strap_top)
 
-    band_top = max(plate[3], cs_plate[3])
 
-    # tail and PMOS sources
-    source_names = group(devices, SOURCE_P)
+    # Tail with its diode split into two fingers about the axis. The diode's drains face the
+    # axis, so the flip keeps shared nets across every gap. The 48 um fingers need n-tap posts
+    # on the axis and at both ends of the row to stay within 15 um of a tap (LU.3).
     tail = devices[tail_names[0]]
-    top_pitch = snap(tail["l"] + 2 * SOURCE_DRAIN + DEVICE_GAP + 0.08)
+    diode = half_finger(devices[TAIL_DIODE])
+    bias_net = tail["nets"][1]
+    if devices[TAIL_DIODE]["nets"] != [bias_net, bias_net, "vdd", "vdd"]:
+        raise ValueError(f"{TAIL_DIODE} must be the diode on the tail gate {bias_net}")
+    tail_pitch = snap(max(tail["l"], diode["l"]) + 2 * SOURCE_DRAIN + DEVICE_GAP + 0.08)
     tail_y = snap(band_top + PLATE_CLEAR + 2 * TAP_HALF + TAP_GAP)
     vdd_tap_y = snap(tail_y - TAP_GAP - TAP_HALF)
-    tail_gate = snap(tail_y + tail["w"] + GATE_CONTACT_ABOVE)
+    tail_gate = snap(tail_y + max(tail["w"], diode["w"]) + GATE_CONTACT_ABOVE)
     tail_row = Row(drawing, devices, used, tail_y, tail_gate)
-    tail_row.mirrored(tail_names + source_names + [None], top_pitch / 2, top_pitch, "vdd")
-    tail_row.implants(side, "psdm", True)
+    tail_top = snap(tail_y + max(tail["w"], diode["w"]))
+    tail_offset = snap(TAP_HALF + TAP_GAP + diode["l"] / 2 + SOURCE_DRAIN)
+    tail_row.mirrored([diode] + tail_names + [None], tail_offset, tail_pitch, "vdd", flip=True)
+    tail_row.implants(side, "psdm", False)
+    post_x = snap(tail_row.span()[0] - TAP_GAP - TAP_HALF)
+    for x, paint in ((0.0, centre), (post_x, side)):
+        tap_post(paint, x, vdd_tap_y, tail_top, "n", (vdd_tap_y + 0.5, tail_top - 0.3))
     tail_row.bar(side, tail_row.placed[-2], 0.0)
+    tail_row.diode(side, tail_row.placed[0])
     tail_row.extend(side, "vdd", vdd_tap_y)
     tail_row.tie_dummies(side, vdd_tap_y)
     cs_tail_y = tail_row.track(side, "cs", 0, reach=(0.0,))
     via2(centre, 0.0, cs_tail_y)
     via3(centre, 0.0, cs_tail_y)
     centre.box("met4", -0.5, cs_pair_y - 0.3, 0.5, cs_tail_y + 0.3)
+    drawing.label("met1", bias_net, 0.0, tail_gate)
 
-    # PMOS cascodes
+    # PMOS sources and cascodes beside the top of the tail, between its end post and the edge lines
+    source_names = group(devices, SOURCE_P)
     cascode_names = group(devices, CASCODE_P)
-    cascode = devices[cascode_names[0]]
+    source, cascode = devices[source_names[0]], devices[cascode_names[0]]
+    source_pitch = snap(source["l"] + 2 * SOURCE_DRAIN + DEVICE_GAP + 0.08)
     cascode_pitch = snap(cascode["l"] + 2 * SOURCE_DRAIN + DEVICE_GAP + 0.2)
-    middle_tap_y = snap(tail_gate + BAR_HALF + 0.5 + TAP_HALF)
-    cascode_y = snap(middle_tap_y + TAP_HALF + TAP_GAP)
-    cascode_gate = snap(cascode_y + cascode["w"] + GATE_CONTACT_ABOVE)
-    cascode_row = Row(drawing, devices, used, cascode_y, cascode_gate)
-    cascode_row.mirrored(cascode_names + [None], cascode_pitch / 2, cascode_pitch, "vdd")
-    cascode_row.implants(side, "psdm", True)
-    cascode_row.bar(side, cascode_row.placed[-2], 0.0)
-    cascode_row.tie_dummies(side, middle_tap_y)
-    top_tap_y = snap(cascode_gate + BAR_HALF + 0.5 + TAP_HALF)
+    block_inner = snap(-post_x + TAP_HALF + TAP_GAP + 0.2)
+    cascode_gate = snap(tail_gate - 0.8)
+    cascode_y = snap(cascode_gate - GATE_CONTACT_ABOVE - cascode["w"])
+    upper_tap_y = snap(cascode_y - TAP_GAP - TAP_HALF)
+    source_gate = snap(upper_tap_y - TAP_HALF - 0.5 - BAR_HALF)
+    source_y = snap(source_gate - GATE_CONTACT_ABOVE - source["w"])
+    middle_tap_y = snap(source_y - TAP_GAP - TAP_HALF)
 
-    top_left = min(tail_row.span()[0], cascode_row.span()[0]) - 0.6
-    for y in (vdd_tap_y, middle_tap_y, top_tap_y):
+    source_row = Row(drawing, devices, used, source_y, source_gate)
+    source_row.mirrored([None] + source_names + [None], block_inner + source["l"] / 2 + SOURCE_DRAIN,
+                        source_pitch, "vdd", flip=True)
+    source_row.implants(side, "psdm", False)
+    source_row.bar(side, source_row.placed[1], source_row.placed[-2])
+    source_row.extend(side, "vdd", middle_tap_y)
+    source_row.tie_dummies(side, middle_tap_y)
+
+    cascode_row = Row(drawing, devices, used, cascode_y, cascode_gate)
+    cascode_row.mirrored([None] + cascode_names + [None], block_inner + cascode["l"] / 2 + SOURCE_DRAIN,
+                         cascode_pitch, "vdd", flip=True)
+    cascode_row.implants(side, "psdm", False)
+    cascode_row.bar(side, cascode_row.placed[1], cascode_row.placed[-2])
+    cascode_row.tie_dummies(side, upper_tap_y)
+
+    block_outer = snap(min(source_row.span()[0], cascode_row.span()[0]) - 0.6)
+    if block_outer < plate[0] - PLATE_CLEAR + 0.2:
+        raise ValueError("the PMOS sources and cascodes do not fit beside the tail")
+    top_tap_y = snap(tail_gate + BAR_HALF + 0.5 + TAP_HALF)
+    top_left = post_x - TAP_HALF
+    for y in (vdd_tap_y, top_tap_y):
         tap_bar(centre, top_left, -top_left, y, "n")
-    drawing.box("nwell", top_left - WELL_OVER_TAP, vdd_tap_y - TAP_HALF - WELL_OVER_TAP,
-                -top_left + WELL_OVER_TAP, top_tap_y + TAP_HALF + WELL_OVER_TAP)
+    for y in (middle_tap_y, upper_tap_y):
+        tap_bar(side, block_outer, post_x, y, "n")
+    drawing.box("nwell", block_outer - WELL_OVER_TAP, vdd_tap_y - TAP_HALF - WELL_OVER_TAP,
+                -block_outer + WELL_OVER_TAP, top_tap_y + TAP_HALF + WELL_OVER_TAP)
     drawing.label("met1", "vdd", 0.0, top_tap_y)
 
-    tn_x = snap(tail_row.placed[len(tail_names)].x + top_pitch / 2)
-    tn_tail_y = tail_row.track(side, "tn", 1, reach=(tn_x,))
+    tn_x = snap((source_row.placed[1].x + source_row.placed[2].x) / 2)
+    tn_source_y = source_row.track(side, "tn", 1, reach=(tn_x,))
     tn_cascode_y = cascode_row.track(side, "tn", 0, reach=(tn_x,))
-    drop(side, tn_x, tn_tail_y, tn_cascode_y)
+    drop(side, tn_x, tn_source_y, tn_cascode_y)
 
     # folding sinks under the pair
     fixed_names, steered_names = group(devices, SINK_FIXED), group(devices, SINK_STEERED)
@@ -650,11 +751,12 @@ def build():
 
     context = dict(
         drawing=drawing, devices=devices, used=used, side=side, centre=centre,
-        plate=plate, top_left=top_left, guard_x=guard_x, guard_bottom=guard_bottom,
+        plate=plate, top_left=top_left, block_outer=block_outer, guard_x=guard_x, guard_bottom=guard_bottom,
         sink_row=sink_row, sink_gate=sink_gate, sink_tap_y=sink_tap_y, ctl_link_y=ctl_link_y,
         fold_row=fold_row, fold_gate=fold_gate, fold_tap_y=fold_tap_y,
-        tail_row=tail_row, tail_gate=tail_gate, cascode_row=cascode_row, cascode_gate=cascode_gate,
-        vdd_tap_y=vdd_tap_y, middle_tap_y=middle_tap_y, top_tap_y=top_tap_y,
+        tail_row=tail_row, tail_gate=tail_gate, source_row=source_row, source_gate=source_gate,
+        cascode_row=cascode_row, cascode_gate=cascode_gate, vdd_tap_y=vdd_tap_y,
+        middle_tap_y=middle_tap_y, upper_tap_y=upper_tap_y, top_tap_y=top_tap_y,
     )
     draw_bias(context)
 
@@ -699,9 +801,21 @@ def draw_bias(context):
         reach[net].append(y)
 
     # NMOS bias diodes and the CMFB loads
-    nb_names = {"a": ["xnbp", "xnvcp", "xcm.xnm", "xnvcn"], "b": ["xnd", "xncm", "xcm.xnc", None]}
+    # The slot left empty on side b keeps the two CMFB loads opposite each other.
+    nb_names = {"a": ["xnbp", "xnvcp", "xnbt", "xcm.xnm", "xnvcn", None],
+                "b": ["xnd", "xncm", "", "xcm.xnc", None]}
     nb_devices = [devices[name] for name in nb_names["a"] + nb_names["b"] if name]
-    nb_pitch = snap(max(device["l"] for device in nb_devices) + 2 * SOURCE_DRAIN + DEVICE_GAP)
+    nb_dummy = "xnd"
+
+    def footprint(name):
+        return 0.0 if name == "" else devices[name or nb_dummy]["l"] + 2 * SOURCE_DRAIN
+
+    # slot centres from the widest device of each slot, the same on both sides
+    nb_x, reach_x = [], DEVICE_GAP / 2
+    for slot in range(max(len(names) for names in nb_names.values())):
+        width = max(footprint(names[slot]) for names in nb_names.values() if slot < len(names))
+        nb_x.append(snap(reach_x + width / 2))
+        reach_x += width + DEVICE_GAP
     nb_width = max(device["w"] for device in nb_devices)
     nb_gate = snap(context["fold_tap_y"] - TAP_HALF - 0.45 - BAR_HALF)
     nb_y = snap(nb_gate - GATE_CONTACT_ABOVE - nb_width)
@@ -709,15 +823,17 @@ def draw_bias(context):
     placed = {}
     for key, direction in (("a", -1), ("b", 1)):
         for slot, name in enumerate(nb_names[key]):
-            x = direction * (nb_pitch / 2 + slot * nb_pitch)
-            item = nb_row.place(centre, name, x, direction < 0, dummy_of="xnvcn", dummy_net="vss")
-            placed[name or "dummy"] = item
+            if name == "":
+                continue
+            item = nb_row.place(centre, name, direction * nb_x[slot], direction < 0, dummy_of=nb_dummy,
+                                dummy_net="vss")
+            placed[name or f"dummy {key}"] = item
     lvt = [placed["xcm.xnm"], placed["xcm.xnc"]]
     nb_row.implants(centre, "nsdm", False)
     for item in lvt:
         half = item.device["l"] / 2 + SOURCE_DRAIN + LVT_OVER
         centre.box("lvtn", item.x - half, nb_y - LVT_OVER, item.x + half, nb_y + item.device["w"] + LVT_OVER)
-    nb_row.bar(centre, placed["xnvcp"], placed["xncm"])
+    nb_row.bar(centre, placed["xnbt"], placed["xncm"])
     for name in ("xcm.xnm", "xnvcn", "xcm.xnc"):
         nb_row.bar(centre, placed[name], placed[name])
     for name in ("xnd", "xcm.xnm", "xnvcn", "xcm.xnc"):
@@ -728,9 +844,11 @@ def draw_bias(context):
     drawing.label("met1", "ib", 0.0, nb_gate)
 
     # substrate taps under the sinks, the cascodes and the bias row, joined to the guard ring
+    strap_x = max(guard_x, snap(-nb_row.span()[0] + 0.8))
     for y in (context["sink_tap_y"], context["fold_tap_y"], nb_tap_y):
-        tap_bar(centre, -guard_x - TAP_HALF, guard_x + TAP_HALF, y, "p")
-    side.box("met1", -guard_x - 0.145, nb_tap_y, -guard_x + 0.145, context["guard_bottom"])
+        tap_bar(centre, -strap_x - TAP_HALF, strap_x + TAP_HALF, y, "p")
+    side.box("met1", -strap_x - 0.145, nb_tap_y, -strap_x + 0.145, context["guard_bottom"] + 0.145)
+    side.box("met1", -strap_x - 0.145, context["guard_bottom"] - 0.145, -guard_x, context["guard_bottom"] + 0.145)
     drawing.label("met1", "vss", 0.0, context["fold_tap_y"])
 
     # ib on the axis from the bias row up to the fixed sinks
@@ -822,7 +940,8 @@ def draw_bias(context):
     drop(centre, cmb_x, cmb_y, pb_gate)
 
     # edge lines: bias, supply and outputs
-    to_edge(side, "bp", context["tail_row"].placed[-2].x, context["tail_gate"])
+    to_edge(side, "bp", context["source_row"].placed[-2].x, context["source_gate"])
+    to_edge(side, "bt", context["tail_row"].placed[-2].x, context["tail_gate"])
     to_edge(side, "vcp", context["cascode_row"].placed[-2].x, context["cascode_gate"])
     to_edge(side, "vcn", fold_row.placed[-2].x, context["fold_gate"])
     to_edge(centre, "vcn", placed["xnvcn"].x, nb_gate)
@@ -832,7 +951,7 @@ def draw_bias(context):
     via2(centre, -edge["vcp"], pb_gate)
     reach["vcp"].append(pb_gate)
 
-    for net, track_index in (("bp", 0), ("vcp", 1)):
+    for net, track_index in (("bp", 0), ("vcp", 1), ("bt", 3)):
         y = nb_row.track(centre, net, track_index, reach=(edge[net], -edge[net]))
         via2(side, edge[net], y)
         reach[net].append(y)
@@ -845,7 +964,8 @@ def draw_bias(context):
         via2(side, edge["outn"], y)
         reach["outn"].append(y)
 
-    top_taps = [(context[key], context["top_left"]) for key in ("vdd_tap_y", "middle_tap_y", "top_tap_y")]
+    top_taps = [(context[key], context["top_left"]) for key in ("vdd_tap_y", "top_tap_y")]
+    top_taps += [(context[key], context["block_outer"]) for key in ("middle_tap_y", "upper_tap_y")]
     for y, x in top_taps + [(pb_tap_y, pb_left)]:
         side.box("met1", edge["vdd"] - 0.2, y - 0.145, x, y + 0.145)
         via1(side, edge["vdd"], y)

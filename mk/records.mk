@@ -9,12 +9,13 @@ FIGURE_LINES := grep -h -E '^ *[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]'
 
 .PHONY: cmtone crossings
 
+# The schematic OTA, because the margin is read off the tail device by name, which extraction renumbers.
 cmtone: decoder
 	@rm -rf build/cmtone && mkdir -p build/cmtone
 	@status=0; \
 	for corner in $(CMTONE_CORNERS); do \
 		echo "== cm_tone at $$corner" >> build/cmtone/summary.txt; \
-		signoff sim -j 1 --out build/cmtone/$$corner $(CONFIG) cm_tone --corner $$corner \
+		signoff sim -j 1 --schematic --out build/cmtone/$$corner $(CONFIG) cm_tone --corner $$corner \
 			>> build/cmtone/summary.txt 2>&1 || status=1; \
 		$(FIGURE_LINES) build/cmtone/$$corner/spec/cm_tone/*/run.log >> build/cmtone/summary.txt || status=1; \
 	done; \

@@ -23,6 +23,8 @@ xsource11 tap6 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=
 
 * replica of one pair side
 * The drain diode keeps Vds near 0.6 V at tt, against about 0.9 V on the pairs, which moves V_R by about 5 mV.
+* The replica copies G1, whose gates sit at vcm. G2 to G4 sit at their nodes' CM, which the CMFB's offset lifts
+* 20 to 30 mV above vcm, so their sources are that much higher and code 6 forward-biases them by about as much.
 xreplicaa rdrain vcm tap6 vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ the pair's finger and count, own well on vb
 xreplicab rdrain vcm tap6 vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xreplicac rdrain vcm tap6 vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -29,8 +29,10 @@ def test_mirrored_halves_sum_in_both_orders():
     assert between(pairs, "fn", "inp") == pytest.approx(1.6e-15)
     assert between(pairs, "cs", "fn") == pytest.approx(2.6e-15)
     assert between(pairs, "fp", "cs") == pytest.approx(2.6e-15)
-    assert total(pairs, "cs") == pytest.approx(25.2e-15)
-    assert total(pairs, "fn") == pytest.approx(4.21e-15)
+    assert total(pairs, "cs") == pytest.approx(31.2e-15)
+    assert total(pairs, "fn") == pytest.approx(4.23e-15)
+    assert total(pairs, "cca") == pytest.approx(10.12e-15)
+    assert between(pairs, "cca", "fn") == pytest.approx(between(pairs, "fp", "ccb"))
     assert all(value == pytest.approx(0.0, abs=1e-24) for value in mirror_differences(pairs).values())
 
 
@@ -42,6 +44,17 @@ def test_worst_difference_in_both_orders():
     assert mirror_differences(second)["cs-fn vs cs-fp"] == pytest.approx(-0.05e-15)
     for pairs in (first, second):
         assert "mirror_difference_ff = 0.05000" in report(pairs)
+
+
+def test_plate_skew_is_caught_with_its_sign():
+    pairs = load("plate_skew.spice")
+    differences = mirror_differences(pairs)
+    assert differences["cca-fn vs ccb-fp"] == pytest.approx(-0.04e-15)
+    assert differences["cca-fp vs ccb-fn"] == pytest.approx(0.0, abs=1e-24)
+    assert differences["inp-fn vs inn-fp"] == pytest.approx(0.0, abs=1e-24)
+    lines = report(pairs)
+    assert "mirror_difference_ff = 0.04000" in lines
+    assert "c_ccb_fp_ff = 0.05000" in lines
 
 
 def test_limit_sets_the_exit_status(monkeypatch):
@@ -63,9 +76,13 @@ def test_garbled_netlists_fail(text):
         read_capacitors(text)
 
 
-def test_missing_net_fails():
+@pytest.mark.parametrize("text", [
+    "C0 inp fn 1f\nC1 inn fp 1f\n",
+    "C0 inp fn 1f\nC1 inn fp 1f\nC2 cs fn 1f\nC3 cs fp 1f\n",
+])
+def test_missing_net_fails(text):
     with pytest.raises(CouplingError):
-        mirror_differences(read_capacitors("C0 inp fn 1f\nC1 inn fp 1f\n"))
+        mirror_differences(read_capacitors(text))
 
 
 def test_missing_file_fails(monkeypatch, tmp_path):

@@ -232,9 +232,14 @@ def test_netlist_remove_cc_through_series_resistor():
     [
         (lambda t: t.replace("xr2 inn cb", "xr2 inp cb"), "not one Cc on each"),
         (lambda t: t.replace("xr2 inn cb", "xr2 fn cb"), "found xcc1$"),
-        (lambda t: t.replace("xcc2 cs cb", "xcc2 vss cb"), "found xcc1$"),
     ],
 )
 def test_netlist_remove_cc_series_resistor_faults(edit, message):
     with pytest.raises(netlist.NetlistError, match=message):
         netlist.remove_cc(edit(series_cc(read("ota_pair.spice"))))
+
+
+def test_netlist_remove_cc_finds_a_cc_whatever_its_top_plate():
+    text = series_cc(read("ota_pair.spice")).replace("xcc2 cs cb", "xcc2 vss cb")
+    _, names = netlist.remove_cc(text)
+    assert names == ["xcc1", "xcc2"]

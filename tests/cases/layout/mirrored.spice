@@ -12,4 +12,10 @@ C7 fp cs 1e-16
 C8 cs vss 20f
 C9 inp vss 7f
 C10 inn vss 7f
+C11 cca vss 7.1f
+C12 ccb vss 7.1f
+C13 cca fn 0.02f
+C14 ccb fp 2e-17
+C15 cs cca 3f
+C16 ccb cs 3f
 .ends ota

@@ -5,3 +5,5 @@ C2 inp fp 0.01f
 C3 inn fn 0.01f
 C4 cs fn 2.6f
 C5 cs fp 2.65f
+C6 cca vss 7f
+C7 ccb vss 7f
