@@ -156,14 +156,8 @@ def rejection_lines(ftone, passband=100e3):
 
 def parse_gain(output, name):
     """One gain that rejection_lines printed, finite and above zero."""
-    matches = re.findall(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
-    if len(matches) != 1:
-        raise BenchError(f"{len(matches)} values of {name}, 1 expected")
-    try:
-        value = float(matches[0])
-    except ValueError:
-        raise BenchError(f"{name} {matches[0]!r} is not a number") from None
-    if not (math.isfinite(value) and value > 0):
+    value = parse_value(output, name)
+    if value <= 0:
         raise BenchError(f"{name} {value} must be finite and above zero")
     return value
 

@@ -24,8 +24,53 @@ QUANTITIES = ("vds", "vdsat")
 HEADING = re.compile(r"^\s*\w+: .*\bmodel\b", re.IGNORECASE)
 
 
+# On the extracted core the devices are numbered (xg1.x15), so each is placed in its group by the nets
+# of its drain, gate and source in the extracted subckt ota: (gate or None, one of the two channel ends).
+EXTRACTED = {
+    "pair": [({"inp", "inn"}, {"cs"})],
+    "tail": [({"bt"}, {"cs"})],
+    "cmfb_tail": [(None, {"vdd", "xcm_ta"}), (None, {"vdd", "xcm_tb"})],
+    "folding": [(None, {"fp", "vss"}), (None, {"fn", "vss"}), (None, {"outp", "fp"}), (None, {"outn", "fn"}),
+                (None, {"tp", "vdd"}), (None, {"tn", "vdd"}), (None, {"outp", "tp"}), (None, {"outn", "tn"})],
+}
+CELL_FILE = "cells.spice"
+EXTRACTED_NAME = re.compile(r"\.xg\d+\.(x\d+)$")
+
+
 class SaturationError(Exception):
     pass
+
+
+def extracted_groups(text):
+    """Device name (x15) to group for the MOS devices of an extracted subckt ota.
+
+    Returns an empty dict where subckt ota holds named devices (the schematic). Dummies, whose
+    drain and source share a net, belong to no group.
+    """
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "ota"]]
+    if len(starts) != 1:
+        raise SaturationError(f"{len(starts)} subckt ota in the cells, 1 expected")
+    groups = {}
+    numbered = False
+    for line in lines[starts[0] + 1:]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".ends":
+            break
+        if not re.fullmatch(r"[Xx]\d+", fields[0]) or len(fields) < 6 or "fet" not in fields[5]:
+            continue
+        numbered = True
+        drain, gate, source = fields[1], fields[2], fields[3]
+        if drain == source:
+            continue
+        for group, rules in EXTRACTED.items():
+            if any((gates is None or gate in gates) and (ends == {drain, source} or ends <= {drain, source})
+                   for gates, ends in rules):
+                groups[fields[0].lower()] = group
+                break
+    return groups if numbered else {}
 
 
 def read_show(text):
@@ -83,24 +128,33 @@ def read_show(text):
     return devices
 
 
-def group_margins(devices):
+def group_of(name, extracted):
+    match = EXTRACTED_NAME.search(name)
+    if match and extracted:
+        return extracted.get(match.group(1))
+    for group, pattern in GROUPS.items():
+        if pattern.search(name):
+            return group
+    return None
+
+
+def group_margins(devices, extracted=None):
     """Group to a list of (|Vds| - Vdsat in volts, name); every group must hold a device."""
     groups = {group: [] for group in GROUPS}
     for name, values in devices:
-        for group, pattern in GROUPS.items():
-            if pattern.search(name):
-                groups[group].append((abs(values["vds"]) - abs(values["vdsat"]), name))
-                break
+        group = group_of(name, extracted or {})
+        if group is not None:
+            groups[group].append((abs(values["vds"]) - abs(values["vdsat"]), name))
     empty = [group for group, margins in groups.items() if not margins]
     if empty:
         raise SaturationError(f"no {', '.join(empty)} device in the table")
     return groups
 
 
-def summarise(tables):
+def summarise(tables, extracted=None):
     """Per group over every code: least margin, its device and code, and the most devices
     out of saturation at any one code."""
-    by_code = {code: group_margins(devices) for code, devices in tables.items()}
+    by_code = {code: group_margins(devices, extracted) for code, devices in tables.items()}
     summary = {}
     for group in GROUPS:
         counts = {code: len(groups[group]) for code, groups in by_code.items()}
@@ -122,7 +176,8 @@ def main(environ=None):
         return 1
     try:
         tables = {code: read_show((Path(folder) / name).read_text()) for code, name in TABLES.items()}
-        summary = summarise(tables)
+        extracted = extracted_groups((Path(folder) / CELL_FILE).read_text())
+        summary = summarise(tables, extracted)
     except (OSError, SaturationError) as error:
         print(f"saturation: {error}", file=sys.stderr)
         return 1

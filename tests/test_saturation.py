@@ -8,8 +8,9 @@ CASES = Path(__file__).resolve().parent / "cases" / "saturation"
 CASE = (CASES / "show.txt").read_text()
 
 
-def write_tables(folder, code8=CASE, code0=CASE, code15=CASE):
-    for name, text in (("devices.txt", code8), ("devices_code0.txt", code0), ("devices_code15.txt", code15)):
+def write_tables(folder, code8=CASE, code0=CASE, code15=CASE, cells=(CASES / "cells_schematic.spice").read_text()):
+    for name, text in (("devices.txt", code8), ("devices_code0.txt", code0), ("devices_code15.txt", code15),
+                       ("cells.spice", cells)):
         if text is not None:
             (folder / name).write_text(text)
 
@@ -136,7 +137,7 @@ def test_device_count_that_changes_with_the_code_fails(tmp_path):
     assert saturation.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
 
 
-@pytest.mark.parametrize("missing", ["code8", "code0", "code15"])
+@pytest.mark.parametrize("missing", ["code8", "code0", "code15", "cells"])
 def test_missing_table_fails(tmp_path, missing):
     write_tables(tmp_path, **{missing: None})
     assert saturation.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
@@ -144,3 +145,56 @@ def test_missing_table_fails(tmp_path, missing):
 
 def test_missing_folder_fails():
     assert saturation.main({}) == 1
+
+
+# extracted core
+
+EXTRACTED = (CASES / "cells_extracted.spice").read_text()
+
+
+def test_extracted_devices_go_to_their_groups_by_nets():
+    groups = saturation.extracted_groups(EXTRACTED)
+    assert groups == {"x1": "pair", "x2": "pair", "x3": "tail", "x4": "cmfb_tail",
+                      "x5": "folding", "x6": "folding", "x10": "folding"}
+
+
+def test_schematic_cells_give_no_numbered_groups():
+    assert saturation.extracted_groups((CASES / "cells_schematic.spice").read_text()) == {}
+
+
+@pytest.mark.parametrize("text", ["", EXTRACTED + EXTRACTED, EXTRACTED.replace(".subckt ota ", ".subckt opamp ")])
+def test_extracted_cells_without_one_ota_fail(text):
+    with pytest.raises(saturation.SaturationError):
+        saturation.extracted_groups(text)
+
+
+def extracted_table(tail_vds_first, tail_vds_second):
+    """A show table of two OTAs whose devices are numbered as in the extracted case."""
+    names = ["xf.xcore.xg1.x1", "xf.xcore.xg1.x3", "xf.xcore.xg1.x4", "xf.xcore.xg1.x5",
+             "xf.xcore.xg2.x3", "xf.xcore.xg2.x7"]
+    vds = ["-0.400000", tail_vds_first, "-0.500000", "0.300000", tail_vds_second, "0.000000"]
+    vdsat = ["0.100000", "0.150000", "0.200000", "0.100000", "0.150000", "0.300000"]
+    width = 22
+    lines = []
+    for start in range(0, len(names), 3):
+        chunk = slice(start, start + 3)
+        lines.append("     device" + "".join(f" {('m.' + n)[:21]:>{width - 1}}" for n in names[chunk]))
+        lines.append("      model" + "".join(f" {n + ':':>{width - 1}}" for n in names[chunk]))
+        lines.append("        vds" + "".join(f" {v:>{width - 1}}" for v in vds[chunk]))
+        lines.append("      vdsat" + "".join(f" {v:>{width - 1}}" for v in vdsat[chunk]))
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("first, second, worst_mv", [
+    ("-0.250000", "-0.300000", 100.0),
+    ("-0.300000", "-0.250000", 100.0),
+    ("-0.120000", "-0.300000", -30.0),
+])
+def test_extracted_tail_margin_in_both_orders(tmp_path, capsys, first, second, worst_mv):
+    table = extracted_table(first, second)
+    write_tables(tmp_path, code8=table, code0=table, code15=table, cells=EXTRACTED)
+    values = figures(tmp_path, capsys)
+    assert values["tail_margin_mv"] == pytest.approx(worst_mv)
+    assert values["pair_margin_mv"] == pytest.approx(300.0)
+    assert values["unsaturated"] == (1 if worst_mv < 0 else 0)

@@ -12,7 +12,7 @@ itaki-filter is a trimmed anti-alias filter hard macro for SKY130 mixed-signal S
    [bias] --I0--> each OTA, vbgen         [trim_decoder] --sel--> [vbgen] --vb--> every pair well
 ```
 
-G1 feeds node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop. With equal G and C2 = 2 C1 the response is Butterworth with unity DC gain. This release is the schematic: every analog block is kit transistors, resistors and capacitors, and the decoder is synthesised to sky130_fd_sc_hd cells and simulated as transistors. The drawn core, the rejection model, the logic benches and the planted faults are not built yet and are listed in `signoff/pending`.
+G1 feeds node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop. With equal G and C2 = 2 C1 the response is Butterworth with unity DC gain. Every analog block is kit transistors, resistors and capacitors, and the decoder is synthesised to sky130_fd_sc_hd cells and simulated as transistors. One OTA with its CMFB is drawn (`make layout`), and every bench simulates its extraction in all four OTAs. The rest of the filter stays schematic. The rejection model, the logic benches and flow, and the datasheet are not built yet and are listed in `signoff/pending`.
 
 ## Ports
 
@@ -29,39 +29,55 @@ G1 feeds node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop. 
 
 | Cell | File | Content |
 |---|---|---|
-| `ota` | spice/ota.spice | Folded cascode with a 6-finger pfet_01v8_lvt pair (4/1.0 um fingers) in its own well on vb, Cc = 589 fF from each gate and Cs = 150 fF to vss at the common source, long-L tail, CMFB-steered NMOS sinks |
+| `ota` | spice/ota.spice, layout/ota.py | Folded cascode with a 6-finger pfet_01v8_lvt pair (4/1.0 um fingers) in its own well on vb, Cc = 637 fF from the common source to each gate through a 2 k res_high_po, tail of 6 x 48/4 um pfet_01v8, CMFB-steered NMOS sinks. Drawn as two mirror halves, 91 x 104 um |
 | `cmfb` | spice/cmfb.spice | Differential-difference pair, PMOS lvt, driving the steered sinks |
-| `bias` | spice/bias.spice | Constant-gm core on res_high_po with start-up and a supply-qualified rdy, six mirror outputs of I0 |
-| `vbgen` | spice/vbgen.spice | Pair replica, res_high_po string with the replica at tap 6, one-hot transmission-gate mux, NMOS-input follower, 24 pF bypass, hold PMOS |
+| `bias` | spice/bias.spice | Constant-gm core on res_high_po with start-up and a supply-qualified rdy. The four OTA outputs come from their own reference, which the selected code scales by +12 % to -7 % so that f-3dB does not move with the code |
+| `vbgen` | spice/vbgen.spice | Pair replica, res_high_po string with the replica at tap 6, one-hot transmission-gate mux, NMOS-input follower, 24 pF bypass, hold PMOS released once a sentinel copy of the replica carries a quarter of its current |
 | `trim_decoder` | rtl/trim_decoder.sv | Combinational 4-to-16 one-hot decoder with its complement, synthesised by `make decoder` into build/rtl/trim_decoder.spice |
 | `itaki_core` | spice/itaki_core.spice | The four OTAs, C1 and C2, bias, vbgen and decoder, with the loop-break points brought out |
 | `itaki_filter` | spice/itaki_filter.spice | The macro, which ties the break points of itaki_core |
 
-We departed from the plan in three places. Each OTA has two CMFB sense pins (senp, senn) and vbgen has a follower sense pin (vbs), and `itaki_core` brings node 1, node 2 and vb out split into their driving and load sides. The CM loops and the follower loop can then be broken in a testbench, while `itaki_filter` keeps the macro's ports. The pair uses 6 fingers of 4/1.0 um a side instead of a shorter gate, because the shorter gate put HD3 over its limit at ss, -40 C (doc/failures/hd3_cold.md).
+We departed from the plan in these places.
+- Each OTA has two CMFB sense pins (senp, senn) and vbgen has a follower sense pin (vbs), and `itaki_core` brings node 1, node 2 and vb out split into their driving and load sides. The CM loops and the follower loop can then be broken in a testbench, while `itaki_filter` keeps the macro's ports.
+- The pair uses 6 fingers of 4/1.0 um a side instead of a shorter gate, because the shorter gate put HD3 over its limit at ss, -40 C (doc/failures/hd3_cold.md).
+- There is no MIM Cs. With a width imbalance the trimmed floor is set by the wider device's own drain charge, not by the tail, so each Cc has a series resistor that lines the trim up with that term (doc/failures/null_floor.md). C_s is the tail's drain and its wiring, whose growth at ss -40 C keeps the null inside the codes at all three corners (doc/null_budget.md).
+- `bias` scales the OTAs' current with the code, because the body bias moves the pairs' gm by -7 % to +5 % (doc/failures/f3db_code.md). It takes sel0 to sel7 and seln9 to seln15 from the decoder.
 
 ## Trim
 
 The trim code is a pin and the search is product code (`itaki/trim.py`). It drives a common-mode tone through 50 ohm per side, steps all 16 codes with `alter` on the trim-pin sources in one ngspice run, reads the differential output at each code and keeps the least. Ties go to the code nearest 8, and between two codes equally far from 8 to the higher one. A missing, repeated, non-finite, negative or unparsed reading, or fewer than 16 codes, is an error and never a code.
 
-`make trim NETLIST=... FTONE=...` runs the search on a netlist (default: the schematic filter) and prints the 16 readings and the kept code. `make size FC=5e6` prints G, C1, C2, Cc and each drawn capacitor from the design equations (the netlists use FC=4.77e6).
+When the kept code is 0 or 15 and the readings still fall toward it over the last two steps, the search reports `open_end = 1`: the null lies outside the range. ota_trim also prints the in-phase and quadrature parts of each reading, the code where the quadrature part changes sign, and the depth (the largest reading over the kept one).
+
+`make trim NETLIST=... FTONE=...` runs the search on a netlist (default: the schematic filter at tt) and prints the 16 readings and the kept code. A netlist written by `make mc` carries its own corner, temperature, supply and mismatch seed, so `make trim NETLIST=build/mc/seed07.spice FTONE=30e6` repeats that sample's search. `make size FC=5e6` prints G, C1, C2, Cc and each drawn capacitor from the design equations (the netlists use FC=4.77e6).
 
 ## Verification
 
-`signoff` is the project's sign-off tool and must be on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `signoff/itaki.toml` (kind models) includes the locked `signoff/itaki.limits.toml` and lists the leaf cells and every bench. Open items are in `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool and must be on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. There are two configurations. `signoff/ota.toml` (kind analog) checks the drawn core: DRC in KLayout and Magic, LVS, capacitance extraction, one row on the OTA alone (its transconductance, bench ota_gm) and a planted well-tap fault. `signoff/itaki.toml` (kind models) includes the locked `signoff/itaki.limits.toml`, lists the leaf cells, gives `ota` its layout so that every bench simulates the extracted core, and holds every bench, our own rows and two planted circuit faults. Open items are in `signoff/pending`, which CI prints.
 
 | Bench | Kind | Rows |
 |---|---|---|
 | ota_trim | command | ota_rejection, best_code, ota_rejection_fhigh, cc_benefit |
-| filter_trim | command | filter_rejection (40 mismatch samples at ss_1v62_m40) |
-| filter_ac | deck, post | f3db, and a printout of the folding devices' saturation margin |
-| filter_hd3 | deck, post | hd3 |
-| filter_noise | deck, post | noise, with its thermal and flicker parts |
+| filter_trim | command | filter_rejection, vb_tap_trim (40 mismatch samples at ss_1v62_m40) |
+| filter_ac | deck, post | f3db, f3db_code0, f3db_code15, and a printout of the output CM and of the saturation margin of the pairs, tails, CMFB tails and folding devices at codes 0, 8 and 15 |
+| filter_hd3 | deck, post | hd3, hd3_code0, hd3_code15 |
+| filter_noise | deck, post | noise, noise_code0, noise_code15, with thermal and flicker parts |
 | supply | deck | supply_current |
-| fbb | deck | forward_bias |
-| function | deck | function_typical, function |
+| fbb | deck | forward_bias, vb_tap_fbb |
+| function | deck | function_typical, function, vb_tap_function |
 | cmfb_loop | deck, post | cmfb_margin |
 | vb_loop | deck | vb_margin |
 | startup | deck | startup |
+| ota_gm (signoff/ota.toml) | deck | ota_gm |
+| cm_tone | deck | none (recorded by `make cmtone`) |
+
+The rows f3db_code0 to noise_code15 and the three vb_tap rows are our own. The trim may keep any code, so the filter's rows hold at codes 0 and 15 as well as at the default code 8. The vb_tap rows read |vb - tap| against 20 mV, under the smallest tap step, so a reversed decoder, a hold that never releases or a follower that cannot reach its tap fails them.
+
+| Planted fault | Configuration | Caught by |
+|---|---|---|
+| pair well tap drawn to vdd | ota.toml | LVS |
+| both Cc returned to vss, in the drawing and the schematic | itaki.toml | best_code |
+| CMFB sense and reference gates exchanged, in the drawing and the schematic | itaki.toml | cmfb_margin |
 
 ## Results
 

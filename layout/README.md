@@ -9,7 +9,6 @@ The vertical axis at x = 0 splits the core into side A (inp, cca, fn, outn, tn, 
 | Row | Devices | Well |
 |---|---|---|
 | tail, with the PMOS sources and cascodes beside its top | xpdt (two fingers on the axis), xtl (three a side), xtpn, xtpp, xcpn, xcpp | vdd |
-| Cs, above the pair | xcs | |
 | input pair, with its Cc resistor and Cc on either side | xpa, xpb, xrcca, xrccb, xcca, xccb | own well on vb, n-tap ring, p-tap guard ring |
 | folding sinks | xsfn, xscn, xsfp, xscp | substrate |
 | NMOS cascodes | xncn, xncp | substrate |
@@ -23,7 +22,7 @@ Each schematic device is one finger, with one exception. The tail diode xpdt is 
 
 Each Cc resistor is a straight res_high_po body placed between the guard ring and its Cc plate, drawn with the layers and dimensions of Magic's own 0.69 um generator. The gate line enters at its top contact, and the bottom contact drops to the met3 tab of the Cc bottom plate (cca or ccb), so the plate nets stay on their own side and never come near the opposite drains. The body sits on field oxide over the substrate. Magic extracts it as `sky130_fd_pr__res_high_po_0p69 l=3`, which LVS matches against the schematic's `res_high_po w=0.69 l=3`.
 
-Routing is met1 on the sources and drains and along the gate contacts, met2 across the rows, and met3 between rows. The bias nets bp, bt, vcn and vcp, the supply and the outputs run in met3 lines outside the Cc plates, on both sides. cs runs in met4 on the axis from the pair to the bottom of the tail row and along the top edge of both Cc plates. Each Cc has its met3 bottom plate on the resistor and the top plate (capm) on cs, and Cs has its bottom plate on vss.
+Routing is met1 on the sources and drains and along the gate contacts, met2 across the rows, and met3 between rows. The bias nets bp, bt, vcn and vcp, the supply and the outputs run in met3 lines outside the Cc plates, on both sides. cs runs in met4 on the axis from the pair to the bottom of the tail row and along the top edge of both Cc plates. Each Cc has its met3 bottom plate on the resistor and the top plate (capm) on cs. The script still draws a Cs above the pair, with its bottom plate on vss, when the schematic has one.
 
 The capacitor top plates get one met4 strap each instead of a full cover. Magic counts met4 over capm as met4-to-met3 overlap although the capm sits between them, and a full cover added about 29 fF across each Cc in the extraction.
 
@@ -39,34 +38,28 @@ The capacitor top plates get one met4 strap each instead of a full cover. Magic 
 
 ## Results
 
-These come from the schematic with the series resistors, the 4.5 um Cs and the 48/4 um tail.
+These come from the final schematic (series resistors, Cc of 17.7 um, no Cs, 48/4 um tail), through `signoff run signoff/ota.toml --only drc,lvs,pex` and `make coupling`.
 
 | Check | Result |
 |---|---|
-| Size | 89.96 um x 105.99 um (9535 um2) |
-| DRC, KLayout and Magic | no violation (6 s) |
-| LVS | 66 devices and 11 ports match (2 s) |
-| Extraction | 929.7 fF of wiring (2 s) |
+| Size | 91.36 um x 104.42 um (signoff's area figure 9539.8 um2) |
+| DRC, KLayout and Magic | no violation (5 s) |
+| LVS | match (2 s) |
+| Extraction | capacitance only (2 s) |
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| cs | 79.72 |
-| fn | 13.857 |
-| fp | 13.858 |
-| inp | 7.640 |
-| inn | 7.639 |
-| cca | 11.424 |
-| ccb | 11.426 |
+| cs | 78.07 |
+| fn | 13.855 |
+| fp | 13.855 |
+| inp | 7.613 |
+| inn | 7.612 |
+| cca | 12.218 |
+| ccb | 12.220 |
 
 The mirror pairs C(inp, fn) and C(inn, fp) (1.605 fF each), C(inp, fp) and C(inn, fn) (0.015 fF each), and C(cs, fn) and C(cs, fp) (2.618 fF each) are equal to the last digit that Magic writes. The plates cca and ccb have no extracted coupling to either drain. Note that C(inp, fn) and C(inp, fp) are not a mirror pair. Their difference is the gate-to-drain wiring of each half, and a common-mode input meets it on both halves alike.
 
-Most of the wiring on cs belongs to the tail itself: 28.5 fF to vdd and 26.2 fF to bt. Magic gives every 48 um finger 4.0 fF from its drain contact strip to the gate and 3.2 fF from the strip to the well, and this grows with the total tail width, not with the drawing. It adds to C_s and moves the null. In a copy of the project whose `signoff/itaki.toml` gave `ota` this layout, ota_trim at tt_1v80_27 kept code 0 (open end, 86.7 dB) where the schematic keeps code 12 (102.1 dB). The schematic with 28.5 fF from cs to vdd and 26.2 fF from cs to bt added also keeps code 0, so Cs and Cc must be sized with the drawn tail in place.
-
-| Bench | Corner | Extracted | Schematic |
-|---|---|---|---|
-| ota_gm (uS) | tt_1v80_27 | 256.4 | 258.4 |
-| ota_gm (uS) | ss_1v62_m40 | 301.1 | |
-| ota_gm (uS) | ff_1v98_125 | 214.7 | |
+Most of the wiring on cs belongs to the tail itself (28.5 fF to vdd and 26.2 fF to bt in the first drawing of this tail). Magic gives every 48 um finger 4.0 fF from its drain contact strip to the gate and 3.2 fF from the strip to the well, and this grows with the total tail width. It is part of C_s, so the null was centred on the extracted core: the first drawing, with a 4.5 um Cs and Cc of 17 um, kept code 0 at tt_1v80_27 where the schematic kept 12. Without Cs and with Cc of 17.7 um, the extracted core keeps codes 12, 4 and 7 at tt, ss and ff (doc/null_budget.md).
 
 ## Planted faults
 
@@ -78,4 +71,4 @@ Each patch changes the drawing and, for a circuit fault, the schematic in the sa
 | tests/faults/cc_to_vss.patch | both Cc top plates on vss instead of cs | best_code (signoff/itaki.toml) |
 | tests/faults/cmfb_sense_swapped.patch | CMFB sense and reference gates exchanged | cmfb_margin (signoff/itaki.toml) |
 
-With cmfb_sense_swapped the CM loop is positive, the outputs settle at a rail, and at tt_1v80_27 the loop gain of node 1 is 0.0035 at 1 kHz, so the loop measurement finds no unity crossing and cmfb_margin has no value. With cc_to_vss, ota_trim refuses the netlist as written, because it finds no Cc on cs to take out for its reference run. With that search widened to a top plate on vss, the trim kept code 0 (open end) at tt_1v80_27 with 0.7 dB of null depth.
+With cmfb_sense_swapped the CM loop is positive, the outputs settle at a rail, and at tt_1v80_27 the loop gain of node 1 is 0.0035 at 1 kHz, so the loop measurement finds no unity crossing and cmfb_margin has no value. With cc_to_vss, ota_trim keeps code 0 (open end) at tt_1v80_27 with 0.6 dB of null depth, against code 12 with 21 dB on the unfaulted core.
