@@ -31,6 +31,9 @@ iprb2n 0 outn dc 0 ac 0
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
+* start from the intended operating point, so that a loop of the wrong sign is measured there and not latched at a rail
+.nodeset v(n1ap)={vcm} v(n1an)={vcm} v(n1bp)={vcm} v(n1bn)={vcm} v(outp)={vcm} v(outn)={vcm} v(n2ap)={vcm} v(n2an)={vcm}
+
 .control
 set num_threads=1
 

@@ -19,6 +19,7 @@ INJECTION = 1.0
 TOLERANCE = 1e-6
 
 # A loop whose phase starts further than this from 0 deg has positive feedback at the low end.
+# Its phase is then read from -180 deg, so the margin comes out at or under zero.
 START_PHASE_LIMIT_DEG = 135.0
 
 
@@ -139,7 +140,11 @@ def loop_gain(voltage, current):
 
 
 def margin(frequency, gain):
-    """Phase margin at the first unity-gain crossing, that frequency and the gain at the first point."""
+    """Phase margin at the first unity-gain crossing, that frequency and the gain at the first point.
+
+    Negative feedback starts near 0 deg. A loop that starts near 180 deg feeds back positively, so
+    it starts from -180 deg and its margin is negative: a loop gain over 1 there cannot be stable.
+    """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     check_frequency(frequency)
@@ -157,11 +162,8 @@ def margin(frequency, gain):
 
     # np.angle puts the first point in (-180, 180] deg and unwrap carries on from there
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if abs(phase[0]) > START_PHASE_LIMIT_DEG:
-        raise ValueError(
-            f"loop gain has a phase of {phase[0]:.1f} deg at {frequency[0]:g} Hz,"
-            " so the feedback is positive there; check the probe orientation"
-        )
+    if phase[0] > START_PHASE_LIMIT_DEG:
+        phase -= 360
 
     # crossing, linear in log frequency and log magnitude
     k = int(below[0])

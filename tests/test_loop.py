@@ -288,10 +288,26 @@ def test_margin_of_an_integrating_loop():
 
 
 @pytest.mark.parametrize("start", [180, -170, 150])
-def test_margin_positive_feedback_at_the_start_fails(start):
+def test_margin_of_positive_feedback_is_negative(start):
+    nominal = loop.margin(FREQUENCY, return_ratio(FREQUENCY, **SOURCE_HEAVY))
     gain = return_ratio(FREQUENCY, **SOURCE_HEAVY) * np.exp(1j * math.radians(start))
-    with pytest.raises(ValueError, match="positive"):
-        loop.margin(FREQUENCY, gain)
+    figures = loop.margin(FREQUENCY, gain)
+    turned = start if start < 0 else start - 360
+    assert figures.phase_margin_deg == pytest.approx(nominal.phase_margin_deg + turned, abs=0.1)
+    assert figures.phase_margin_deg < 0
+    assert figures.unity_gain_hz == pytest.approx(nominal.unity_gain_hz)
+
+
+def test_margin_of_a_sign_inverted_pole_loop():
+    # T = -A / (1 + s / p), positive feedback with one pole: the phase starts at -180 deg
+    dc, pole = 100.0, 1e5
+
+    def gain(f):
+        return -dc / (1 + 2j * np.pi * np.asarray(f) / (2 * np.pi * pole))
+
+    crossing_frequency, _ = crossing(gain)
+    figures = loop.margin(FREQUENCY, gain(FREQUENCY))
+    assert figures.phase_margin_deg == pytest.approx(-math.degrees(math.atan(crossing_frequency / pole)), abs=0.1)
 
 
 def test_margin_below_one_at_the_start_fails():

@@ -106,11 +106,21 @@ Startup reads 0 because the bias current is inside its 5 % band before the suppl
 
 ## Set-up and commands
 
-On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Yosys and `signoff`:
+On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Yosys, Magic, netgen, KLayout's Python module and `signoff`:
 
 ```
 make bench CORNER=tt_1v80_27    # every bench at one corner
-make test                       # unit tests, the decoder from source, then signoff run
+make test                       # unit tests, the decoder and the drawn core from source, then both sign-off runs
 ```
 
-`.ci/run` installs the Python packages (and make and git where they are missing) and calls `make test`. The CI run above took 10 min 30 s of wall time on 8 cores (73 CPU-minutes), of which `signoff run` took 10 min. One trim search on the whole schematic filter (`make trim` at tt, with model loading, on the cells of commit fbf8474) took 44 s. On the nominal schematic the two halves of the filter are identical, so its 16 readings are numerical noise near 1e-17 and the kept code means nothing there. Run it on a netlist with mismatch or an imbalance.
+| Command | What it does |
+|---|---|
+| `make layout` | draws the OTA core into build/layout/ota.gds and its picture doc/ota_layout.png |
+| `make coupling` | extracts the core and checks every mirror pair of its wiring capacitance against 0.02 fF |
+| `make size FC=5e6` | G, C1, C2, Cc and each drawn filter capacitor from the design equations |
+| `make trim NETLIST=... FTONE=30e6` | the trim search on a netlist, with its 16 readings |
+| `make mc VDD=1.62` | the 40 mismatch samples of filter_trim at ss_1v62_m40, one netlist a seed in build/mc/seedNN.spice and a summary |
+| `make cmtone` | a 100 mVpp CM tone at ftone at ss_1v62_m40 and ff_1v98_125, codes 0, 8 and 15: tail margin, peak forward bias, vb ripple |
+| `make crossings` | filter_ac, filter_hd3 and ota_trim at the corners the specification's ranges allow beyond the locked three |
+
+`.ci/run` installs the Python packages (and make and git where they are missing), checks for the tools it cannot install, and calls `make test`. `make mc`, `make cmtone` and `make crossings` are records outside CI.

@@ -4,4 +4,4 @@ Seen in scratch sweeps of one OTA with ideal bias (doc/attempts/ota_null.md): th
 
 Cause: eta of the lvt pair and the intrinsic gate and junction parts of C_i and C_s move with process and temperature, while the MIM parts do not. The forward end of the string is limited by the forward-bias row at 125 C, so the forward range cannot simply be widened.
 
-Fix: open. The corner runs of ota_trim show where the searched code lands. Candidates are a larger MIM share in both C_s and C_i (smaller intrinsic share), and a forward step that follows V_S at cold only.
+Fix: the MIM Cs is gone. C_s is now the drain capacitance of a 6 x 48/4 um tail and its wiring, which grows as ss -40 C squeezes the tail's Vsd, where eta is largest. On the extracted core the null sits at codes 10.9, 5.3 and 6.0 at tt, ss and ff (doc/null_budget.md). The same capacitance follows the supply, so at ss with 1.98 V and at ff with 1.62 V the null leaves the codes again, and Cc, being MIM, follows the cap corner while C_s does not, which moves the null at the passive crossings. Both are listed in signoff/pending.

@@ -4,4 +4,4 @@ With the pair of 6 fingers of 4/1.0 um, the ota_trim readings (CM-to-DM transcon
 
 Cause: not isolated yet. The trimmed floor is set by terms that the body bias does not reach, and the longer gate moved the balance between the gate-source, gate-body and junction parts of C_i and C_s. The kept code therefore jumps across the range for small changes of Cc, and the tt code lands far from the plan's 6 to 9.
 
-Fix: open. The binding rows hold (best code inside 1 to 14 and rejection above 70 dB at every corner). The model, when it is built, should split the floor into its terms, so that Cs, Cc and the tail can be chosen for a deeper null.
+Fix: the cause was found later and is in doc/failures/null_floor.md. The floor is the wider device's own drain charge against a body-effect term turned by the cs node, and a resistor in series with each Cc lines them up. The null now has 16 to 21 dB of depth on the extracted core.
