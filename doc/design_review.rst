@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading it against the requirements,
      - f-3dB at the passive-against-transistor crossings fills the row's window.
      - medium
      - tt target 4.77 MHz.
-     - `make crossings`, recorded in signoff/pending.
+     - `make crossings`, recorded in doc/crossings.md; f3db holds at every crossing.
    * - 11
      - The trim search takes NaN for a valid reading.
      - medium

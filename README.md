@@ -81,28 +81,47 @@ The rows f3db_code0 to noise_code15 and the three vb_tap rows are our own. The t
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit fbf8474 (2026-12-23, 8 cores), read from `build/signoff/itaki/spec/table.md` and `values.csv` of that run. All are on the schematic, since no layout is drawn yet. The verdict of that run was SIGNOFF OPEN: every row with a bench was met, and the six rows below without one are in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 7436354 (2026-12-24, 8 cores, 27 min 34 s of wall time, with a mismatch sweep running beside it), read from `build/signoff/itaki/spec/table.md`, `values.csv` and the run folders. The OTA is the extracted drawn core in every row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: every row with a bench was met, both planted faults were caught, and the six rows without a bench are in `signoff/pending`.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|---|
-| ota_rejection (dB) | at least 50 | 79.0 | 71.1 | 84.6 |
+| ota_rejection (dB) | at least 50 | 103.3 | 89.9 | 105.6 |
 | filter_rejection (share of 40 samples at or above 50 dB) | at least 0.9 | | 1.0 | |
-| best_code | 1 to 14 | 13 | 5 | 3 |
-| f3db (MHz) | 3.5 to 6.5 | 4.97 | 3.64 | 6.28 |
-| hd3 (dBc) | at most -40 | -56.1 | -47.2 | -64.9 |
-| noise (uV rms) | at most 200 | 153.5 | 141.4 | 172.5 |
-| supply_current (mA) | at most 1.6 | 0.915 | | |
-| forward_bias at 125 C, 1.62 V and 1.98 V (V) | at most 0.3 | 0.199, 0.209 | 0.212, 0.220 | 0.194, 0.198 |
-| function_typical (dB) | -1 to 1 | 0.015 | | |
-| function (dB) | -1 to 1 | 0.015 | -0.022 | -0.025 |
-| cmfb_margin (deg) | at least 45 | 83.9 | 84.6 | 84.8 |
-| vb_margin (deg) | at least 45 | 90.5 | 90.8 | 90.3 |
-| startup after 1 us and 100 us ramps (us) | at most 10 | 0, 0 | 0, 0 | 0, 0 |
-| ota_rejection_fhigh (dB, stretch) | at least 40 | 79.6 | 69.2 | 76.8 |
-| cc_benefit (dB, stretch) | at least 15 | 13.8 | | |
+| best_code | 1 to 14 | 12 | 4 | 7 |
+| f3db (MHz) | 3.5 to 6.5 | 4.93 | 3.64 | 6.20 |
+| hd3 (dBc) | at most -40 | -56.2 | -47.4 | -64.8 |
+| noise (uV rms) | at most 200 | 153.7 | 141.0 | 173.1 |
+| supply_current (mA) | at most 1.6 | 0.971 | | |
+| forward_bias at 125 C, 1.62 V and 1.98 V (V) | at most 0.3 | 0.220, 0.230 | 0.234, 0.239 | 0.202, 0.222 |
+| function_typical (dB) | -1 to 1 | 0.010 | | |
+| function (dB) | -1 to 1 | 0.010 | -0.030 | -0.013 |
+| cmfb_margin (deg) | at least 45 | 82.9 | 83.7 | 83.9 |
+| vb_margin (deg) | at least 45 | 90.2 | 90.7 | 89.8 |
+| startup after 1 us and 100 us ramps (us) | at most 10 | 0.007, 0 | 0.141, 0 | 0, 0 |
+| ota_rejection_fhigh (dB, stretch) | at least 40 | 63.7 | 60.1 | 66.1 |
+| cc_benefit (dB, stretch) | at least 15 | 38.2 | | |
 | model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not measured: no bench yet | | |
 
-Startup reads 0 because the bias current is inside its 5 % band before the supply ramp ends. The stretch row cc_benefit is missed, and at tt the best code (13) and the noise (153.5 uV) miss the plan's aims of 6 to 9 and 150 uV. Each has a note in `doc/failures/`.
+Our own rows, at the same run:
+
+| Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
+|---|---|---|---|---|
+| f3db_code0, f3db_code15 (MHz) | 3.5 to 6.5 | 4.99, 4.94 | 3.74, 3.56 | 6.17, 6.35 |
+| hd3_code0, hd3_code15 (dBc) | at most -40 | -58.8, -54.7 | -50.2, -46.4 | -66.4, -63.5 |
+| noise_code0, noise_code15 (uV rms) | at most 200 | 161.2, 148.7 | 147.7, 139.6 | 180.8, 165.3 |
+| vb_tap_fbb at 1.62 V and 1.98 V (mV) | at most 20 | 10.1, 6.9 | 10.9, 5.9 | 11.0, 8.7 |
+| vb_tap_function (mV) | at most 20 | 3.3 | 8.7 | 1.8 |
+| vb_tap_trim (mV, worst of 40 samples) | at most 20 | | 14.9 | |
+
+The trim on the extracted core, from ota_trim's printout:
+
+| Corner | Kept code | Quadrature sign change | Depth |
+|---|---|---|---|
+| tt_1v80_27 | 12 | 10.9 | 21.2 dB |
+| ss_1v62_m40 | 4 | 5.3 | 13.8 dB |
+| ff_1v98_125 | 7 | 6.0 | 20.0 dB |
+
+Over the 40 mismatch samples at ss_1v62_m40 the filter rejection ran from 94.8 dB, with a median of 104 dB, and 4 samples kept an end code (one at 0, three at 15). filter_ac printed an output CM 20 to 24 mV above vcm, no device out of saturation at codes 0, 8 and 15, a least folding margin of 14.7 mV (ff), and an f-3dB spread over codes 0, 8 and 15 of 1.2 %, 4.9 % and 2.8 % at tt, ss and ff. Startup reads 0 or a fraction of a microsecond because the bias current is inside its 5 % band at or just after the end of the ramp. The misses of the plan's aims (best code 6 to 9 at tt, noise 150 uV at tt, f-3dB spread of 2 %, the null at the other supply of a corner, the crossings) are listed in `signoff/pending`.
 
 ## Set-up and commands
 

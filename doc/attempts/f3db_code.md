@@ -28,4 +28,4 @@ The reference keeps four 2/3 um units (I0). The selected code adds an NMOS branc
 | ss (MHz) | 3.744 | 3.706 | 3.642 | 3.583 | 3.559 |
 | ff (MHz) | 6.211 | 6.205 | 6.265 | 6.374 | 6.439 |
 
-Every code is inside the row at every corner. The tightest are ss and ff at code 15 (1.7 % and 0.9 % from the limits), because one weight per code must serve both ss, whose reverse steps are 20 mV, and ff, whose reverse steps are 65 mV. With the final cells, `signoff sim signoff/itaki.toml filter_ac` gave 3.59 MHz (ss) and 6.39 MHz (ff) at code 15.
+Every code is inside the row at every corner. The tightest are ss and ff at code 15 (1.7 % and 0.9 % from the limits), because one weight per code must serve both ss, whose reverse steps are 20 mV, and ff, whose reverse steps are 65 mV. With the final cells and the extracted core, the CI run recorded in the README gave 3.56 MHz (ss) and 6.35 MHz (ff) at code 15.
