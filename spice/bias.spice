@@ -65,8 +65,8 @@ xkick pgate startup vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.6 nf=1 as=0.232 ad
 * OTA reference, I0 scaled by code
 * The body bias moves the pairs' gm by about -7 % (code 0) to +5 % (code 15) at tt, so the four OTAs
 * are fed from their own reference, which each forward code raises and each reverse code lowers. The
-* selected code's branch adds up to 12 % or removes up to 7 % of I0, 1.55 times the gm error, which is
-* what the runs at three corners needed to flatten f-3dB over the codes (doc/attempts/f3db_code.md).
+* selected code's branch is sized by W/L for +12 % to -7 % of I0, 1.55 times the gm error, because the
+* long branches deliver less than their ratio; runs at three corners set the factor (doc/attempts/f3db_code.md).
 * Long L keeps the small branches above minimum width.
 xorefsinka oref ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ I0, as the main reference
 xorefsinkb oref ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58

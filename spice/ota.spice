@@ -22,7 +22,7 @@ xpb5 fp inn cs vb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 * wider side's own drain charge adds a term that the body bias cannot reach, and the body-bias term
 * turns by the phase of the cs node, so a plain Cc leaves a floor about as large as the untrimmed
 * reading. The series resistor gives Cc the in-phase part that lines the two up at 30 MHz, and the
-* null then has 17 to 21 dB of depth at the code the trim keeps (doc/attempts/ota_null.md).
+* null then has 14 to 21 dB of depth at the code the trim keeps (doc/attempts/ota_null.md).
 * C_s is the tail's drain and its drawn wiring (80 fF) with the pair's sources, so there is no Cs
 * capacitor. Cc was set on the extracted core.
 * Top plates are on cs, so each met3 bottom plate and its parasitic load the gate side.
@@ -32,7 +32,7 @@ xcca cs cca sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ 637 fF
 xccb cs ccb sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ mirror of xcca
 
 * tail, 6*I0
-* Vdsat 0.11 V at ss_1v62_m40 and g_ss 2.4 uS there, a twentieth of w C_s at 30 MHz. Its drain
+* Vdsat 0.11 V at ss_1v62_m40 and g_ss 2.4 uS there, under a tenth of w C_s at 30 MHz. Its drain
 * capacitance grows as ss -40 C squeezes its Vsd, which raises C_s where eta is largest and keeps
 * the null inside the codes at all three corners.
 xnbt bt ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 into the tail's own diode

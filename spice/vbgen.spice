@@ -131,7 +131,7 @@ xinna vb vbs tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 as=1.16 ad=1.16 ps=
 xinnb vb vbs tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xloada mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ lvt: pfet_01v8 needs 1.24 V of Vsg at ss_1v62_m40 and starves the input pair
 xloadb mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xouta vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ wide for a low Vdsat: code 15 sits 0.15 V under vdd at 125 C, 1.62 V
+xouta vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ wide for a low Vdsat: code 15 sits 0.19 V under vdd at 125 C, 1.62 V
 xoutb vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * bypass, 23.6 pF (20.9 pF at the low cap corner)
@@ -151,8 +151,8 @@ xbypass12 vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * headroom sentinel
 * A one-finger replica at code 6 (body at its source, gate on vcm, I0/2) whose source sees the same
-* headroom as V_R. hcompare goes low once it carries a quarter of its current, which needs vdd about
-* 0.1 V short of V_R plus the source's Vdsat. A 3/4 threshold sat within 10 % of the steady current at
+* headroom as V_R. hcompare goes low once it carries a quarter of its current, so the hold lets go a
+* little earlier in a ramp than at full headroom. A 3/4 threshold sat within 10 % of the steady current at
 * ss_1v62_m40, so mirror mismatch kept the hold on in some parts; 4:1 leaves mismatch no say.
 * Its own well keeps it from tracking the held vb.
 xhsourcea hsource pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ same units as the replica source

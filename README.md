@@ -31,7 +31,7 @@ G1 feeds node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop. 
 |---|---|---|
 | `ota` | spice/ota.spice, layout/ota.py | Folded cascode with a 6-finger pfet_01v8_lvt pair (4/1.0 um fingers) in its own well on vb, Cc = 637 fF from the common source to each gate through a 2 k res_high_po, tail of 6 x 48/4 um pfet_01v8, CMFB-steered NMOS sinks. Drawn as two mirror halves, 91 x 104 um |
 | `cmfb` | spice/cmfb.spice | Differential-difference pair, PMOS lvt, driving the steered sinks |
-| `bias` | spice/bias.spice | Constant-gm core on res_high_po with start-up and a supply-qualified rdy. The four OTA outputs come from their own reference, which the selected code scales by +12 % to -7 % so that f-3dB does not move with the code |
+| `bias` | spice/bias.spice | Constant-gm core on res_high_po with start-up and a supply-qualified rdy. The four OTA outputs come from their own reference, whose per-code branches are sized for +12 % to -7 % of I0 so that f-3dB does not move with the code |
 | `vbgen` | spice/vbgen.spice | Pair replica, res_high_po string with the replica at tap 6, one-hot transmission-gate mux, NMOS-input follower, 24 pF bypass, hold PMOS released once a sentinel copy of the replica carries a quarter of its current |
 | `trim_decoder` | rtl/trim_decoder.sv | Combinational 4-to-16 one-hot decoder with its complement, synthesised by `make decoder` into build/rtl/trim_decoder.spice |
 | `itaki_core` | spice/itaki_core.spice | The four OTAs, C1 and C2, bias, vbgen and decoder, with the loop-break points brought out |

@@ -2,7 +2,7 @@
 
 The trim nulls the quadrature part of the CM-to-DM current where the pairs' eta (gmb over gm) matches what the capacitances at cs ask for. Each code sets vb, and with it eta. The table gives eta at code 8, the eta the null needs, the code where the quadrature part changes sign, and the codes to spare below and above it.
 
-These are scratch runs of the ota_trim testbench in a script of our own, on the extracted core of this change (`signoff extract signoff/ota.toml ota`) with the real bias, V_B generator and decoder, W +1 % on the inp side, all 16 codes in one run. eta comes from the schematic's pair finger at the same bias. The supply is varied at each corner's process, temperature and passives. Rows marked with an asterisk have no sign change inside the codes, so their null code is extrapolated from a straight-line fit of the quadrature part against eta.
+These are scratch runs of the ota_trim testbench in a script of our own, on the extracted core of commit 98ac6c9 (`signoff extract signoff/ota.toml ota`) with the real bias, V_B generator and decoder, W +1 % on the inp side, all 16 codes in one run. eta comes from the schematic's pair finger at the same bias. The supply is varied at each corner's process, temperature and passives. Rows marked with an asterisk have no sign change inside the codes, so their null code is extrapolated from a straight-line fit of the quadrature part against eta.
 
 | Corner | Supply | eta at code 8 | eta at the null | Null at code | Codes below | Codes above |
 |---|---|---|---|---|---|---|

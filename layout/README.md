@@ -38,7 +38,7 @@ The capacitor top plates get one met4 strap each instead of a full cover. Magic 
 
 ## Results
 
-These come from the final schematic (series resistors, Cc of 17.7 um, no Cs, 48/4 um tail), through `signoff run signoff/ota.toml --only drc,lvs,pex` and `make coupling`.
+These come from the final schematic (series resistors, Cc of 17.7 um, no Cs, 48/4 um tail), through `signoff run signoff/ota.toml --only drc,lvs,pex` and `make coupling` on commit 98ac6c9, whose core is the one in the CI run recorded in the top-level README.
 
 | Check | Result |
 |---|---|

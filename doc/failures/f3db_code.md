@@ -4,7 +4,7 @@ The body bias changes the pairs' gm, and f-3dB with it. On the landed filter, f-
 
 Cause: the bias core's gm device has its body at its source, so it does not see the body bias. A reference that does would need a well above vdd at the reverse codes. Centring alone cannot help either, because ff at code 15 over ss at code 0 is 1.98, against the window's 1.86.
 
-Fix: the four OTAs now take their current from their own reference in `bias`, which the selected code scales. Forward codes add up to 12 % of I0 and reverse codes remove up to 7 %. The weights were set from f-3dB at every code at the three corners (doc/attempts/f3db_code.md). filter_ac now judges codes 0 and 15 as own rows. On the schematic it gave the following.
+Fix: the four OTAs now take their current from their own reference in `bias`, which the selected code scales. The branches are sized by W/L for +12 % (code 0) to -7 % (code 15) of I0; at L = 12 um they deliver about 0.64 of that ratio, which the sizing allows for. The weights were set from f-3dB at every code at the three corners (doc/attempts/f3db_code.md). filter_ac now judges codes 0 and 15 as own rows. `signoff sim signoff/itaki.toml filter_ac` on the schematic cells of commit f655239 gave the following. The CI run recorded in the README, on the extracted core, gave 3.74, 3.64 and 3.56 MHz at ss and 6.17, 6.20 and 6.35 MHz at ff for codes 0, 8 and 15.
 
 | Corner | Code 0 | Code 8 | Code 15 |
 |---|---|---|---|

@@ -9,7 +9,7 @@ Cause: the floor is not the tail's conductance, as we had assumed. Scratch runs 
 
 For a width imbalance, the CM-to-DM current is the imbalance times one side's CM drain current. That current holds the body-effect term, which the code moves, and the wider device's own drain charge, which the code does not reach. The body-effect term passes through the admittance of the cs node, which turns it by 25 to 40 degrees at 30 MHz. The code then moves the reading along a line that passes the origin at a distance about as large as the reading itself.
 
-Fix: a res_high_po of about 2 k in series with each Cc, on the gate side. It gives Cc an in-phase part that turns the body-effect term back into line, so the line now passes close to the origin. Together with the 6 x 48/4 um tail and Cs of 4.5 um (doc/attempts/ota_null.md), `signoff sim signoff/itaki.toml ota_trim` on the schematic gave the following.
+Fix: a res_high_po of about 2 k in series with each Cc, on the gate side. It gives Cc an in-phase part that turns the body-effect term back into line, so the line now passes close to the origin. Together with the 6 x 48/4 um tail and Cs of 4.5 um (doc/attempts/ota_null.md), `signoff sim signoff/itaki.toml ota_trim` on the schematic cells of commit f655239 gave the following.
 
 | Corner | Kept code | Quadrature sign change | Depth |
 |---|---|---|---|
@@ -17,4 +17,4 @@ Fix: a res_high_po of about 2 k in series with each Cc, on the gate side. It giv
 | ss_1v62_m40 | 3 | 4.9 | 14.2 dB |
 | ff_1v98_125 | 9 | 8.3 | 23.7 dB |
 
-The rejection after trim is 102, 88 and 107 dB, and the benefit of Cc at tt is 36 dB. The null is tuned at 30 MHz, so at 100 MHz the rejection is 62 to 68 dB.
+The rejection after trim is 102, 88 and 107 dB, and the benefit of Cc at tt is 36 dB. The null is tuned at 30 MHz, so at 100 MHz the rejection is 62 to 68 dB. The drawn core adds about 80 fF of wiring on cs, so Cs was then removed and Cc set to 17.7 um; on the extracted core the CI run recorded in the README kept codes 12, 4 and 7 with 21.2, 13.8 and 20.0 dB of depth.

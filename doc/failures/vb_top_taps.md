@@ -8,4 +8,4 @@ Fix: two changes in vbgen.
 - The follower's load and output devices are now 16/2.5 um, which halves their Vdsat.
 - The three string units above tap15 are 5/3 as long, so tap15 is V_R + 9/14 of vdd - V_R and sits 0.19 V under vdd at 1.62 V, 125 C. The reverse steps shrink by 12/14.
 
-fbb then gave 10.1 mV (tt), 10.9 mV (ss) and 11.0 mV (ff) worst over the codes and both supplies. vb_margin stayed at 90 degrees.
+In the CI run recorded in the README, fbb gave 10.1 mV (tt), 10.9 mV (ss) and 11.0 mV (ff) worst over the codes and both supplies, and vb_margin stayed at 90 degrees.
