@@ -1,0 +1,1 @@
+"""Rejection model of the OTA input pair."""
