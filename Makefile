@@ -3,11 +3,15 @@
 PYTHON ?= python3
 CONFIG := signoff/itaki.toml
 CORNER ?= tt_1v80_27
-BENCHES := ota_trim filter_trim filter_ac filter_hd3 filter_noise supply fbb function cmfb_loop vb_loop startup
+BENCHES := ota_trim model filter_trim filter_ac filter_hd3 filter_noise supply fbb function cmfb_loop vb_loop startup
 
 include mk/logic_trim.mk
 include mk/records.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/datasheet.mk
+include mk/logic.mk
+include mk/flow.mk
 
 .PHONY: all bench test signoff layout mc tables model
 
@@ -27,7 +31,3 @@ test: test-python decoder layout
 signoff: decoder layout
 	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
-
-# parts of the specification not built yet; each is listed in signoff/pending
-tables model:
-	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 1

@@ -47,5 +47,11 @@ meas tran vb_end avg v(xf.vb) from=$&last_period to=$&window_stop
 meas tran tap_end avg v(xf.xcore.xvbgen.tap12) from=$&last_period to=$&window_stop
 let vb_tap_mv = 1000 * abs(vb_end - tap_end)
 print vb_tap_mv
+
+* vb settling after the code step at 4 us, to within 5 mV of its final value
+let vb_error = abs(v(xf.vb) - vb_end)
+meas tran vb_settled when vb_error=5e-3 cross=last
+let vb_settle_us = 1e6 * (vb_settled - 4e-6)
+print vb_settle_us
 .endc
 .end

@@ -985,7 +985,10 @@ def main():
     arguments = parser.parse_args()
     drawing = build()
     Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(arguments.output)
+    # no timestamps, so the same drawing always gives the same file and the same hash in the sign-off reports
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    drawing.layout.write(arguments.output, options)
 
 
 if __name__ == "__main__":
