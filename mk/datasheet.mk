@@ -8,9 +8,10 @@ PLOT_SIMS := $(foreach corner,$(PLOT_CORNERS),response_$(corner) filter_noise_$(
 
 .PHONY: tables plots $(addprefix plot-sim-,$(PLOT_SIMS))
 
-# from the last signoff run of each configuration, refused when an input has changed since
+# into the marked block of the datasheet, from the last signoff run of each configuration;
+# refused when an input has changed since
 tables:
-	$(PYTHON) -m itaki.tables $(TABLE_CONFIGS) --output doc/datasheet_tables.md
+	$(PYTHON) -m itaki.tables $(TABLE_CONFIGS) --output doc/datasheet.md
 
 # The drawn core is taken as make layout left it. Drawing it again would change its hash
 # under the last sign-off run and rewrite doc/ota_layout.png.

@@ -104,6 +104,11 @@ def test_uncommitted_inputs_are_named(tree):
     assert "on the sources of commit 1234abc with uncommitted changes." in text
 
 
+def test_logic_rows_name_what_they_ran_on():
+    assert tables.source({}, {"name": "logic_bench", "figure": "logic.failures"}).startswith("RTL")
+    assert "routed" in tables.source({}, {"name": "flow_setup", "figure": "flow.setup_slack_ns"})
+
+
 def test_sources_from_layout_keys():
     drawn_alone = {"library": {"cells": ["ota", "cmfb"], "layout": "build/layout/ota.gds"},
                    "cell": [{"name": "cmfb", "layout": ""}],
@@ -200,3 +205,21 @@ def test_main_writes_nothing_for_a_stale_run(tree, capsys):
                         "--output", "out.md"]) == 1
     assert not (tree / "out.md").exists()
     assert "spice/ota.spice (changed)" in capsys.readouterr().err
+
+
+def test_tables_go_between_the_markers():
+    document = f"# Datasheet\n\nText.\n\n{tables.BEGIN}\nold\n{tables.END}\n\nMore.\n"
+    result = tables.into(document, "| a | b |\n")
+    assert result == f"# Datasheet\n\nText.\n\n{tables.BEGIN}\n| a | b |\n{tables.END}\n\nMore.\n"
+    assert tables.into(result, "| c |") .count("| a | b |") == 0
+
+
+@pytest.mark.parametrize("document", [
+    "no markers",
+    f"{tables.BEGIN} only the first",
+    f"{tables.END} {tables.BEGIN}",
+    f"{tables.BEGIN} {tables.BEGIN} {tables.END}",
+])
+def test_a_document_without_one_marked_block_is_refused(document):
+    with pytest.raises(tables.TableError):
+        tables.into(document, "| a |")

@@ -12,7 +12,7 @@ itaki-filter is a trimmed anti-alias filter hard macro for SKY130 mixed-signal S
    [bias] --I0--> each OTA, vbgen         [trim_decoder] --sel--> [vbgen] --vb--> every pair well
 ```
 
-G1 feeds node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop. With equal G and C2 = 2 C1 the response is Butterworth with unity DC gain. Every analog block is kit transistors, resistors and capacitors, and the decoder is synthesised to sky130_fd_sc_hd cells and simulated as transistors. One OTA with its CMFB is drawn (`make layout`), and every bench simulates its extraction in all four OTAs. The rest of the filter stays schematic. The rejection model, the logic benches and flow, and the datasheet are not built yet and are listed in `signoff/pending`.
+G1 feeds node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop. With equal G and C2 = 2 C1 the response is Butterworth with unity DC gain. Every analog block is kit transistors, resistors and capacitors, and the decoder is synthesised to sky130_fd_sc_hd cells and simulated as transistors. One OTA with its CMFB is drawn (`make layout`), and every bench simulates its extraction in all four OTAs. The rest of the filter stays schematic. A Python model of the pair predicts the rejection against code from parameters simulated at each corner. The datasheet for an SoC integrator is doc/datasheet.md.
 
 ## Ports
 
@@ -53,7 +53,7 @@ When the kept code is 0 or 15 and the readings still fall toward it over the las
 
 ## Verification
 
-`signoff` is the project's sign-off tool and must be on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. There are two configurations. `signoff/ota.toml` (kind analog) checks the drawn core: DRC in KLayout and Magic, LVS, capacitance extraction, one row on the OTA alone (its transconductance, bench ota_gm) and a planted well-tap fault. `signoff/itaki.toml` (kind models) includes the locked `signoff/itaki.limits.toml`, lists the leaf cells, gives `ota` its layout so that every bench simulates the extracted core, and holds every bench, our own rows and two planted circuit faults. Open items are in `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool and must be on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. There are two configurations. `signoff/ota.toml` (kind analog) checks the drawn core: DRC in KLayout and Magic, LVS, capacitance extraction, one row on the OTA alone (its transconductance, bench ota_gm) and a planted well-tap fault. `signoff/itaki.toml` (kind models) includes the locked `signoff/itaki.limits.toml`, lists the leaf cells, gives `ota` its layout so that every bench simulates the extracted core, and holds every bench, our own rows, two planted circuit faults and one logic fault. Open items are in `signoff/pending`, which CI prints.
 
 | Bench | Kind | Rows |
 |---|---|---|
@@ -64,20 +64,27 @@ When the kept code is 0 or 15 and the readings still fall toward it over the las
 | filter_noise | deck, post | noise, noise_code0, noise_code15, with thermal and flicker parts |
 | supply | deck | supply_current |
 | fbb | deck | forward_bias, vb_tap_fbb |
-| function | deck | function_typical, function, vb_tap_function |
+| function | deck | function_typical, function, vb_tap_function, vb_settle |
 | cmfb_loop | deck, post | cmfb_margin |
 | vb_loop | deck | vb_margin |
 | startup | deck | startup |
+| model | command | model_agreement, with the model's and the transistors' rejection at every code and both null codes (doc/model.md) |
+| logic | command, no corners | logic_bench (Verilator testbench against a reference decode, all 16 codes with rst_n high and low), logic_reset (Icarus, trim pins at x and z with rst_n low, on the RTL and on the synthesised cells) |
+| flow | command, no corners | flow_setup, flow_hold, flow_violations: the decoder through the stock ORFS flow on sky130hd, timed at slow and fast Liberty with a 5 % derate against a 20 ns virtual clock (flow/README.md) |
 | ota_gm (signoff/ota.toml) | deck | ota_gm |
 | cm_tone | deck | none (recorded by `make cmtone`) |
+| response, rejection_sweep | deck, command | none (curves recorded by `make plots`) |
 
-The rows f3db_code0 to noise_code15 and the three vb_tap rows are our own. The trim may keep any code, so the filter's rows hold at codes 0 and 15 as well as at the default code 8. The vb_tap rows read |vb - tap| against 20 mV, under the smallest tap step, so a reversed decoder, a hold that never releases or a follower that cannot reach its tap fails them.
+The rows f3db_code0 to noise_code15, the three vb_tap rows and vb_settle are our own. vb_settle holds the 5 us that the trim procedure gives each code. The trim may keep any code, so the filter's rows hold at codes 0 and 15 as well as at the default code 8. The vb_tap rows read |vb - tap| against 20 mV, under the smallest tap step, so a reversed decoder, a hold that never releases or a follower that cannot reach its tap fails them.
 
 | Planted fault | Configuration | Caught by |
 |---|---|---|
 | pair well tap drawn to vdd | ota.toml | LVS |
 | both Cc returned to vss, in the drawing and the schematic | itaki.toml | best_code |
 | CMFB sense and reference gates exchanged, in the drawing and the schematic | itaki.toml | cmfb_margin |
+| decoder outputs in reversed order (code k drives sel[15-k]) | itaki.toml | logic_bench |
+
+The Cc fault also moves the model: on a patched copy at tt the model's null goes from code 12 to code 0 and its rejection at code 8 from 92.2 to 64.7 dB, within 0.07 dB of the transistors (doc/model.md).
 
 ## Results
 
@@ -125,7 +132,7 @@ Over the 40 mismatch samples at ss_1v62_m40 the filter rejection ran from 94.8 d
 
 ## Set-up and commands
 
-On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Yosys, Magic, netgen, KLayout's Python module and `signoff`:
+On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Yosys, Magic, netgen, KLayout (its binary and its Python module), Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`:
 
 ```
 make bench CORNER=tt_1v80_27    # every bench at one corner
@@ -141,5 +148,10 @@ make test                       # unit tests, the decoder and the drawn core fro
 | `make mc VDD=1.62` | the 40 mismatch samples of filter_trim at ss_1v62_m40, one netlist a seed in build/mc/seedNN.spice and a summary |
 | `make cmtone` | a 100 mVpp CM tone at ftone at ss_1v62_m40 and ff_1v98_125, codes 0, 8 and 15: tail margin, peak forward bias, vb ripple |
 | `make crossings` | filter_ac, filter_hd3 and ota_trim at the corners the specification's ranges allow beyond the locked three |
+| `make model CORNER=...` | the model bench at one corner, then the model's table against code |
+| `make logic` | the Verilator testbench and the Icarus reset test of the decoder |
+| `make flow` | the decoder through the stock flow, with its slacks and violations |
+| `make tables` | the electrical-characteristics tables of doc/datasheet.md, from the last `signoff run` of both configurations |
+| `make plots` | the datasheet's curves in doc/plots/, each from its own `signoff sim` run |
 
-`.ci/run` installs the Python packages (and make and git where they are missing), checks for the tools it cannot install, and calls `make test`. `make mc`, `make cmtone` and `make crossings` are records outside CI.
+`.ci/run` installs the Python packages (pytest, numpy and matplotlib, and make and git where they are missing), checks for the tools it cannot install, and calls `make test`. `make mc`, `make cmtone` and `make crossings` are records outside CI.

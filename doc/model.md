@@ -1,0 +1,55 @@
+# Rejection model
+
+The model (`model/rejection.py`) predicts the OTA's CM-to-DM transconductance, its rejection at ftone and fhigh and the null code, for every trim code. It is the exact nodal solution of one OTA's input pair driven in common mode through the source resistance, after Blakiewicz, "Technique to improve CMRR at high frequencies in CMOS OTA-C filters", Section 2.1 (eqs. 1 and 2). We solve the network numerically instead of using the paper's approximations, because its eq. 4 has A = 0 for a pure width imbalance and says nothing about where our null sits.
+
+## Network
+
+Each side of the pair (p on inp, n on inn) is the sum of its six fingers. Its channel current into the drain is
+
+    I = gm (v_g - v_s) - gmb v_s + gds (v_d - v_s)
+
+with the body at AC ground. The charge currents are s C_xy v_y into terminal x, where C_xy = dQ_x/dV_y are the charge derivatives that ngspice reports for the BSIM4 device (cgg, cgs, cgd, csg, css, csd, cdg, cds, cdd), plus the source and drain junctions to the body. We use the full set and not the reciprocal Cgs and Cgd of the paper. In saturation the drain charge follows the gate (C_dg is about -5 fF a finger, against 0.001 fF for C_gd), and with a width imbalance that term, not C_gd, sets the quadrature part that the body bias must cancel.
+
+Around the pair:
+
+| Element | Between | Taken from |
+|---|---|---|
+| R_c | gate and inner Cc plate | the Cc resistor's instance alone, AC source at ftone, real part of 1/Y |
+| Cc | inner plate and cs | the MIM instance alone, imaginary part of Y at ftone |
+| g_ss + s C_tail | cs and AC ground | 0 V probe in series with the tail fingers, i/v(cs) at ftone |
+| g_f + s C_f | each drain and AC ground | 0 V probe between the pair's drains and the folding node, -i/v(fn) at ftone |
+| R_source | each gate and its drive | the bench's rsrc (50 ohm) |
+| wiring | any two model nodes | every capacitor of the netlist between gates, plates, cs and drains |
+
+Nets outside the model (vdd, vss, vb, bt, ctl, the outputs and the bias lines) count as AC ground. The unknowns are the two gates, the two plates, cs and the two drains, so each frequency and drive is one 7 x 7 complex solve. The output of a side is the current into its folding load. The rejection is the differential output for 0.5 V a side of DM drive over the differential output for 1 V of CM drive, the same ratio ota_trim takes at the OTA's outputs.
+
+## Parameters
+
+The `model` bench (`benches/model.py`) runs the ota_trim testbench (one OTA with the real bias, V_B generator and decoder, outputs held at vcm) on the netlist that signoff simulates at the corner, with the pair width scaled by 1.01 on one side as ota_trim does it. The probes are 0 V sources in a copy of that netlist, and the wiring capacitors from a drain to another model node move to the pair's side of the drain probe, so the probe sees the folding load alone. One ngspice run steps the 16 codes and, at each, reads the fingers' operating point, the probe currents and the transistors' own CM-to-DM output. A second run with DM drive gives the transistors' DM transconductance at each code. The bench writes `parameters.json` in its run folder, and the model reads only that file. `make model CORNER=...` runs the bench and prints the model's table against code.
+
+On the extracted core the netlist has 42 wiring capacitors between model nodes. The largest are cs to vdd (29 fF) and to bt (26 fF), the plates to vss (7.4 fF) and each gate to its own drain (1.6 fF).
+
+## Agreement
+
+`signoff sim signoff/itaki.toml model` at each corner, extracted OTA core, imbalance on each side in turn. Rejection at ftone in dB.
+
+| Corner | Wide side | Code 8, model | Code 8, transistors | Null code, model | Null code, transistors | Error at the kept code |
+|---|---|---|---|---|---|---|
+| tt_1v80_27 | p | 92.2 | 92.5 | 12 | 12 | 0.6 dB |
+| tt_1v80_27 | n | 92.2 | 91.4 | 12 | 12 | -1.6 dB |
+| ss_1v62_m40 | p | 82.5 | 82.2 | 4 | 4 | -1.9 dB |
+| ss_1v62_m40 | n | 82.5 | 82.5 | 4 | 5 | 0.3 dB |
+| ff_1v98_125 | p | 97.4 | 97.7 | 7 | 7 | -0.7 dB |
+| ff_1v98_125 | n | 97.4 | 98.9 | 7 | 7 | -4.5 dB |
+
+The row (model_agreement, code 8 at tt, at most 3 dB) reads the worse side, 0.75 dB. The null code agrees within one code at every corner. At the kept code the error stays within the 3 dB aim except on the n side at ff_1v98_125, where the null is 105 dB deep.
+
+The model is symmetric: it gives the same figure with either side wide. The transistors are not, by a code-independent part that half the sum of the two sides' outputs shows (residual_code8_av, 4.8e-10 A/V at tt, almost all quadrature). It is there with no imbalance at all. Scratch runs of the ota_trim testbench at code 8, tt, on the netlists of the run above gave it as 1.4e-10 + 4.6e-10j A/V on the extracted core and 7e-19 + 9e-19j A/V on the schematic OTA. The extracted core couples the tail gate bt to outp with 0.745 fF and to outn with 0.388 fF, and vcn to outn 0.54 fF more than to outp. Those capacitors carry current straight into the outputs, outside the pair's network. With the two bt capacitors set equal in the extracted netlist, the residual fell to 1.9e-10 - 0.2e-10j A/V. The difference lies in the lower part of the drawing, below the NMOS cascodes, where the bias-diode and CMFB rows are not mirrored. A Magic extraction of the drawing with the band from y = -39 to -10 um cut away, which leaves that part of bt unconnected to its label, gave bt equal coupling, 0.214 fF, to both outputs. Near the null this part adds to one side's imbalance current and subtracts from the other's, which is the spread between the p and n rows above. doc/attempts/model_agreement.md records the three attempts at the kept-code aim.
+
+With both Cc returned to vss (the cc_to_vss patch, applied to a copy), the model's null moves from code 12 to code 0 at tt, the rejection at code 8 falls from 92.2 to 64.7 dB, and the model still agrees with the transistors within 0.07 dB at every code.
+
+## Limits of the model
+
+- The tail and folding-load admittances and the Cc parts are read at ftone. At fhigh the model uses them as a conductance and a capacitance, which gave 63.7 dB at the tt null code against ota_trim's 63.7 dB.
+- Couplings from nets outside the model into the outputs are left out, as described above.
+- The mismatch is the 1 % width imbalance only. Threshold, capacitor and resistor mismatch are not in the model.
