@@ -36,7 +36,7 @@ The plan was reviewed before design work by reading it against the requirements,
      - With a pure width imbalance the tail conductance sets the floor, and an eq. 4 model misses by 20 dB.
      - high
      - The floor turned out to be the wider device's own drain charge, not the tail (R3.1). A series resistor on Cc lines the trim up with it.
-     - cc_benefit at tt (ota_trim). The model and its closed-form test are not built yet (pending).
+     - cc_benefit at tt (ota_trim). model_agreement (the model bench): the exact nodal model with the drain-charge terms agrees with the transistors within 0.75 dB at code 8, tt, and its closed-form tests include the floor e g_ss / (2 (1 + eta)) (tests/test_rejection_model.py).
    * - 6
      - Body tied to source is no fault that any row catches.
      - high

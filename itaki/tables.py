@@ -381,7 +381,8 @@ def table(config_path, root, runs, run_git=git):
         lines.append("| " + " | ".join(cell(text) for text in (
             row, spec.get("about", ""), number_text(summary.minimum), typical,
             number_text(summary.maximum), unit, limit_text(spec), status,
-            conditions(summary, corners), source(config, spec))) + " |")
+            conditions(summary, corners) if bench_of(spec) not in LOGIC_BENCHES else "no analog corner",
+            source(config, spec))) + " |")
 
     missing = [spec for name, spec in specs.items() if name not in summaries]
     if missing:

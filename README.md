@@ -88,7 +88,7 @@ The Cc fault also moves the model: on a patched copy at tt the model's null goes
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 7436354 (2026-12-24, 8 cores, 27 min 34 s of wall time, with a mismatch sweep running beside it), read from `build/signoff/itaki/spec/table.md`, `values.csv` and the run folders. The OTA is the extracted drawn core in every row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: every row with a bench was met, both planted faults were caught, and the six rows without a bench are in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ddcf8e6 (2026-12-24, 8 cores, empty HOME, 17 min 21 s of wall time), read from `build/signoff/itaki/spec/table.md`, `values.csv` and the run folders. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF PASS: all 29 row items were met and the three planted faults were caught. `signoff/pending` holds only our own items, the misses of the plan's aims.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|---|
@@ -105,9 +105,12 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 74
 | cmfb_margin (deg) | at least 45 | 82.9 | 83.7 | 83.9 |
 | vb_margin (deg) | at least 45 | 90.2 | 90.7 | 89.8 |
 | startup after 1 us and 100 us ramps (us) | at most 10 | 0.007, 0 | 0.141, 0 | 0, 0 |
+| model_agreement (dB) | at most 3 | 0.75 | | |
+| logic_bench, logic_reset | at most 0 | 0, 0 (no analog corner) | | |
+| flow_setup, flow_hold (ns) | at least 0 | 9.867, 0.387 (slow and fast Liberty) | | |
+| flow_violations | at most 0 | 0 | | |
 | ota_rejection_fhigh (dB, stretch) | at least 40 | 63.7 | 60.1 | 66.1 |
 | cc_benefit (dB, stretch) | at least 15 | 38.2 | | |
-| model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not measured: no bench yet | | |
 
 Our own rows, at the same run:
 
@@ -118,17 +121,18 @@ Our own rows, at the same run:
 | noise_code0, noise_code15 (uV rms) | at most 200 | 161.2, 148.7 | 147.7, 139.6 | 180.8, 165.3 |
 | vb_tap_fbb at 1.62 V and 1.98 V (mV) | at most 20 | 10.1, 6.9 | 10.9, 5.9 | 11.0, 8.7 |
 | vb_tap_function (mV) | at most 20 | 3.3 | 8.7 | 1.8 |
+| vb_settle (us) | at most 5 | 1.71 | 2.14 | 1.25 |
 | vb_tap_trim (mV, worst of 40 samples) | at most 20 | | 14.9 | |
 
-The trim on the extracted core, from ota_trim's printout:
+The trim on the extracted core, from ota_trim's printout (side p wide, side n wide):
 
 | Corner | Kept code | Quadrature sign change | Depth |
 |---|---|---|---|
-| tt_1v80_27 | 12 | 10.9 | 21.2 dB |
-| ss_1v62_m40 | 4 | 5.3 | 13.8 dB |
-| ff_1v98_125 | 7 | 6.0 | 20.0 dB |
+| tt_1v80_27 | 12, 12 | 10.9, 11.6 | 21.2, 23.8 dB |
+| ss_1v62_m40 | 4, 5 | 5.3, 5.8 | 16.3, 13.8 dB |
+| ff_1v98_125 | 7, 7 | 6.0, 6.7 | 20.0, 23.9 dB |
 
-Over the 40 mismatch samples at ss_1v62_m40 the filter rejection ran from 94.8 dB, with a median of 104 dB, and 4 samples kept an end code (one at 0, three at 15). filter_ac printed an output CM 20 to 24 mV above vcm, no device out of saturation at codes 0, 8 and 15, a least folding margin of 14.7 mV (ff), and an f-3dB spread over codes 0, 8 and 15 of 1.2 %, 4.9 % and 2.8 % at tt, ss and ff. Startup reads 0 or a fraction of a microsecond because the bias current is inside its 5 % band at or just after the end of the ramp. The misses of the plan's aims (best code 6 to 9 at tt, noise 150 uV at tt, f-3dB spread of 2 %, the null at the other supply of a corner, the crossings) are listed in `signoff/pending`.
+The model bench at tt gave the null at code 12 for both the model and the transistors, and 92.2 dB from the model against 92.5 and 91.4 dB from the transistors at code 8 (doc/model.md has ss and ff from `make model`). Over the 40 mismatch samples at ss_1v62_m40 the filter rejection ran from 94.8 dB, with a median of 104 dB, and 4 samples kept an end code (one at 0, three at 15). filter_ac printed an output CM 20 to 24 mV above vcm, no device out of saturation at codes 0, 8 and 15, a least folding margin of 14.7 mV (ff), and an f-3dB spread over codes 0, 8 and 15 of 1.2 %, 4.9 % and 2.8 % at tt, ss and ff. Startup reads 0 or a fraction of a microsecond because the bias current is inside its 5 % band at or just after the end of the ramp. The misses of the plan's aims (best code 6 to 9 at tt, noise 150 uV at tt, f-3dB spread of 2 %, the null at the other supply of a corner, the crossings, the model within 3 dB at the kept code) are listed in `signoff/pending`.
 
 ## Set-up and commands
 

@@ -31,7 +31,7 @@ On the extracted core the netlist has 42 wiring capacitors between model nodes. 
 
 ## Agreement
 
-`signoff sim signoff/itaki.toml model` at each corner, extracted OTA core, imbalance on each side in turn. Rejection at ftone in dB.
+The tt rows come from the model bench in `.ci/run` on a clean clone of commit ddcf8e6, the ss and ff rows from `signoff sim signoff/itaki.toml model --corner C` on the same commit. Extracted OTA core, imbalance on each side in turn, rejection at ftone in dB.
 
 | Corner | Wide side | Code 8, model | Code 8, transistors | Null code, model | Null code, transistors | Error at the kept code |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ On the extracted core the netlist has 42 wiring capacitors between model nodes. 
 
 The row (model_agreement, code 8 at tt, at most 3 dB) reads the worse side, 0.75 dB. The null code agrees within one code at every corner. At the kept code the error stays within the 3 dB aim except on the n side at ff_1v98_125, where the null is 105 dB deep.
 
-The model is symmetric: it gives the same figure with either side wide. The transistors are not, by a code-independent part that half the sum of the two sides' outputs shows (residual_code8_av, 4.8e-10 A/V at tt, almost all quadrature). It is there with no imbalance at all. Scratch runs of the ota_trim testbench at code 8, tt, on the netlists of the run above gave it as 1.4e-10 + 4.6e-10j A/V on the extracted core and 7e-19 + 9e-19j A/V on the schematic OTA. The extracted core couples the tail gate bt to outp with 0.745 fF and to outn with 0.388 fF, and vcn to outn 0.54 fF more than to outp. Those capacitors carry current straight into the outputs, outside the pair's network. With the two bt capacitors set equal in the extracted netlist, the residual fell to 1.9e-10 - 0.2e-10j A/V. The difference lies in the lower part of the drawing, below the NMOS cascodes, where the bias-diode and CMFB rows are not mirrored. A Magic extraction of the drawing with the band from y = -39 to -10 um cut away, which leaves that part of bt unconnected to its label, gave bt equal coupling, 0.214 fF, to both outputs. Near the null this part adds to one side's imbalance current and subtracts from the other's, which is the spread between the p and n rows above. doc/attempts/model_agreement.md records the three attempts at the kept-code aim.
+The model is symmetric: it gives the same figure with either side wide. The transistors are not, by a code-independent part that half the sum of the two sides' outputs shows (residual_code8_av: 4.8e-10, 1.1e-9 and 4.3e-10 A/V at tt, ss and ff, almost all quadrature at tt). It is there with no imbalance at all. Scratch runs of the ota_trim testbench at code 8, tt, on the netlists of the run above gave it as 1.4e-10 + 4.6e-10j A/V on the extracted core and 7e-19 + 9e-19j A/V on the schematic OTA. The extracted core couples the tail gate bt to outp with 0.745 fF and to outn with 0.388 fF, and vcn to outn 0.54 fF more than to outp. Those capacitors carry current straight into the outputs, outside the pair's network. With the two bt capacitors set equal in the extracted netlist, the residual fell to 1.9e-10 - 0.2e-10j A/V. The difference lies in the lower part of the drawing, below the NMOS cascodes, where the bias-diode and CMFB rows are not mirrored. A Magic extraction of the drawing with the band from y = -39 to -10 um cut away, which leaves that part of bt unconnected to its label, gave bt equal coupling, 0.214 fF, to both outputs. Near the null this part adds to one side's imbalance current and subtracts from the other's, which is the spread between the p and n rows above. doc/attempts/model_agreement.md records the three attempts at the kept-code aim.
 
 With both Cc returned to vss (the cc_to_vss patch, applied to a copy), the model's null moves from code 12 to code 0 at tt, the rejection at code 8 falls from 92.2 to 64.7 dB, and the model still agrees with the transistors within 0.07 dB at every code.
 

@@ -33,7 +33,7 @@ The bench exits non-zero and prints no figure if the flow fails or if a report o
 
 ## Results
 
-`make flow` on this tree gave the following, in 62 s of wall time with 2 cores.
+The flow bench in `.ci/run` on a clean clone of commit ddcf8e6 gave the following. Run alone with `make flow`, the bench takes about 62 s of wall time on 2 cores.
 
 | Figure | Value | Worst endpoint |
 |---|---|---|

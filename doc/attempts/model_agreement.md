@@ -7,8 +7,8 @@ Each attempt is a run of the model bench (`signoff sim signoff/itaki.toml model 
 | Attempt | What changed | Code 8 at tt | Kept code: tt p, n | ss p, n | ff p, n | Run |
 |---|---|---|---|---|---|---|
 | 1 | Drains at AC ground, as in the paper | 0.90 | 0.54, -1.65 | -2.51, 0.39 | -0.18, -3.95 | working tree of 7a28408 with the first model |
-| 2 | Each drain loaded by its folding node, g_f + s C_f from a 0 V probe, and the pair's drain column of charge derivatives | 0.75 | 0.61, -1.57 | -1.87, 0.28 | -0.75, -4.52 | working tree before commit 71c7732, same code as 71c7732 |
-| 3 | Attempt 2's model on the extracted core with the two bt-to-output capacitors set equal (0.566 fF each), at ff_1v98_125 only | | | | -2.44, -3.03 | scratch run of benches/model.py on an edited copy of the run's netlist |
+| 2 | Each drain loaded by its folding node, g_f + s C_f from a 0 V probe, and the pair's drain column of charge derivatives | 0.75 | 0.61, -1.57 | -1.87, 0.28 | -0.75, -4.52 | commit ddcf8e6: tt in `.ci/run`, ss and ff by `signoff sim` |
+| 3 | Attempt 2's model on the extracted core with the two bt-to-output capacitors set equal (0.566 fF each), at ff_1v98_125 only | | | | -2.44, -3.03 | scratch run of benches/model.py on an edited copy of the netlist of attempt 2's ff run |
 
 Attempt 2 is the model in the project. Attempt 1 has the smaller worst case at the kept code (3.95 dB against 4.52 dB), but attempt 2 is closer at code 8, where the row is judged, and at three of the six kept codes, and it holds the folding node, which carries the pair's drain charge.
 
