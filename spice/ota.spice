@@ -35,7 +35,7 @@ xccb cs ccb sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ mirror of xcca
 * Vdsat 0.11 V at ss_1v62_m40 and g_ss 2.4 uS there, under a tenth of w C_s at 30 MHz. Its drain
 * capacitance grows as ss -40 C squeezes its Vsd, which raises C_s where eta is largest and keeps
 * the null inside the codes at all three corners.
-xnbt bt ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 into the tail's own diode
+xnbt bt ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I0 into the tail's own diode
 xpdt bt bt vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ tail unit as a diode
 xtl0 cs bt vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ one I0 a finger
 xtl1 cs bt vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
@@ -45,26 +45,28 @@ xtl4 cs bt vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96
 xtl5 cs bt vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * bias from ib
-xnd ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit NMOS diode, takes I0
-xnbp bp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 into the PMOS diode
+* Every device on ib is 8/3 um, four times the area of the 4/1.5 um unit at the same W/L, because
+* the fixed sinks' flicker noise was the largest part of the filter's noise (doc/failures/noise_tt.md).
+xnd ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit NMOS diode, takes I0, the reference of every sink
+xnbp bp ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I0 into the PMOS diode
 xpd bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit PMOS diode
 xpvcn vcn bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I0 into the cascode diode
 xnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ folding nodes at 0.15 V (ss) to 0.37 V (ff), 40 mV or more over Vdsat
-xnvcp vcp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 out of the PMOS cascode diode
+xnvcp vcp ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I0 out of the PMOS cascode diode
 xpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ narrow: a top-source Vds of 0.2 V (ss) to 0.5 V (ff)
-xncm cmb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 out of the CMFB bias diode
+xncm cmb ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I0 out of the CMFB bias diode
 
 * folding sinks, 5*I0 a side
 * 3 fixed units plus 2 that the CMFB steers. Sized at ff_1v98_125, where sink and cascode
 * together need 0.42 V of Vdsat under the 0.55 V output.
-xsfp0 fp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit NMOS sink
-xsfp1 fp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsfp2 fp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfp0 fp ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit NMOS sink
+xsfp1 fp ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsfp2 fp ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xscp0 fp ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the CMFB diode, lvt so ctl stays low at ff
 xscp1 fp ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsfn0 fn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsfn1 fn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsfn2 fn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfn0 fn ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsfn1 fn ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsfn2 fn ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xscn0 fn ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xscn1 fn ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
