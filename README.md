@@ -29,7 +29,7 @@ G1 feeds node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop. 
 
 | Cell | File | Content |
 |---|---|---|
-| `ota` | spice/ota.spice, layout/ota.py | Folded cascode with a 6-finger pfet_01v8_lvt pair (4/1.0 um fingers) in its own well on vb, Cc = 637 fF from the common source to each gate through a 2 k res_high_po, tail of 6 x 48/4 um pfet_01v8, CMFB-steered NMOS sinks. Drawn as two mirror halves, 91 x 104 um |
+| `ota` | spice/ota.spice, layout/ota.py | Folded cascode with a 6-finger pfet_01v8_lvt pair (4/1.0 um fingers) in its own well on vb, Cc = 637 fF from the common source to each gate through a 2 k res_high_po, tail of 6 x 48/4 um pfet_01v8, NMOS sinks of 8/3 um units for low flicker noise, two of five steered by the CMFB. Drawn as two mirror halves, 91 x 112 um |
 | `cmfb` | spice/cmfb.spice | Differential-difference pair, PMOS lvt, driving the steered sinks |
 | `bias` | spice/bias.spice | Constant-gm core on res_high_po with start-up and a supply-qualified rdy. The four OTA outputs come from their own reference, whose per-code branches are sized for +12 % to -7 % of I0 so that f-3dB does not move with the code |
 | `vbgen` | spice/vbgen.spice | Pair replica, res_high_po string with the replica at tap 6, one-hot transmission-gate mux, NMOS-input follower, 24 pF bypass, hold PMOS released once a sentinel copy of the replica carries a quarter of its current |

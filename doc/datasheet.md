@@ -125,7 +125,7 @@ The procedure is the product code in `itaki/trim.py`, which the benches use on t
 
 ## Area
 
-Only the OTA is drawn. It measures 91.36 x 104.42 um (9,540 um2), including its CMFB, Cc and the resistors, and four of them make 0.038 mm2. The rest of the macro is schematic, so its area is not characterised. The MIM plates alone take 26,700 um2 (C1 4,370 um2, C2 10,600 um2, the vb bypass 11,700 um2), and the decoder routed by the stock flow fits a 42 x 42 um die. Together with the OTAs that is a lower bound of 0.067 mm2 before the bias, the V_B generator and the routing.
+Only the OTA is drawn. It measures 91.36 x 112.42 um (10,271 um2), including its CMFB, Cc and the resistors, and four of them make 0.041 mm2. The rest of the macro is schematic, so its area is not characterised. The MIM plates alone take 26,700 um2 (C1 4,370 um2, C2 10,600 um2, the vb bypass 11,700 um2), and the decoder routed by the stock flow fits a 42 x 42 um die. Together with the OTAs that is a lower bound of 0.070 mm2 before the bias, the V_B generator and the routing.
 
 ![Drawn OTA core](ota_layout.png)
 

@@ -38,11 +38,11 @@ The capacitor top plates get one met4 strap each instead of a full cover. Magic 
 
 ## Results
 
-These come from the final schematic (series resistors, Cc of 17.7 um, no Cs, 48/4 um tail), through `signoff run signoff/ota.toml --only drc,lvs,pex` and `make coupling` on commit 98ac6c9, whose core is the one in the CI run recorded in the top-level README.
+These come from the final schematic (series resistors, Cc of 17.7 um, no Cs, 48/4 um tail, 8/3 um devices on ib), through `signoff run signoff/ota.toml` and `make coupling` on commit 0dfa2f6.
 
 | Check | Result |
 |---|---|
-| Size | 91.36 um x 104.42 um (signoff's area figure 9539.8 um2) |
+| Size | 91.36 um x 112.42 um (signoff's area figure 10271 um2) |
 | DRC, KLayout and Magic | no violation (5 s) |
 | LVS | match (2 s) |
 | Extraction | capacitance only (2 s) |
@@ -50,14 +50,14 @@ These come from the final schematic (series resistors, Cc of 17.7 um, no Cs, 48/
 | Net | Wiring capacitance (fF) |
 |---|---|
 | cs | 78.07 |
-| fn | 13.855 |
-| fp | 13.855 |
-| inp | 7.613 |
-| inn | 7.612 |
-| cca | 12.218 |
-| ccb | 12.220 |
+| fn | 16.632 |
+| fp | 16.632 |
+| inp | 7.585 |
+| inn | 7.583 |
+| cca | 12.948 |
+| ccb | 12.950 |
 
-The mirror pairs C(inp, fn) and C(inn, fp) (1.605 fF each), C(inp, fp) and C(inn, fn) (0.015 fF each), and C(cs, fn) and C(cs, fp) (2.618 fF each) are equal to the last digit that Magic writes. The plates cca and ccb have no extracted coupling to either drain. Note that C(inp, fn) and C(inp, fp) are not a mirror pair. Their difference is the gate-to-drain wiring of each half, and a common-mode input meets it on both halves alike.
+The mirror pairs C(inp, fn) and C(inn, fp) (1.603 fF each), C(inp, fp) and C(inn, fn) (0.015 fF each), C(cca, fn) and C(ccb, fp) (0.0065 fF each), and C(cs, fn) and C(cs, fp) (2.618 fF each) are equal to the last digit that Magic writes. Neither plate couples to the opposite drain. Note that C(inp, fn) and C(inp, fp) are not a mirror pair. Their difference is the gate-to-drain wiring of each half, and a common-mode input meets it on both halves alike.
 
 Most of the wiring on cs belongs to the tail itself (28.5 fF to vdd and 26.2 fF to bt in the first drawing of this tail). Magic gives every 48 um finger 4.0 fF from its drain contact strip to the gate and 3.2 fF from the strip to the well, and this grows with the total tail width. It is part of C_s, so the null was centred on the extracted core: the first drawing, with a 4.5 um Cs and Cc of 17 um, kept code 0 at tt_1v80_27 where the schematic kept 12. Without Cs and with Cc of 17.7 um, the extracted core keeps codes 12, 4 and 7 at tt, ss and ff (doc/null_budget.md).
 
