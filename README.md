@@ -84,55 +84,55 @@ The rows f3db_code0 to noise_code15, the three vb_tap rows and vb_settle are our
 | CMFB sense and reference gates exchanged, in the drawing and the schematic | itaki.toml | cmfb_margin |
 | decoder outputs in reversed order (code k drives sel[15-k]) | itaki.toml | logic_bench |
 
-The Cc fault also moves the model: on a patched copy at tt the model's null goes from code 12 to code 0 and its rejection at code 8 from 92.2 to 64.7 dB, within 0.07 dB of the transistors (doc/model.md).
+The Cc fault also moves the model: on a patched copy of commit b6238b8 at tt the model's null goes from code 12 to code 0 and its rejection at code 8 from 92.2 to 64.7 dB, within 0.07 dB of the transistors (doc/model.md).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ddcf8e6 (2026-12-24, 8 cores, empty HOME, 17 min 21 s of wall time), read from `build/signoff/itaki/spec/table.md`, `values.csv` and the run folders. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF PASS: all 29 row items were met and the three planted faults were caught. `signoff/pending` holds only our own items, the misses of the plan's aims.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit bd89b4e (2026-12-24, 8 cores, empty HOME, 14 min 41 s of wall time), read from `build/signoff/itaki/spec/table.md`, `values.csv` and the run folders. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF PASS: all 29 row items were met and the three planted faults were caught. `signoff/pending` holds only our own items, the misses of the plan's aims.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|---|
-| ota_rejection (dB) | at least 50 | 103.3 | 89.9 | 105.6 |
+| ota_rejection (dB) | at least 50 | 103.3 | 91.1 | 106.2 |
 | filter_rejection (share of 40 samples at or above 50 dB) | at least 0.9 | | 1.0 | |
 | best_code | 1 to 14 | 12 | 4 | 7 |
-| f3db (MHz) | 3.5 to 6.5 | 4.93 | 3.64 | 6.20 |
-| hd3 (dBc) | at most -40 | -56.2 | -47.4 | -64.8 |
-| noise (uV rms) | at most 200 | 153.7 | 141.0 | 173.1 |
-| supply_current (mA) | at most 1.6 | 0.971 | | |
-| forward_bias at 125 C, 1.62 V and 1.98 V (V) | at most 0.3 | 0.220, 0.230 | 0.234, 0.239 | 0.202, 0.222 |
-| function_typical (dB) | -1 to 1 | 0.010 | | |
-| function (dB) | -1 to 1 | 0.010 | -0.030 | -0.013 |
-| cmfb_margin (deg) | at least 45 | 82.9 | 83.7 | 83.9 |
+| f3db (MHz) | 3.5 to 6.5 | 5.00 | 3.73 | 6.25 |
+| hd3 (dBc) | at most -40 | -56.3 | -47.6 | -64.9 |
+| noise (uV rms) | at most 200 | 132.4 | 122.4 | 149.5 |
+| supply_current (mA) | at most 1.6 | 0.976 | | |
+| forward_bias at 125 C, 1.62 V and 1.98 V (V) | at most 0.3 | 0.216, 0.222 | 0.230, 0.233 | 0.198, 0.214 |
+| function_typical (dB) | -1 to 1 | 0.006 | | |
+| function (dB) | -1 to 1 | 0.006 | -0.024 | -0.017 |
+| cmfb_margin (deg) | at least 45 | 81.2 | 81.1 | 83.1 |
 | vb_margin (deg) | at least 45 | 90.2 | 90.7 | 89.8 |
-| startup after 1 us and 100 us ramps (us) | at most 10 | 0.007, 0 | 0.141, 0 | 0, 0 |
-| model_agreement (dB) | at most 3 | 0.75 | | |
+| startup after 1 us and 100 us ramps (us) | at most 10 | 0.003, 0 | 0.141, 0 | 0, 0 |
+| model_agreement (dB) | at most 3 | 0.34 | | |
 | logic_bench, logic_reset | at most 0 | 0, 0 (no analog corner) | | |
 | flow_setup, flow_hold (ns) | at least 0 | 9.867, 0.387 (slow and fast Liberty) | | |
 | flow_violations | at most 0 | 0 | | |
-| ota_rejection_fhigh (dB, stretch) | at least 40 | 63.7 | 60.1 | 66.1 |
+| ota_rejection_fhigh (dB, stretch) | at least 40 | 63.8 | 60.5 | 66.1 |
 | cc_benefit (dB, stretch) | at least 15 | 38.2 | | |
 
 Our own rows, at the same run:
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|---|
-| f3db_code0, f3db_code15 (MHz) | 3.5 to 6.5 | 4.99, 4.94 | 3.74, 3.56 | 6.17, 6.35 |
-| hd3_code0, hd3_code15 (dBc) | at most -40 | -58.8, -54.7 | -50.2, -46.4 | -66.4, -63.5 |
-| noise_code0, noise_code15 (uV rms) | at most 200 | 161.2, 148.7 | 147.7, 139.6 | 180.8, 165.3 |
-| vb_tap_fbb at 1.62 V and 1.98 V (mV) | at most 20 | 10.1, 6.9 | 10.9, 5.9 | 11.0, 8.7 |
+| f3db_code0, f3db_code15 (MHz) | 3.5 to 6.5 | 5.06, 5.02 | 3.83, 3.65 | 6.21, 6.40 |
+| hd3_code0, hd3_code15 (dBc) | at most -40 | -59.0, -54.9 | -50.4, -46.6 | -66.4, -63.5 |
+| noise_code0, noise_code15 (uV rms) | at most 200 | 137.0, 129.0 | 126.5, 121.9 | 154.5, 143.7 |
+| vb_tap_fbb at 1.62 V and 1.98 V (mV) | at most 20 | 9.8, 6.8 | 10.8, 5.9 | 11.0, 8.6 |
 | vb_tap_function (mV) | at most 20 | 3.3 | 8.7 | 1.8 |
 | vb_settle (us) | at most 5 | 1.71 | 2.14 | 1.25 |
-| vb_tap_trim (mV, worst of 40 samples) | at most 20 | | 14.9 | |
+| vb_tap_trim (mV, worst of 40 samples) | at most 20 | | 17.0 | |
 
 The trim on the extracted core, from ota_trim's printout (side p wide, side n wide):
 
 | Corner | Kept code | Quadrature sign change | Depth |
 |---|---|---|---|
-| tt_1v80_27 | 12, 12 | 10.9, 11.6 | 21.2, 23.8 dB |
-| ss_1v62_m40 | 4, 5 | 5.3, 5.8 | 16.3, 13.8 dB |
-| ff_1v98_125 | 7, 7 | 6.0, 6.7 | 20.0, 23.9 dB |
+| tt_1v80_27 | 12, 12 | 10.9, 11.1 | 21.2, 22.6 dB |
+| ss_1v62_m40 | 4, 4 | 5.4, 5.6 | 16.4, 15.5 dB |
+| ff_1v98_125 | 7, 7 | 6.1, 6.4 | 20.6, 22.4 dB |
 
-The model bench at tt gave the null at code 12 for both the model and the transistors, and 92.2 dB from the model against 92.5 and 91.4 dB from the transistors at code 8 (doc/model.md has ss and ff from `make model`). Over the 40 mismatch samples at ss_1v62_m40 the filter rejection ran from 94.8 dB, with a median of 104 dB, and 4 samples kept an end code (one at 0, three at 15). filter_ac printed an output CM 20 to 24 mV above vcm, no device out of saturation at codes 0, 8 and 15, a least folding margin of 14.7 mV (ff), and an f-3dB spread over codes 0, 8 and 15 of 1.2 %, 4.9 % and 2.8 % at tt, ss and ff. Startup reads 0 or a fraction of a microsecond because the bias current is inside its 5 % band at or just after the end of the ramp. The misses of the plan's aims (best code 6 to 9 at tt, noise 150 uV at tt, f-3dB spread of 2 %, the null at the other supply of a corner, the crossings, the model within 3 dB at the kept code) are listed in `signoff/pending`.
+The model bench at tt gave the null at code 12 for both the model and the transistors, and 92.5 dB from the model against 92.6 and 92.2 dB from the transistors at code 8 (doc/model.md has ss and ff). Over the 40 mismatch samples at ss_1v62_m40 the filter rejection ran from 95.4 dB, with a median of 104.5 dB, and 6 samples kept an end code (three at 0, three at 15). filter_ac printed an output CM 16 to 18 mV above vcm, no device out of saturation at codes 0, 8 and 15, a least folding margin of 7.7 mV (the NMOS cascodes at ff, code 0), and an f-3dB spread over codes 0, 8 and 15 of 1.1 %, 4.7 % and 3.0 % at tt, ss and ff. filter_noise split the tt noise into 122.9 uV thermal and 52.1 uV flicker. Startup reads 0 or a fraction of a microsecond because the bias current is inside its 5 % band at or just after the end of the ramp. The misses of the plan's aims (best code 6 to 9 at tt, f-3dB spread of 2 %, the null at the other supply of a corner, the crossings, the CM-tone tail margin, the model within 3 dB at the kept code) are listed in `signoff/pending`.
 
 ## Set-up and commands
 

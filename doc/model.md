@@ -27,29 +27,29 @@ Nets outside the model (vdd, vss, vb, bt, ctl, the outputs and the bias lines) c
 
 The `model` bench (`benches/model.py`) runs the ota_trim testbench (one OTA with the real bias, V_B generator and decoder, outputs held at vcm) on the netlist that signoff simulates at the corner, with the pair width scaled by 1.01 on one side as ota_trim does it. The probes are 0 V sources in a copy of that netlist, and the wiring capacitors from a drain to another model node move to the pair's side of the drain probe, so the probe sees the folding load alone. One ngspice run steps the 16 codes and, at each, reads the fingers' operating point, the probe currents and the transistors' own CM-to-DM output. A second run with DM drive gives the transistors' DM transconductance at each code. The bench writes `parameters.json` in its run folder, and the model reads only that file. `make model CORNER=...` runs the bench and prints the model's table against code.
 
-On the extracted core the netlist has 42 wiring capacitors between model nodes. The largest are cs to vdd (29 fF) and to bt (26 fF), the plates to vss (7.4 fF) and each gate to its own drain (1.6 fF).
+On the extracted core of commit 0dfa2f6 the netlist has 40 wiring capacitors between model nodes. The largest are cs to vdd (29 fF) and to bt (26 fF), the plates to vss (8.0 fF) and each gate to its own drain (1.6 fF).
 
 ## Agreement
 
-The tt rows come from the model bench in `.ci/run` on a clean clone of commit ddcf8e6, the ss and ff rows from `signoff sim signoff/itaki.toml model --corner C` on the same commit. Extracted OTA core, imbalance on each side in turn, rejection at ftone in dB.
+`signoff sim signoff/itaki.toml model --corner C` on commit 0dfa2f6 at each corner (the tt figures agree with the model bench of the CI run of commit bd89b4e, which the README records). Extracted OTA core, imbalance on each side in turn, rejection at ftone in dB.
 
 | Corner | Wide side | Code 8, model | Code 8, transistors | Null code, model | Null code, transistors | Error at the kept code |
 |---|---|---|---|---|---|---|
-| tt_1v80_27 | p | 92.2 | 92.5 | 12 | 12 | 0.6 dB |
-| tt_1v80_27 | n | 92.2 | 91.4 | 12 | 12 | -1.6 dB |
-| ss_1v62_m40 | p | 82.5 | 82.2 | 4 | 4 | -1.9 dB |
-| ss_1v62_m40 | n | 82.5 | 82.5 | 4 | 5 | 0.3 dB |
-| ff_1v98_125 | p | 97.4 | 97.7 | 7 | 7 | -0.7 dB |
-| ff_1v98_125 | n | 97.4 | 98.9 | 7 | 7 | -4.5 dB |
+| tt_1v80_27 | p | 92.5 | 92.6 | 12 | 12 | 0.4 dB |
+| tt_1v80_27 | n | 92.5 | 92.2 | 12 | 12 | -0.8 dB |
+| ss_1v62_m40 | p | 81.7 | 81.5 | 4 | 4 | -1.6 dB |
+| ss_1v62_m40 | n | 81.7 | 81.5 | 4 | 4 | -0.7 dB |
+| ff_1v98_125 | p | 97.5 | 98.0 | 7 | 7 | -1.6 dB |
+| ff_1v98_125 | n | 97.5 | 98.4 | 7 | 7 | -3.3 dB |
 
-The row (model_agreement, code 8 at tt, at most 3 dB) reads the worse side, 0.75 dB. The null code agrees within one code at every corner. At the kept code the error stays within the 3 dB aim except on the n side at ff_1v98_125, where the null is 105 dB deep.
+The row (model_agreement, code 8 at tt, at most 3 dB) reads the worse side, 0.34 dB. The null code agrees at every corner. At the kept code the error stays within the 3 dB aim except on the n side at ff_1v98_125, where the null is 105 dB deep.
 
-The model is symmetric: it gives the same figure with either side wide. The transistors are not, by a code-independent part that half the sum of the two sides' outputs shows (residual_code8_av: 4.8e-10, 1.1e-9 and 4.3e-10 A/V at tt, ss and ff, almost all quadrature at tt). It is there with no imbalance at all. Scratch runs of the ota_trim testbench at code 8, tt, on the netlists of the run above gave it as 1.4e-10 + 4.6e-10j A/V on the extracted core and 7e-19 + 9e-19j A/V on the schematic OTA. The extracted core couples the tail gate bt to outp with 0.745 fF and to outn with 0.388 fF, and vcn to outn 0.54 fF more than to outp. Those capacitors carry current straight into the outputs, outside the pair's network. With the two bt capacitors set equal in the extracted netlist, the residual fell to 1.9e-10 - 0.2e-10j A/V. The difference lies in the lower part of the drawing, below the NMOS cascodes, where the bias-diode and CMFB rows are not mirrored. A Magic extraction of the drawing with the band from y = -39 to -10 um cut away, which leaves that part of bt unconnected to its label, gave bt equal coupling, 0.214 fF, to both outputs. Near the null this part adds to one side's imbalance current and subtracts from the other's, which is the spread between the p and n rows above. doc/attempts/model_agreement.md records the three attempts at the kept-code aim.
+The model is symmetric: it gives the same figure with either side wide. The transistors are not, by a code-independent part that half the sum of the two sides' outputs shows (residual_code8_av: 1.9e-10, 4.9e-10 and 1.9e-10 A/V at tt, ss and ff). It is there with no imbalance at all. On the core of commit ddcf8e6 it was 4.8e-10 A/V at tt, and scratch runs of the ota_trim testbench at code 8, tt, on that run's netlists gave 1.4e-10 + 4.6e-10j A/V on the extracted core against 7e-19 + 9e-19j A/V on the schematic OTA. That core coupled the tail gate bt to outp with 0.745 fF and to outn with 0.388 fF, and those capacitors carry current straight into the outputs, outside the pair's network. With the two bt capacitors set equal in the extracted netlist, the residual fell to 1.9e-10 - 0.2e-10j A/V. The difference lies in the lower part of the drawing, below the NMOS cascodes, where the bias-diode and CMFB rows are not mirrored. A Magic extraction of that drawing with the band from y = -39 to -10 um cut away, which leaves that part of bt unconnected to its label, gave bt equal coupling, 0.214 fF, to both outputs. The redrawn core of commit 0dfa2f6, with taller bias and sink rows, couples bt to outp with 0.518 fF and to outn with 0.365 fF, and vcn to outn with 1.72 fF and to outp with 1.26 fF. Near the null this part adds to one side's imbalance current and subtracts from the other's, which is the spread between the p and n rows above. doc/attempts/model_agreement.md records the four attempts at the kept-code aim.
 
-With both Cc returned to vss (the cc_to_vss patch, applied to a copy), the model's null moves from code 12 to code 0 at tt, the rejection at code 8 falls from 92.2 to 64.7 dB, and the model still agrees with the transistors within 0.07 dB at every code.
+With both Cc returned to vss (the cc_to_vss patch, applied to a copy of commit b6238b8), the model's null moves from code 12 to code 0 at tt, the rejection at code 8 falls from 92.2 to 64.7 dB, and the model still agrees with the transistors within 0.07 dB at every code.
 
 ## Limits of the model
 
-- The tail and folding-load admittances and the Cc parts are read at ftone. At fhigh the model uses them as a conductance and a capacitance, which gave 63.7 dB at the tt null code against ota_trim's 63.7 dB.
+- The tail and folding-load admittances and the Cc parts are read at ftone. At fhigh the model uses them as a conductance and a capacitance, which gave 63.7 dB at the tt null code against ota_trim's 63.7 dB on the core of commit ddcf8e6.
 - Couplings from nets outside the model into the outputs are left out, as described above.
 - The mismatch is the 1 % width imbalance only. Threshold, capacitor and resistor mismatch are not in the model.

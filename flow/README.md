@@ -33,7 +33,7 @@ The bench exits non-zero and prints no figure if the flow fails or if a report o
 
 ## Results
 
-The flow bench in `.ci/run` on a clean clone of commit ddcf8e6 gave the following. Run alone with `make flow`, the bench takes about 62 s of wall time on 2 cores.
+The flow bench in `.ci/run` on a clean clone of commit bd89b4e gave the following. Run alone with `make flow`, the bench takes about 62 s of wall time on 2 cores.
 
 | Figure | Value | Worst endpoint |
 |---|---|---|

@@ -14,4 +14,4 @@ Cause: the folding sinks. A scratch .noise run of the filter_noise deck of that 
 
 The fixed sinks' flicker noise was the largest single part. It falls with the gate area, and at the same W/L a longer device keeps its Vdsat, so it costs no headroom.
 
-Fix: every NMOS on ib (the reference diode, the mirrors into the PMOS diodes, the tail's diode and the CMFB bias, and the six fixed sinks) is 8/3 um instead of 4/1.5 um. The mirror ratios stay exact because the reference changed with them. `signoff sim` of filter_noise on the extracted core, on the working tree of this change, gave 132.4, 122.4 and 149.5 uV at tt, ss and ff, with the thermal part at tt down to 122.9 uV as well. The longer sinks also move the output CM from 24 to 17 mV above vcm at ff, which takes 7 mV from the NMOS cascodes' headroom there (7.7 mV left at code 0, ff_1v98_125). The drawn core grew from 9,540 to 10,271 um2.
+Fix: every NMOS on ib (the reference diode, the mirrors into the PMOS diodes, the tail's diode and the CMFB bias, and the six fixed sinks) is 8/3 um instead of 4/1.5 um. The mirror ratios stay exact because the reference changed with them. The CI run of commit bd89b4e gave 132.4, 122.4 and 149.5 uV at tt, ss and ff, with the thermal part at tt down to 122.9 uV as well. The longer sinks also move the output CM from 24 to 17 mV above vcm at ff, which takes 7 mV from the NMOS cascodes' headroom there (7.7 mV left at code 0, ff_1v98_125, in the same run). The drawn core grew from 9,540 to 10,271 um2.
