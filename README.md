@@ -84,7 +84,7 @@ The rows f3db_code0 to noise_code15, the three vb_tap rows and vb_settle are our
 | CMFB sense and reference gates exchanged, in the drawing and the schematic | itaki.toml | cmfb_margin |
 | decoder outputs in reversed order (code k drives sel[15-k]) | itaki.toml | logic_bench |
 
-The Cc fault also moves the model: on a patched copy of commit b6238b8 at tt the model's null goes from code 12 to code 0 and its rejection at code 8 from 92.2 to 64.7 dB, within 0.07 dB of the transistors (doc/model.md).
+The Cc fault also moves the model: on a patched copy of the sources of commit 71c7732 (the circuits before the 8/3 um ib devices) at tt the model's null goes from code 12 to code 0 and its rejection at code 8 from 92.2 to 64.7 dB, within 0.07 dB of the transistors (doc/model.md).
 
 ## Results
 

@@ -46,7 +46,7 @@ The row (model_agreement, code 8 at tt, at most 3 dB) reads the worse side, 0.34
 
 The model is symmetric: it gives the same figure with either side wide. The transistors are not, by a code-independent part that half the sum of the two sides' outputs shows (residual_code8_av: 1.9e-10, 4.9e-10 and 1.9e-10 A/V at tt, ss and ff). It is there with no imbalance at all. On the core of commit ddcf8e6 it was 4.8e-10 A/V at tt, and scratch runs of the ota_trim testbench at code 8, tt, on that run's netlists gave 1.4e-10 + 4.6e-10j A/V on the extracted core against 7e-19 + 9e-19j A/V on the schematic OTA. That core coupled the tail gate bt to outp with 0.745 fF and to outn with 0.388 fF, and those capacitors carry current straight into the outputs, outside the pair's network. With the two bt capacitors set equal in the extracted netlist, the residual fell to 1.9e-10 - 0.2e-10j A/V. The difference lies in the lower part of the drawing, below the NMOS cascodes, where the bias-diode and CMFB rows are not mirrored. A Magic extraction of that drawing with the band from y = -39 to -10 um cut away, which leaves that part of bt unconnected to its label, gave bt equal coupling, 0.214 fF, to both outputs. The redrawn core of commit 0dfa2f6, with taller bias and sink rows, couples bt to outp with 0.518 fF and to outn with 0.365 fF, and vcn to outn with 1.72 fF and to outp with 1.26 fF. Near the null this part adds to one side's imbalance current and subtracts from the other's, which is the spread between the p and n rows above. doc/attempts/model_agreement.md records the four attempts at the kept-code aim.
 
-With both Cc returned to vss (the cc_to_vss patch, applied to a copy of commit b6238b8), the model's null moves from code 12 to code 0 at tt, the rejection at code 8 falls from 92.2 to 64.7 dB, and the model still agrees with the transistors within 0.07 dB at every code.
+With both Cc returned to vss (the cc_to_vss patch, applied to a copy of the sources of commit 71c7732, whose circuits are those before the 8/3 um ib devices), the model's null moves from code 12 to code 0 at tt, the rejection at code 8 falls from 92.2 to 64.7 dB, and the model still agrees with the transistors within 0.07 dB at every code.
 
 ## Limits of the model
 
