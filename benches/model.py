@@ -15,28 +15,56 @@ from itaki.trim import CODES, DEFAULT_CODE, TrimError, run_search  # noqa: E402
 from model.rejection import ModelError, null_code, read_parameters, table  # noqa: E402
 
 PARAMETERS = "parameters.json"
+SIDES = ("p", "n")
+SIGNS = ("plus", "minus")
+# a threshold-like imbalance: 2 mV on the inp gates, both signs
+OFFSETS = {"plus": 2e-3, "minus": -2e-3}
 
 
-def transistors_and_parameters(netlist_text, side, workdir, settings):
-    """CM and DM readings at every code on one imbalanced copy, and the model's tables from the same run."""
-    wide, _ = imbalance(netlist_text, side, settings["imbalance"])
-    parts = model_blocks.find_parts(wide)
-    cells = workdir / f"cells_{side}.spice"
-    cells.write_text(model_blocks.probed(wide, parts))
+def transistors_and_parameters(text, name, workdir, settings, offset=0.0):
+    """CM and DM readings at every code on one netlist copy, and the model's tables from the same run.
+
+    A non-zero offset is a DC source in series with the inp drive. The Cc branch carries no DC,
+    so every device sits exactly where a source in series with the inp pair gates would put it,
+    and at AC the source is a short either way.
+    """
+    parts = model_blocks.find_parts(text)
+    cells = workdir / f"cells_{name}.spice"
+    cells.write_text(model_blocks.probed(text, parts))
     deck = ota_bench.testbench(settings["header"], [cells], vdd=settings["vdd"], vcm=settings["vcm"],
                                rsrc=settings["rsrc"], temp=settings["temp"])
     deck = model_blocks.with_test_lines(deck, parts)
+    dm_deck = model_blocks.differential(deck)
+    if offset:
+        deck, dm_deck = model_blocks.gate_offset(deck, offset), model_blocks.gate_offset(dm_deck, offset)
 
     extras = {**model_blocks.extras(parts, settings["ftone"]), **ota_bench.PARTS}
-    common = run_search(deck, workdir / f"{side}_cm", filter_bench.TRIM_SOURCES, settings["vdd"],
+    common = run_search(deck, workdir / f"{name}_cm", filter_bench.TRIM_SOURCES, settings["vdd"],
                         settings["ftone"], ota_bench.READING, extras=extras)
-    differential = run_search(model_blocks.differential(deck), workdir / f"{side}_dm", filter_bench.TRIM_SOURCES,
+    differential = run_search(dm_deck, workdir / f"{name}_dm", filter_bench.TRIM_SOURCES,
                               settings["vdd"], settings["ftone"], ota_bench.READING)
     ota_bench.check_parts(common.readings, common.parts["inphase"], common.parts["quadrature"])
     rejections = [filter_bench.rejection_db(dm, cm) for dm, cm in zip(differential.readings, common.readings)]
     parts_at = [complex(real, imaginary) for real, imaginary in zip(common.parts["inphase"], common.parts["quadrature"])]
     return {"code": common.code, "readings": common.readings, "rej_db": rejections, "parts": parts_at,
             "pairs": model_blocks.pairs(common.parts, parts, settings["rsrc"])}
+
+
+def compare(title, rows, measured):
+    """Model beside transistors at every code on stderr, and the agreement figures of one case."""
+    print(f"{title}: code, model CM-to-DM in-phase and quadrature (A/V), transistor CM-to-DM (A/V), "
+          "model and transistor rejection (dB)", file=sys.stderr)
+    for row, reading, rejection in zip(rows, measured["readings"], measured["rej_db"]):
+        value = row["cm_to_dm"]
+        print(f"  {row['code']:2d}  {value.real:+.3e} {value.imag:+.3e}  {reading:.3e}  "
+              f"{row['rej_ftone_db']:7.2f}  {rejection:7.2f}", file=sys.stderr)
+    kept = measured["code"]
+    return {
+        "null_model": null_code([abs(row["cm_to_dm"]) for row in rows]),
+        "null_transistor": kept,
+        "err_code8": rows[DEFAULT_CODE]["rej_ftone_db"] - measured["rej_db"][DEFAULT_CODE],
+        "err_kept": rows[kept]["rej_ftone_db"] - measured["rej_db"][kept],
+    }
 
 
 def main():
@@ -52,60 +80,56 @@ def main():
         corner = filter_bench.setting("CORNER")
         netlist = filter_bench.existing(filter_bench.setting("NETLIST")).read_text()
 
-        transistors = {side: transistors_and_parameters(netlist, side, workdir, settings) for side in ("p", "n")}
+        transistors = {side: transistors_and_parameters(imbalance(netlist, side, settings["imbalance"])[0],
+                                                        side, workdir, settings)
+                       for side in SIDES}
+        transistors.update({sign: transistors_and_parameters(netlist, f"offset_{sign}", workdir, settings,
+                                                             offset=volts)
+                            for sign, volts in OFFSETS.items()})
         path = workdir / PARAMETERS
         path.write_text(json.dumps({
             "corner": corner, "ftone": settings["ftone"], "fhigh": settings["fhigh"],
-            "imbalance": {side: result["pairs"] for side, result in transistors.items()},
+            "imbalance": {side: transistors[side]["pairs"] for side in SIDES},
+            "offset": {sign: transistors[sign]["pairs"] for sign in SIGNS},
         }, indent=1))
 
         # the model reads only its parameter file
         data = read_parameters(path)
-        models = {side: table(pairs, data["ftone"], data["fhigh"]) for side, pairs in data["imbalance"].items()}
+        models = {**{side: table(pairs, data["ftone"], data["fhigh"]) for side, pairs in data["imbalance"].items()},
+                  **{sign: table(pairs, data["ftone"], data["fhigh"]) for sign, pairs in data["offset"].items()}}
     except (BenchError, NetlistError, TrimError, model_blocks.BlockError, ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    figures = {}
-    for side, rows in models.items():
-        measured = transistors[side]
-        print(f"side {side} wide: code, model CM-to-DM in-phase and quadrature (A/V), transistor CM-to-DM (A/V), "
-              "model and transistor rejection (dB)", file=sys.stderr)
-        for row, reading, rejection in zip(rows, measured["readings"], measured["rej_db"]):
-            value = row["cm_to_dm"]
-            print(f"  {row['code']:2d}  {value.real:+.3e} {value.imag:+.3e}  {reading:.3e}  "
-                  f"{row['rej_ftone_db']:7.2f}  {rejection:7.2f}", file=sys.stderr)
-        kept = measured["code"]
-        figures[side] = {
-            "null_model": null_code([abs(row["cm_to_dm"]) for row in rows]),
-            "null_transistor": kept,
-            "err_code8": rows[DEFAULT_CODE]["rej_ftone_db"] - measured["rej_db"][DEFAULT_CODE],
-            "err_kept": rows[kept]["rej_ftone_db"] - measured["rej_db"][kept],
-        }
+    titles = {"p": "side p wide", "n": "side n wide", "plus": "inp gates 2 mV up", "minus": "inp gates 2 mV down"}
+    figures = {case: compare(titles[case], rows, transistors[case]) for case, rows in models.items()}
+    for side in SIDES:
         with (workdir / ("model_table.csv" if side == "p" else f"model_table_{side}.csv")).open("w") as table_file:
             table_file.write("code,model_rej_db,transistor_rej_db\n")
             for code in range(CODES):
-                table_file.write(f"{code},{rows[code]['rej_ftone_db']:.3f},{measured['rej_db'][code]:.3f}\n")
+                table_file.write(f"{code},{models[side][code]['rej_ftone_db']:.3f},"
+                                 f"{transistors[side]['rej_db'][code]:.3f}\n")
 
-    for side, rows in models.items():
+    for case, rows in models.items():
         for code in range(CODES):
-            print(f"rej_model_{side}_code{code} = {rows[code]['rej_ftone_db']:.3f}")
-            print(f"rej_transistor_{side}_code{code} = {transistors[side]['rej_db'][code]:.3f}")
-    for side, values in figures.items():
-        print(f"null_code_model_{side} = {values['null_model']}")
-        print(f"null_code_transistor_{side} = {values['null_transistor']}")
-        print(f"err_code8_db_{side} = {values['err_code8']:.3f}")
-        print(f"err_kept_db_{side} = {values['err_kept']:.3f}")
+            print(f"rej_model_{case}_code{code} = {rows[code]['rej_ftone_db']:.3f}")
+            print(f"rej_transistor_{case}_code{code} = {transistors[case]['rej_db'][code]:.3f}")
+    for case, values in figures.items():
+        print(f"null_code_model_{case} = {values['null_model']}")
+        print(f"null_code_transistor_{case} = {values['null_transistor']}")
+        print(f"err_code8_db_{case} = {values['err_code8']:.3f}")
+        print(f"err_kept_db_{case} = {values['err_kept']:.3f}")
 
     # Half the sum of the two sides' outputs is what the OTA gives with no imbalance. The pair
     # model holds none of it, so it is printed beside the agreement.
     residual = abs(transistors["p"]["parts"][DEFAULT_CODE] + transistors["n"]["parts"][DEFAULT_CODE]) / 2
     print(f"residual_code8_av = {residual:.4e}")
 
-    # the worse side decides
-    print(f"err_db = {max(abs(values['err_code8']) for values in figures.values()):.3f}")
-    print(f"err_kept_db = {max(abs(values['err_kept']) for values in figures.values()):.3f}")
-    print(f"null_code_offset = {max(abs(v['null_model'] - v['null_transistor']) for v in figures.values())}")
+    # the worse case of each kind decides
+    for label, cases, gap in (("", SIDES, "null_code_offset"), ("_offset", SIGNS, "null_code_gap_offset")):
+        print(f"err{label}_db = {max(abs(figures[case]['err_code8']) for case in cases):.3f}")
+        print(f"err_kept{label}_db = {max(abs(figures[case]['err_kept']) for case in cases):.3f}")
+        print(f"{gap} = {max(abs(figures[case]['null_model'] - figures[case]['null_transistor']) for case in cases)}")
     return 0
 
 

@@ -269,3 +269,16 @@ def differential(deck):
         if count != 1:
             raise BlockError(f"the testbench has {count} lines like {pattern.pattern!r}, 1 expected")
     return deck
+
+
+OFFSET_DRIVE = re.compile(r"^(vdmp dmp cmin) dc 0 (ac .*)$", re.M)
+
+
+def gate_offset(deck, volts):
+    """The same testbench with a DC offset of volts in series with the inp drive."""
+    if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
+        raise BlockError(f"offset {volts!r} is not a finite number")
+    deck, count = OFFSET_DRIVE.subn(lambda match: f"{match.group(1)} dc {volts:.9g} {match.group(2)}", deck)
+    if count != 1:
+        raise BlockError(f"the testbench has {count} lines like {OFFSET_DRIVE.pattern!r}, 1 expected")
+    return deck

@@ -30,6 +30,8 @@ import numpy
 CODES = 16
 NOMINAL_CODE = 8
 SIDES = ("p", "n")
+# a DC offset in series with the inp gates, raising them (plus) or lowering them (minus)
+SIGNS = ("plus", "minus")
 
 
 class ModelError(ValueError):
@@ -216,7 +218,8 @@ def null_code(values):
 
 
 def read_parameters(path):
-    """Corner, ftone, fhigh and one Pair a code for each side's imbalance, from a JSON file."""
+    """Corner, ftone, fhigh and one Pair a code for each side's width imbalance and, where the file
+    holds them, for each sign of the gate offset, from a JSON file."""
     try:
         data = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
@@ -230,14 +233,22 @@ def read_parameters(path):
               "ftone": _finite(data["ftone"], "ftone"), "fhigh": _finite(data["fhigh"], "fhigh")}
     if result["ftone"] <= 0 or result["fhigh"] <= 0:
         raise ModelError(f"{path}: frequencies must be above zero")
-    if not isinstance(data["imbalance"], dict) or set(data["imbalance"]) != set(SIDES):
-        raise ModelError(f"{path}: imbalance must hold sides {' and '.join(SIDES)}")
-    result["imbalance"] = {}
-    for wide, codes in data["imbalance"].items():
+    result["imbalance"] = _cases(data["imbalance"], SIDES, "imbalance", path)
+    if "offset" in data:
+        result["offset"] = _cases(data["offset"], SIGNS, "offset", path)
+    return result
+
+
+def _cases(cases, names, kind, path):
+    """One Pair a code for each named case of an imbalance kind."""
+    if not isinstance(cases, dict) or set(cases) != set(names):
+        raise ModelError(f"{path}: {kind} must hold {' and '.join(names)}")
+    result = {}
+    for name in names:
+        codes = cases[name]
         if not isinstance(codes, list) or len(codes) != CODES:
-            raise ModelError(f"{path}: imbalance {wide} must hold {CODES} codes")
-        result["imbalance"][wide] = [pair_from(entries, f"imbalance.{wide}[{code}]")
-                                     for code, entries in enumerate(codes)]
+            raise ModelError(f"{path}: {kind} {name} must hold {CODES} codes")
+        result[name] = [pair_from(entries, f"{kind}.{name}[{code}]") for code, entries in enumerate(codes)]
     return result
 
 
@@ -258,10 +269,12 @@ def main(argv=None):
     try:
         data = read_parameters(arguments.parameters)
         print(f"model at {data['corner']}, from {arguments.parameters}")
-        for wide, pairs in data["imbalance"].items():
+        cases = [(f"side {wide} wide", pairs) for wide, pairs in data["imbalance"].items()]
+        cases += [(f"inp gates offset {sign}", pairs) for sign, pairs in data.get("offset", {}).items()]
+        for title, pairs in cases:
             rows = table(pairs, data["ftone"], data["fhigh"])
             least = null_code([abs(row["cm_to_dm"]) for row in rows])
-            print(f"\nside {wide} wide; ftone {data['ftone'] / 1e6:g} MHz, fhigh {data['fhigh'] / 1e6:g} MHz")
+            print(f"\n{title}; ftone {data['ftone'] / 1e6:g} MHz, fhigh {data['fhigh'] / 1e6:g} MHz")
             print("code   eta     in-phase A/V  quadrature A/V  rej ftone dB  rej fhigh dB")
             for row in rows:
                 value = row["cm_to_dm"]

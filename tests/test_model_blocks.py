@@ -126,3 +126,26 @@ def test_drive_turns_differential_once():
                                                "vdmn dmn cmin dc 0 ac 0.5 180\n")
     with pytest.raises(BlockError):
         model_blocks.differential(deck.replace("vdmp", "vdmq"))
+
+
+def test_gate_offset_goes_on_the_inp_drive_with_its_sign():
+    deck = "vcmin cmin 0 dc 0.55 ac 1\nvdmp dmp cmin dc 0 ac 0 0\nvdmn dmn cmin dc 0 ac 0 180\n"
+    raised = model_blocks.gate_offset(deck, 2e-3)
+    assert "vdmp dmp cmin dc 0.002 ac 0 0\n" in raised
+    assert "vdmn dmn cmin dc 0 ac 0 180\n" in raised
+    assert "vdmp dmp cmin dc -0.002 ac 0.5 0" in model_blocks.gate_offset(model_blocks.differential(deck), -2e-3)
+
+
+@pytest.mark.parametrize("volts", [float("nan"), float("inf"), "2m", True])
+def test_gate_offset_that_is_not_a_number_fails(volts):
+    with pytest.raises(BlockError):
+        model_blocks.gate_offset("vdmp dmp cmin dc 0 ac 0 0\n", volts)
+
+
+def test_gate_offset_needs_exactly_one_drive_line():
+    with pytest.raises(BlockError):
+        model_blocks.gate_offset("vdmn dmn cmin dc 0 ac 0 180\n", 2e-3)
+    with pytest.raises(BlockError):
+        model_blocks.gate_offset("vdmp dmp cmin dc 0 ac 0 0\nvdmp dmp cmin dc 0 ac 0 0\n", 2e-3)
+    with pytest.raises(BlockError):
+        model_blocks.gate_offset(model_blocks.gate_offset("vdmp dmp cmin dc 0 ac 0 0\n", 2e-3), 2e-3)

@@ -136,3 +136,27 @@ def test_garbled_or_missing_parameter_file_is_an_error(tmp_path):
         read_parameters(garbled)
     with pytest.raises(ModelError):
         read_parameters(tmp_path / "absent.json")
+
+
+def with_offset(data):
+    data["offset"] = {"plus": json.loads(json.dumps(data["imbalance"]["p"])),
+                      "minus": json.loads(json.dumps(data["imbalance"]["n"]))}
+
+
+def test_parameter_file_reads_the_offset_cases(tmp_path):
+    data = read_parameters(parameter_file(tmp_path, with_offset))
+    assert set(data["offset"]) == {"plus", "minus"}
+    assert data["offset"]["plus"][7].p.gm == pytest.approx(101e-6)
+    assert "offset" not in read_parameters(parameter_file(tmp_path))
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["offset"].pop("minus"),
+    lambda data: data["offset"].update(up=data["offset"]["plus"]),
+    lambda data: data["offset"]["plus"].pop(),
+    lambda data: data["offset"]["minus"][4]["p"].update(gmb=float("nan")),
+    lambda data: data.update(offset=[]),
+])
+def test_offset_cases_with_a_bad_entry_are_an_error(tmp_path, change):
+    with pytest.raises(ModelError):
+        read_parameters(parameter_file(tmp_path, lambda data: (with_offset(data), change(data))))
