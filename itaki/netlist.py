@@ -1,4 +1,4 @@
-"""Pair-width imbalance and Cc removal on copies of a netlist that holds subckt ota."""
+"""Pair-width imbalance, gate offset and Cc removal on copies of a netlist that holds subckt ota."""
 
 import argparse
 import math
@@ -21,6 +21,7 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?([a-z]*)$", re.I)
 PARAMETER = re.compile(r"(?<![\w.])(w|as|ad|ps|pd)(\s*=\s*)([^\s=]+)", re.I)
 COMMENT = re.compile(r"\s\$|;")
+TOKEN = re.compile(r"[^\s=]+")
 
 
 class NetlistError(ValueError):
@@ -228,6 +229,71 @@ def scaled(match, fraction, added, keys):
     return key + equals + value
 
 
+def offset_names(gate):
+    """The internal node and the source that offset() adds for one gate pin."""
+    return f"{gate}_offset", f"voffset_{gate}"
+
+
+def cell_header(statements):
+    for statement in statements:
+        if statement.name.lower() == ".subckt" and len(statement.tokens) > 1 and statement.tokens[1].lower() == CELL:
+            return statement
+    raise NetlistError(f"no subckt {CELL} in the netlist")
+
+
+def gate_span(lines, statement):
+    """Line index and character span of a device's gate, the third token of its statement."""
+    count = 0
+    for index in statement.lines:
+        code = code_part(lines[index])
+        start = code.index("+") + 1 if code.lstrip().startswith("+") else 0
+        for match in TOKEN.finditer(code, start):
+            if count == 2:
+                return index, match.span()
+            count += 1
+    raise NetlistError(f"{statement.name}: no gate found")
+
+
+def offset(text, side, volts):
+    """Copy with a DC source in series with the gates of one side of the pair.
+
+    Those gates move to a new node inside subckt ota, which sits volts above
+    the pin. The Cc branch and every other device stay on the pin.
+    """
+    if side not in GATES:
+        raise NetlistError(f"side must be one of {', '.join(GATES)}, got {side!r}")
+    if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
+        raise NetlistError(f"offset {volts!r} is not a finite number of volts")
+    gate = GATES[side]
+    node, source = offset_names(gate)
+    lines = text.splitlines(keepends=True)
+    statements = split_statements(lines)
+    ports, body = cell_body(statements)
+
+    devices = pair_devices(body, gate)
+    if not devices:
+        raise NetlistError(f"no {PAIR_MODEL} with its gate on {gate} in subckt {CELL}")
+    used = set(ports)
+    for statement in body:
+        used.update(token.lower() for token in statement.tokens if "=" not in token)
+    for name in (node, source):
+        if name in used:
+            raise NetlistError(f"{name} already exists in subckt {CELL}")
+
+    for device in devices:
+        index, (start, end) = gate_span(lines, device)
+        if lines[index][start:end].lower() != gate:
+            raise NetlistError(f"{device.name}: gate {lines[index][start:end]!r} is not where it was read")
+        lines[index] = lines[index][:start] + node + lines[index][end:]
+
+    # source right after the subckt line, positive end on the new node
+    header = cell_header(statements)
+    last = lines[header.lines[-1]]
+    ending = last[len(last.rstrip("\r\n")):]
+    lines.insert(header.lines[-1] + 1, f"{source} {node} {gate} dc {volts:.12g}{ending}")
+    return "".join(lines)
+
+
 def remove_cc(text):
     """Copy without the two Cc of subckt ota.
 
@@ -274,6 +340,11 @@ def main(argv=None):
     scale.add_argument("target", type=Path)
     scale.add_argument("--side", choices=sorted(GATES), required=True)
     scale.add_argument("--fraction", type=float, required=True)
+    shift = commands.add_parser("offset", help="DC source in series with the gates of one side of the pair")
+    shift.add_argument("source", type=Path)
+    shift.add_argument("target", type=Path)
+    shift.add_argument("--side", choices=sorted(GATES), required=True)
+    shift.add_argument("--volts", type=float, required=True)
     strip = commands.add_parser("remove-cc", help="take out the two Cc")
     strip.add_argument("source", type=Path)
     strip.add_argument("target", type=Path)
@@ -283,6 +354,8 @@ def main(argv=None):
         text = arguments.source.read_text()
         if arguments.command == "imbalance":
             result, width = imbalance(text, arguments.side, arguments.fraction)
+        elif arguments.command == "offset":
+            result = offset(text, arguments.side, arguments.volts)
         else:
             result, names = remove_cc(text)
         arguments.target.write_text(result)
@@ -291,6 +364,9 @@ def main(argv=None):
         return 1
     if arguments.command == "imbalance":
         print(f"finger_width_um = {width:.6g}")
+    elif arguments.command == "offset":
+        node, source = offset_names(GATES[arguments.side])
+        print(f"added {source} {node} {GATES[arguments.side]} dc {arguments.volts:.12g}")
     else:
         print("removed " + " ".join(names))
     return 0

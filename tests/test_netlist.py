@@ -243,3 +243,174 @@ def test_netlist_remove_cc_finds_a_cc_whatever_its_top_plate():
     text = series_cc(read("ota_pair.spice")).replace("xcc2 cs cb", "xcc2 vss cb")
     _, names = netlist.remove_cc(text)
     assert names == ["xcc1", "xcc2"]
+
+
+# gate offset
+
+OFFSET_NETLISTS = [ROOT / "spice" / "ota.spice", CASES / "model" / "ota_extracted.spice"]
+
+
+def body_of(text):
+    return netlist.cell_body(netlist.split_statements(text.splitlines(keepends=True)))[1]
+
+
+@pytest.mark.parametrize("path, fingers", list(zip(OFFSET_NETLISTS, [6, 2])))
+@pytest.mark.parametrize("side, gate, other", [("p", "inp", "inn"), ("n", "inn", "inp")])
+def test_netlist_offset_moves_only_that_side_s_pair(path, fingers, side, gate, other):
+    text = path.read_text()
+    result = netlist.offset(text, side, 0.002)
+    before, after = body_of(text), body_of(result)
+    moved = {d.name for d in netlist.pair_devices(before, gate)}
+    assert len(moved) == fingers
+
+    assert {d.name for d in netlist.pair_devices(after, f"{gate}_offset")} == moved
+    assert netlist.pair_devices(after, gate) == []
+    assert [d.tokens for d in netlist.pair_devices(after, other)] == [d.tokens for d in netlist.pair_devices(before, other)]
+
+    # every statement but the gates and the new source is untouched, the Cc branch included
+    old = {s.name: s for s in before}
+    added = [s for s in after if s.name not in old]
+    assert [s.name for s in added] == [f"voffset_{gate}"]
+    for statement in after:
+        if statement.name in moved:
+            expected = list(old[statement.name].tokens)
+            expected[2] = f"{gate}_offset"
+            assert statement.tokens == expected
+        elif statement not in added:
+            assert statement.tokens == old[statement.name].tokens
+    resistors = [s for s in after if "res_" in s.model and gate in s.nodes]
+    assert len(resistors) == 1
+    assert len(result.splitlines()) == len(text.splitlines()) + 1
+
+
+@pytest.mark.parametrize("side, gate", [("p", "inp"), ("n", "inn")])
+@pytest.mark.parametrize("volts, written", [(0.002, "0.002"), (-0.002, "-0.002"), (1.5e-4, "0.00015")])
+def test_netlist_offset_source_value_and_sign(side, gate, volts, written):
+    result = netlist.offset(read("model/ota_extracted.spice"), side, volts)
+    sources = [s for s in body_of(result) if s.name.lower().startswith("v")]
+    # the positive node comes first, so the gates sit volts above the pin
+    assert [s.tokens for s in sources] == [[f"voffset_{gate}", f"{gate}_offset", gate, "dc", written]]
+    assert result.splitlines()[2] == f"voffset_{gate} {gate}_offset {gate} dc {written}"
+
+
+DUMMY_MODELS = """\
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+rg g 0 1meg
+.ends
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+rg g 0 1meg
+.ends
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+rg g 0 1meg
+.ends
+.subckt sky130_fd_pr__res_high_po_0p69 a b sub l=1
+r a b 2k
+.ends
+.subckt sky130_fd_pr__cap_mim_m3_1 a b w=1 l=1
+c a b 1p
+.ends
+"""
+
+
+@pytest.mark.parametrize("side, gate", [("p", "inp"), ("n", "inn")])
+@pytest.mark.parametrize("volts", [0.002, -0.002])
+def test_netlist_offset_in_ngspice(tmp_path, side, gate, volts):
+    # every gate is a 1 Meg load to ground, so the source carries the moved gates' current alone
+    (tmp_path / "ota.spice").write_text(netlist.offset(read("model/ota_extracted.spice"), side, volts))
+    lines = ["* gate offset at the operating point", DUMMY_MODELS, ".include ota.spice",
+             "vinp inp 0 0.5", "vinn inn 0 0.6",
+             "xdut vdd vss inp inn outp outn vb vcm ib senp senn ota",
+             ".control", "set num_threads=1", "op",
+             f"print v(xdut.{gate}_offset) v({gate}) i(v.xdut.voffset_{gate})", ".endc", ".end"]
+    (tmp_path / "offset.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    values = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", run.stdout, re.M)}
+    pin = {"inp": 0.5, "inn": 0.6}[gate]
+    assert values[f"v({gate})"] == pytest.approx(pin)
+    assert values[f"v(xdut.{gate}_offset)"] == pytest.approx(pin + volts, abs=1e-9)
+    assert abs(values[f"i(v.xdut.voffset_{gate})"]) == pytest.approx(2 * (pin + volts) / 1e6, rel=1e-6)
+
+
+def test_netlist_offset_gate_on_a_continuation_line():
+    text = read("ota_continuation.spice").replace("xmp0 fp inp\n+ cs vb", "xmp0 fp\n+ inp cs vb")
+    result = netlist.offset(text, "p", 0.002)
+    assert "xmp0 fp\n+ inp_offset cs vb" in result
+    assert "$ w=9 in a comment is not a parameter" in result
+    assert {d.name for d in netlist.pair_devices(body_of(result), "inp_offset")} == {f"xmp{k}" for k in range(8)}
+
+
+def test_netlist_offset_leaves_other_cells_alone():
+    result = netlist.offset(read("ota_pair.spice"), "p", 0.002)
+    assert "xmc1 ctl inp vdd vdd sky130_fd_pr__pfet_01v8_lvt" in result
+    assert "xcc1 inp cs sky130_fd_pr__cap_mim_m3_1" in result
+    assert result.count("inp_offset") == 9
+
+
+@pytest.mark.parametrize("side", ["x", "inp", "P", "", None])
+def test_netlist_offset_unknown_side_fails(side):
+    with pytest.raises(netlist.NetlistError, match="side must be"):
+        netlist.offset(read("ota_pair.spice"), side, 0.002)
+
+
+@pytest.mark.parametrize("volts", [float("nan"), float("inf"), -float("inf"), "0.002", None, True])
+def test_netlist_offset_bad_value_fails(volts):
+    with pytest.raises(netlist.NetlistError, match="not a finite number"):
+        netlist.offset(read("ota_pair.spice"), "p", volts)
+
+
+@pytest.mark.parametrize("side, gate", [("p", "inp"), ("n", "inn")])
+def test_netlist_offset_without_pair_fails(side, gate):
+    with pytest.raises(netlist.NetlistError, match=f"no sky130_fd_pr__pfet_01v8_lvt with its gate on {gate}"):
+        netlist.offset(read("ota_no_pair.spice"), side, 0.002)
+
+
+@pytest.mark.parametrize(
+    "edit, side, message",
+    [
+        (lambda t: t.replace("X50 fn vcn outn", "X50 fn vcn inp_offset"), "p", "inp_offset already exists"),
+        (lambda t: t.replace("Cw99 fn vss", "Cw99 inn_offset vss"), "n", "inn_offset already exists"),
+        (lambda t: t.replace("vdd vss inp inn outp outn vb", "vdd vss inp inn outp outn inp_offset"), "p", "inp_offset already exists"),
+        (lambda t: t.replace("Cw92 fn fp", "voffset_inn fn fp"), "n", "voffset_inn already exists"),
+        (lambda t: t.replace(".subckt ota ", ".subckt ota2 "), "p", "no subckt ota"),
+        (lambda t: t.replace(".ends", ""), "p", "no .ends"),
+        (lambda t: t.replace("X18 cs inp fn vb", "X18 cs inp fn"), "p", "needs 4 nodes"),
+    ],
+)
+def test_netlist_offset_bad_netlist_fails(edit, side, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.offset(edit(read("model/ota_extracted.spice")), side, 0.002)
+
+
+def test_netlist_offset_node_name_in_another_cell_is_fine():
+    text = read("ota_pair.spice").replace("xmc1 ctl inp vdd", "xmc1 ctl inp_offset vdd")
+    result = netlist.offset(text, "p", 0.002)
+    assert result.count("voffset_inp inp_offset inp dc 0.002") == 1
+
+
+def test_netlist_cli_offset(tmp_path):
+    target = tmp_path / "ota.spice"
+    result = run_cli("offset", CASES / "ota_pair.spice", target, "--side", "n", "--volts", "-0.002")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "added voffset_inn inn_offset inn dc -0.002"
+    assert "voffset_inn inn_offset inn dc -0.002\n" in target.read_text()
+    assert {d.name for d in netlist.pair_devices(body_of(target.read_text()), "inn_offset")} == {f"xmn{k}" for k in range(8)}
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ("offset", CASES / "ota_pair.spice", "OUT", "--side", "q", "--volts", "0.002"),
+        ("offset", CASES / "ota_pair.spice", "OUT", "--side", "p"),
+        ("offset", CASES / "ota_pair.spice", "OUT", "--side", "p", "--volts", "nan"),
+        ("offset", CASES / "ota_pair.spice", "OUT", "--side", "p", "--volts", "2mV"),
+        ("offset", CASES / "ota_no_pair.spice", "OUT", "--side", "p", "--volts", "0.002"),
+        ("offset", CASES / "missing.spice", "OUT", "--side", "p", "--volts", "0.002"),
+    ],
+)
+def test_netlist_cli_offset_failures(tmp_path, arguments):
+    target = tmp_path / "ota.spice"
+    result = run_cli(*[target if a == "OUT" else a for a in arguments])
+    assert result.returncode != 0
+    assert not target.exists()
+    assert "added" not in result.stdout
