@@ -1,9 +1,11 @@
 """Testbench around one OTA with the real bias, V_B generator and decoder, for the OTA trim."""
 
 import math
+import sys
 
+from itaki import filter_bench
 from itaki.filter_bench import BenchError, parse_gain, rejection_db, supply_and_drive
-from itaki.trim import CODES, TrimError, select_code
+from itaki.trim import CODES, TrimError, check_reapplied, run_search, select_code
 
 READING = "mag(i(vop)-i(von))"
 PARTS = {"inphase": "real(i(vop)-i(von))", "quadrature": "imag(i(vop)-i(von))"}
@@ -154,3 +156,64 @@ def least_depth(depths):
         if value < 0:
             raise BenchError(f"depth {value} is below zero")
     return min(depths)
+
+
+def read_settings(environ=None):
+    """Testbench settings of a command bench from its SIGNOFF_ variables."""
+    header = filter_bench.existing(filter_bench.setting("HEADER", environ))
+    settings = {"header": f".include {header}\n.include {filter_bench.pdk_path(filter_bench.CELL_LIBRARY)}\n"}
+    for name in ("vdd", "vcm", "rsrc", "temp", "ftone", "fhigh"):
+        settings[name] = filter_bench.number(name.upper(), environ)
+    return settings
+
+
+def trimmed(netlist_text, name, workdir, settings):
+    """Trim search on one netlist copy, then the rejections at the kept code."""
+    cells = workdir / f"cells_{name}.spice"
+    cells.write_text(netlist_text)
+    deck = testbench(settings["header"], [cells], vdd=settings["vdd"],
+                     vcm=settings["vcm"], rsrc=settings["rsrc"], temp=settings["temp"])
+    result = run_search(deck, workdir / name, filter_bench.TRIM_SOURCES, settings["vdd"],
+                        settings["ftone"], READING,
+                        after=rejection_lines(settings["ftone"], settings["fhigh"]),
+                        extras=PARTS)
+    cm_gain = parse_gain(result.output, "ota_cm_ftone")
+    check_reapplied(result.readings, result.code, cm_gain)
+    check_parts(result.readings, result.parts["inphase"], result.parts["quadrature"])
+    return result, rejections(result.output)
+
+
+def null_figures(label, result, log=None):
+    """Open end, quadrature crossing and depth of one search, with the parts at every code in the log."""
+    log = sys.stderr if log is None else log
+    inphase, quadrature = result.parts["inphase"], result.parts["quadrature"]
+    for code in range(len(result.readings)):
+        print(f"{label} code {code:2d}: in-phase {inphase[code]:+.4e} A/V, "
+              f"quadrature {quadrature[code]:+.4e} A/V, CM-to-DM {result.readings[code]:.4e} A/V",
+              file=log)
+
+    figures = {"open_end": result.open_end}
+    crossings = sign_changes(quadrature)
+    crossing = crossing_near(crossings, result.code)
+    if crossing is None:
+        sign = "positive" if quadrature[0] > 0 else "negative"
+        print(f"{label}: the quadrature part stays {sign} from code 0 to 15 "
+              "and never changes sign, so no crossing code is given", file=log)
+    else:
+        if len(crossings) > 1:
+            listed = ", ".join(f"{value:.2f}" for value in crossings)
+            print(f"{label}: the quadrature part changes sign at codes {listed}; "
+                  f"the one nearest code {result.code} is given", file=log)
+        figures["quad_cross"] = crossing
+    figures["depth_db"] = depth_db(result.readings)
+    return figures
+
+
+def figure_lines(figures):
+    """One "name_label = value" line for each figure of each labelled search, codes as integers."""
+    lines = []
+    for label, values in figures.items():
+        for name, value in values.items():
+            text = f"{value}" if isinstance(value, int) else f"{value:.3f}"
+            lines.append(f"{name}_{label} = {text}")
+    return lines

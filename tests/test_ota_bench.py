@@ -1,9 +1,18 @@
+import io
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from itaki import ota_bench
 from itaki.filter_bench import BenchError
+from itaki.trim import SearchResult, select_code
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.mark.parametrize("codes, worst", [
@@ -174,3 +183,109 @@ def test_parts_must_make_the_reading():
         ota_bench.check_parts(readings, inphase[:15], quadrature)
     with pytest.raises(BenchError):
         ota_bench.check_parts(readings, inphase, quadrature[:3] + [math.inf] + quadrature[4:])
+
+
+# shared by the trim benches
+
+def search(inphase, quadrature, open_end=0):
+    readings = [math.hypot(real, imaginary) for real, imaginary in zip(inphase, quadrature)]
+    return SearchResult(readings, select_code(readings), "", open_end,
+                        {"inphase": list(inphase), "quadrature": list(quadrature)})
+
+
+def test_null_figures_known_answer():
+    # quadrature crosses between codes 6 and 7, a quarter of the way
+    quadrature = [4e-9 * (code - 6.25) for code in range(16)]
+    result = search([1e-9] * 16, quadrature)
+    assert result.code == 6
+    log = io.StringIO()
+    figures = ota_bench.null_figures("offset +2 mV on side p", result, log)
+    assert figures["open_end"] == 0
+    assert figures["quad_cross"] == pytest.approx(6.25, abs=1e-12)
+    assert figures["depth_db"] == pytest.approx(20 * math.log10(result.readings[15] / result.readings[6]), abs=1e-9)
+    lines = log.getvalue().splitlines()
+    assert len(lines) == 16
+    assert lines[0] == ("offset +2 mV on side p code  0: in-phase +1.0000e-09 A/V, "
+                        "quadrature -2.5000e-08 A/V, CM-to-DM 2.5020e-08 A/V")
+
+
+@pytest.mark.parametrize("sign, word", [(1, "positive"), (-1, "negative")])
+def test_null_figures_without_crossing(sign, word):
+    result = search([1e-9] * 16, [sign * (1e-9 + 1e-10 * code) for code in range(16)], open_end=1)
+    log = io.StringIO()
+    figures = ota_bench.null_figures("side n", result, log)
+    assert set(figures) == {"open_end", "depth_db"}
+    assert figures["open_end"] == 1
+    assert f"side n: the quadrature part stays {word}" in log.getvalue()
+
+
+def test_null_figures_takes_the_crossing_nearest_the_kept_code():
+    quadrature = [5e-10] * 3 + [-5e-10] * 9 + [5e-10] * 4
+    inphase = [1e-9 * abs(code - 11) + 1e-10 for code in range(16)]
+    result = search(inphase, quadrature)
+    assert result.code == 11
+    log = io.StringIO()
+    figures = ota_bench.null_figures("side p", result, log)
+    assert figures["quad_cross"] == pytest.approx(11.5, abs=1e-12)
+    assert "changes sign at codes 2.50, 11.50" in log.getvalue()
+
+
+def test_figure_lines():
+    figures = {"plus": {"code": 13, "rej30": 72.87949, "open_end": 0}, "minus": {"code": 2, "depth_db": 5.0}}
+    assert ota_bench.figure_lines(figures) == [
+        "code_plus = 13", "rej30_plus = 72.879", "open_end_plus = 0", "code_minus = 2", "depth_db_minus = 5.000"]
+
+
+@pytest.fixture
+def bench_environ(tmp_path, monkeypatch):
+    library = tmp_path / "pdk" / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text("* cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_VDD": "1.62", "SIGNOFF_VCM": "0.55", "SIGNOFF_RSRC": "50",
+            "SIGNOFF_TEMP": "-40", "SIGNOFF_FTONE": "30e6", "SIGNOFF_FHIGH": "100e6"}
+
+
+def test_read_settings(bench_environ, tmp_path):
+    settings = ota_bench.read_settings(bench_environ)
+    assert settings["header"] == (f".include {tmp_path / 'header.spice'}\n"
+                                  f".include {tmp_path / 'pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'}\n")
+    assert {key: settings[key] for key in ("vdd", "vcm", "rsrc", "temp", "ftone", "fhigh")} == {
+        "vdd": 1.62, "vcm": 0.55, "rsrc": 50.0, "temp": -40.0, "ftone": 30e6, "fhigh": 100e6}
+
+
+@pytest.mark.parametrize("name, value", [
+    ("SIGNOFF_FHIGH", None), ("SIGNOFF_VDD", None), ("SIGNOFF_TEMP", "cold"), ("SIGNOFF_FTONE", "nan"),
+    ("SIGNOFF_HEADER", "/nonexistent/header.spice"),
+])
+def test_read_settings_missing_or_garbled_fails(bench_environ, name, value):
+    if value is None:
+        del bench_environ[name]
+    else:
+        bench_environ[name] = value
+    with pytest.raises(BenchError):
+        ota_bench.read_settings(bench_environ)
+
+
+def test_read_settings_without_the_kit_fails(bench_environ, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(BenchError, match="missing"):
+        ota_bench.read_settings(bench_environ)
+
+
+# the offset bench stops before any simulation on a netlist it cannot shift
+
+@pytest.mark.parametrize("netlist, message", [
+    ("ota_no_pair.spice", "no sky130_fd_pr__pfet_01v8_lvt with its gate on inp"),
+    ("missing.spice", "missing"),
+])
+def test_offset_bench_fails_on_a_bad_netlist(bench_environ, tmp_path, netlist, message):
+    environ = dict(os.environ, **bench_environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_NETLIST=str(CASES / netlist))
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "ota_offset.py")], cwd=ROOT, env=environ,
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "ota_offset: " in run.stderr and message in run.stderr
+    assert run.stdout == ""
+    assert not list(tmp_path.glob("cells_*"))
