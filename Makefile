@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/itaki.toml
 CORNER ?= tt_1v80_27
-BENCHES := ota_trim model filter_trim filter_ac filter_hd3 filter_noise supply fbb function cmfb_loop vb_loop startup
+BENCHES := ota_trim model filter_trim filter_ac filter_hd3 filter_noise supply fbb function cmfb_loop vb_loop startup ota_offset
 
 include mk/logic_trim.mk
 include mk/records.mk

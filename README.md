@@ -58,6 +58,7 @@ When the kept code is 0 or 15 and the readings still fall toward it over the las
 | Bench | Kind | Rows |
 |---|---|---|
 | ota_trim | command | ota_rejection, best_code, ota_rejection_fhigh, cc_benefit |
+| ota_offset | command | best_code_offset, depth_offset, ota_rejection_offset (2 mV in series with the side p gates, each sign) |
 | filter_trim | command | filter_rejection, vb_tap_trim (40 mismatch samples at ss_1v62_m40) |
 | filter_ac | deck, post | f3db, f3db_code0, f3db_code15, and a printout of the output CM and of the saturation margin of the pairs, tails, CMFB tails and folding devices at codes 0, 8 and 15 |
 | filter_hd3 | deck, post | hd3, hd3_code0, hd3_code15 |
