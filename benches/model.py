@@ -16,9 +16,8 @@ from model.rejection import ModelError, null_code, read_parameters, table  # noq
 
 PARAMETERS = "parameters.json"
 SIDES = ("p", "n")
-SIGNS = ("plus", "minus")
-# a threshold-like imbalance: 2 mV on the inp gates, both signs
-OFFSETS = {"plus": 2e-3, "minus": -2e-3}
+SIGNS = tuple(ota_bench.OFFSET_SIGNS)
+OFFSETS = {label: sign * ota_bench.OFFSET_VOLTS for label, sign in ota_bench.OFFSET_SIGNS.items()}
 
 
 def transistors_and_parameters(text, name, workdir, settings, offset=0.0):

@@ -12,10 +12,7 @@ from itaki.filter_bench import BenchError  # noqa: E402
 from itaki.netlist import NetlistError, offset  # noqa: E402
 from itaki.trim import TrimError  # noqa: E402
 
-# a threshold mismatch moves gm and gds but no capacitance
-OFFSET_V = 2e-3
 SIDE = "p"
-SIGNS = {"plus": 1, "minus": -1}
 
 
 def main():
@@ -25,8 +22,8 @@ def main():
         netlist = filter_bench.existing(filter_bench.setting("NETLIST")).read_text()
 
         figures = {}
-        for label, sign in SIGNS.items():
-            volts = sign * OFFSET_V
+        for label, sign in ota_bench.OFFSET_SIGNS.items():
+            volts = sign * ota_bench.OFFSET_VOLTS
             shifted = offset(netlist, SIDE, volts)
             result, rejection = ota_bench.trimmed(shifted, f"offset_{label}", workdir, settings)
             figures[label] = {

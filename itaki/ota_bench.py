@@ -8,6 +8,10 @@ from itaki.filter_bench import BenchError, parse_gain, rejection_db, supply_and_
 from itaki.trim import CODES, TrimError, check_reapplied, run_search, select_code
 
 READING = "mag(i(vop)-i(von))"
+
+# threshold-like imbalance of ota_offset and the model: a threshold mismatch moves gm and gds but no capacitance
+OFFSET_VOLTS = 2e-3
+OFFSET_SIGNS = {"plus": 1, "minus": -1}
 PARTS = {"inphase": "real(i(vop)-i(von))", "quadrature": "imag(i(vop)-i(von))"}
 SELECTS = " ".join(f"sel{code}" for code in range(16)) + " " + " ".join(
     f"seln{code}" for code in range(16))
