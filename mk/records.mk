@@ -36,3 +36,20 @@ crossings: decoder
 		done; \
 	done; \
 	cat build/crossings/summary.txt; exit $$status
+
+# The model bench's transistor figures at nine temperature and supply points of each process,
+# for the datasheet's rejection after one trim at 27 C and 1.8 V.
+OVERTEMP_CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_125
+
+.PHONY: overtemp
+
+overtemp: decoder layout
+	@rm -rf build/overtemp && mkdir -p build/overtemp
+	@set -e; for corner in $(OVERTEMP_CORNERS); do \
+		signoff sim -j 3 --out build/overtemp/$$corner $(CONFIG) model --corner $$corner \
+			--at temp=-40,27,125 --at vdd=1.62,1.8,1.98 > build/overtemp/$$corner.log 2>&1 || \
+			echo "overtemp: a row of the model bench missed at $$corner, see build/overtemp/$$corner.log"; \
+		$(PYTHON) -m itaki.overtemp --corner $$corner build/overtemp/$$corner/spec/model/$${corner}_temp_* \
+			> build/overtemp/$$corner.md; \
+		cat build/overtemp/$$corner.md; echo; \
+	done
