@@ -40,13 +40,18 @@ def transistors_and_parameters(text, name, workdir, settings, offset=0.0):
     extras = {**model_blocks.extras(parts, settings["ftone"]), **ota_bench.PARTS}
     common = run_search(deck, workdir / f"{name}_cm", filter_bench.TRIM_SOURCES, settings["vdd"],
                         settings["ftone"], ota_bench.READING, extras=extras)
+
+    # Near the null the CM drive leaves the drains almost still, so the folding loads are read
+    # where the DM drive moves them. The loads are linear and see no drive of their own.
+    loads = model_blocks.load_extras(extras)
     differential = run_search(dm_deck, workdir / f"{name}_dm", filter_bench.TRIM_SOURCES,
-                              settings["vdd"], settings["ftone"], ota_bench.READING)
+                              settings["vdd"], settings["ftone"], ota_bench.READING, extras=loads)
     ota_bench.check_parts(common.readings, common.parts["inphase"], common.parts["quadrature"])
     rejections = [filter_bench.rejection_db(dm, cm) for dm, cm in zip(differential.readings, common.readings)]
     parts_at = [complex(real, imaginary) for real, imaginary in zip(common.parts["inphase"], common.parts["quadrature"])]
     return {"code": common.code, "readings": common.readings, "rej_db": rejections, "parts": parts_at,
-            "pairs": model_blocks.pairs(common.parts, parts, settings["rsrc"])}
+            "pairs": model_blocks.pairs({**common.parts, **{label: differential.parts[label] for label in loads}},
+                                        parts, settings["rsrc"])}
 
 
 def compare(title, rows, measured):

@@ -227,6 +227,15 @@ def extras(parts, frequency):
     return result
 
 
+def load_extras(extras):
+    """The folding-load expressions of extras, one pair of labels a side."""
+    labels = [f"{side}{LABELS[field]}" for side in GATES for field in ("g_f", "c_f")]
+    missing = [label for label in labels if label not in extras]
+    if missing:
+        raise BlockError(f"no expressions for {', '.join(missing)}")
+    return {label: extras[label] for label in labels}
+
+
 def pairs(series, parts, r_source):
     """One model parameter table a code, from the per-code values the search printed."""
     tables = []

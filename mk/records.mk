@@ -2,7 +2,9 @@
 
 CMTONE_CORNERS := ss_1v62_m40 ff_1v98_125
 CROSSING_CONFIG := build/crossings/itaki.toml
-CROSSING_BENCHES := filter_ac filter_hd3 ota_trim
+CROSSING_BENCHES := filter_ac filter_hd3 ota_trim ota_offset
+# the threshold case at the temperature and supply points of the own width rows
+OFFSET_POINTS := --corner tt_1v80_27,ss_1v62_m40,ff_1v98_125 --at temp=-40,125 --at vdd=1.62,1.98
 
 # Figure lines of a run folder's logs, since signoff sim shortens long lists.
 FIGURE_LINES := grep -h -E '^ *[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]'
@@ -34,6 +36,13 @@ crossings: decoder
 				>> build/crossings/summary.txt 2>&1 || status=1; \
 			$(FIGURE_LINES) build/crossings/$$corner.$$bench/spec/$$bench/*/*.log >> build/crossings/summary.txt || status=1; \
 		done; \
+	done; \
+	echo "== ota_offset at the temperature and supply points" >> build/crossings/summary.txt; \
+	signoff sim -j 4 --out build/crossings/offset_points $(CONFIG) ota_offset $(OFFSET_POINTS) \
+		>> build/crossings/summary.txt 2>&1 || status=1; \
+	for log in build/crossings/offset_points/spec/ota_offset/*/command.log; do \
+		echo "-- $$log" >> build/crossings/summary.txt; \
+		$(FIGURE_LINES) $$log >> build/crossings/summary.txt || status=1; \
 	done; \
 	cat build/crossings/summary.txt; exit $$status
 

@@ -149,3 +149,10 @@ def test_gate_offset_needs_exactly_one_drive_line():
         model_blocks.gate_offset("vdmp dmp cmin dc 0 ac 0 0\nvdmp dmp cmin dc 0 ac 0 0\n", 2e-3)
     with pytest.raises(BlockError):
         model_blocks.gate_offset(model_blocks.gate_offset("vdmp dmp cmin dc 0 ac 0 0\n", 2e-3), 2e-3)
+
+
+def test_load_extras_are_the_folding_loads_of_both_sides():
+    extras = {"pgf": "a", "pcf": "b", "ngf": "c", "ncf": "d", "pgm": "e", "tailg": "f"}
+    assert model_blocks.load_extras(extras) == {"pgf": "a", "pcf": "b", "ngf": "c", "ncf": "d"}
+    with pytest.raises(BlockError):
+        model_blocks.load_extras({"pgf": "a", "pcf": "b", "ngf": "c"})

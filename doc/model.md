@@ -48,8 +48,25 @@ The model is symmetric: it gives the same figure with either side wide. The tran
 
 With both Cc returned to vss (the cc_to_vss patch, applied to a copy of the sources of commit 71c7732, whose circuits are those before the 8/3 um ib devices), the model's null moves from code 12 to code 0 at tt, the rejection at code 8 falls from 92.2 to 64.7 dB, and the model still agrees with the transistors within 0.07 dB at every code.
 
+## Threshold imbalance
+
+Real pairs mismatch mostly in threshold, which shifts current from one side to the other and moves gm, gmb and gds without scaling the capacitances. The bench runs the same testbench on the netlist without the width imbalance and with 2 mV in series with the inp drive, each sign in turn. The Cc branch carries no DC, so every device sits where a source in series with the inp pair gates would put it (the ota_offset bench puts the source there), and the model again takes each side's parameters from the fingers' own operating point. `parameters.json` holds these cases under `offset` beside the width cases, and the model's table prints them after the width cases.
+
+`signoff sim signoff/itaki.toml model` on the working tree of commit 2aa92d9 (cells of 307c401), extracted core, rejection at ftone with 2 mV up on the inp gates (the other sign agrees within 0.1 dB):
+
+| Point | Code 8, model | Code 8, transistors | Null code, model | Null code, transistors |
+|---|---|---|---|---|
+| tt_1v80_27 | 72.40 | 72.49 | 14 | 13 |
+| tt_1v80_27 at 125 C | 77.49 | 77.58 | 10 | 9 |
+| tt_1v80_27 at -40 C | 70.62 | 70.79 | 13 | 12 |
+| ss_1v62_m40 | 69.18 | 69.06 | 2 | 2 |
+| ff_1v98_125 | 76.71 | 76.72 | 0 | 0 |
+| ff_1v98_125 at -40 C | 68.04 | 68.07 | 13 | 14 |
+
+The row model_agreement_offset (code 8, tt, at most 3 dB) read 0.09 dB, and the error stayed under 0.24 dB at the nine temperature and supply points of tt in `make overtemp`. The threshold null is shallow: its readings span 2.7 dB at tt. doc/null_kinds.md explains why with the model's own parameters.
+
 ## Limits of the model
 
 - The tail and folding-load admittances and the Cc parts are read at ftone. At fhigh the model uses them as a conductance and a capacitance, which gave 63.7 dB at the tt null code against ota_trim's 63.7 dB on the core of commit ddcf8e6.
 - Couplings from nets outside the model into the outputs are left out, as described above.
-- The mismatch is the 1 % width imbalance only. Threshold, capacitor and resistor mismatch are not in the model.
+- The pair's mismatch is the 1 % width imbalance and the 2 mV gate offset. Capacitor and resistor mismatch and mismatch outside the pair are not in the model.
