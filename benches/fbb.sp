@@ -78,7 +78,8 @@ meas tran fbb_ramp100_v max forward from=0 to=120u
 
 * each code settles for 5 us, read at the end of its window
 * vb one microsecond earlier shows whether the window was long enough
-let vb_tap_mv = 0
+* vb_tap_post.py judges vb against the taps written to vb_taps.txt
+echo "* vb and the taps beside it at the end of each code's window" > vb_taps.txt
 let vb_drift_mv = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let t_start = 120e-6 + $code * 5e-6
@@ -88,16 +89,25 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran vb_code$code find v(xf.vb) at=$&t_end
   meas tran vb_early$code find v(xf.vb) at=$&t_early
   meas tran fbb_code$code max forward from=$&t_start to=$&t_end
-  let error = 1000 * abs(vb_code$code - tap_code$code)
-  if error gt vb_tap_mv
-    let vb_tap_mv = error
+  print vb_code$code tap_code$code >> vb_taps.txt
+  let neighbour = $code - 1
+  if $code gt 0
+    set index = "$&neighbour"
+    meas tran below_code$code find v(xf.xcore.xvbgen.tap$index) at=$&t_end
+    print below_code$code >> vb_taps.txt
+  end
+  let neighbour = $code + 1
+  if $code lt 15
+    set index = "$&neighbour"
+    meas tran above_code$code find v(xf.xcore.xvbgen.tap$index) at=$&t_end
+    print above_code$code >> vb_taps.txt
   end
   let drift = 1000 * abs(vb_code$code - vb_early$code)
   if drift gt vb_drift_mv
     let vb_drift_mv = drift
   end
 end
-print vb_tap_mv vb_drift_mv
+print vb_drift_mv
 
 let fbb_v = $ramp1
 let stepped = vecmax(forward)

@@ -36,15 +36,19 @@ def main():
         deck = filter_bench.testbench("", [sample.resolve()], vdd=vdd, vcm=filter_bench.number("VCM"),
                                       rsrc=filter_bench.number("RSRC"), temp=filter_bench.number("TEMP"))
         after = filter_bench.tap_lines() + filter_bench.rejection_lines(ftone)
+        after += filter_bench.code_lines(filter_bench.DEFAULT_CODE, vdd)
+        after += filter_bench.rejection_lines(ftone, name="rej8")
         result = run_search(deck, workdir, filter_bench.TRIM_SOURCES, vdd, ftone,
                             filter_bench.READING, after=after)
 
-        # the CM reading again at the kept code proves the code was applied
-        cm_gain = filter_bench.parse_gain(result.output, "rejection_cm_gain")
-        dm_gain = filter_bench.parse_gain(result.output, "rejection_dm_gain")
+        # the CM reading again at the kept code and at code 8 proves each code was applied
+        cm_gain, _, rej_db = filter_bench.rejection_reading(result.output)
         check_reapplied(result.readings, result.code, cm_gain)
-        rej_db = filter_bench.rejection_db(dm_gain, cm_gain)
-        vb_tap_mv = filter_bench.vb_tap_mv(result.output, result.code)
+        cm8_gain, _, rej8_db = filter_bench.rejection_reading(result.output, "rej8")
+        check_reapplied(result.readings, filter_bench.DEFAULT_CODE, cm8_gain)
+        trim_gain_db = rej_db - rej8_db
+        trim_gain_ok = filter_bench.trim_gain_ok(trim_gain_db)
+        tap = filter_bench.vb_tap_reading(result.output, result.code)
     except (filter_bench.BenchError, TrimError, OSError) as error:
         print(f"filter_trim: {error}", file=sys.stderr)
         return 1
@@ -54,9 +58,14 @@ def main():
     print(f"seed {seed} keeps code {result.code}", file=sys.stderr)
     print(f"rej_db = {rej_db:.3f}")
     print(f"rej_ok = {1 if rej_db >= rej_min_db else 0}")
+    print(f"rej8_db = {rej8_db:.3f}")
+    print(f"trim_gain_db = {trim_gain_db:.3f}")
+    print(f"trim_gain_ok = {trim_gain_ok}")
     print(f"code = {result.code}")
     print(f"open_end = {result.open_end}")
-    print(f"vb_tap_mv = {vb_tap_mv:.3f}")
+    print(f"vb_tap_step = {tap.fraction:.4f}")
+    print(f"vb_tap_mv = {1e3 * abs(tap.vb - tap.tap):.3f}")
+    print(f"tap_step_mv = {1e3 * tap.step:.3f}")
     print(f"seed = {seed}")
     return 0
 

@@ -33,7 +33,7 @@ cloadn outn 0 0.5p
 * gain over the last five periods, well after the code change
 .control
 set num_threads=1
-save outp outn sp sn xf.vb xf.xcore.xvbgen.tap12
+save outp outn sp sn xf.vb xf.xcore.xvbgen.tap11 xf.xcore.xvbgen.tap12 xf.xcore.xvbgen.tap13
 run
 let vout = v(outp) - v(outn)
 let vin = v(sp) - v(sn)
@@ -42,14 +42,16 @@ meas tran vin_pp pp vin from=$&window_start to=$&window_stop
 let gain_db = db(vout_pp / vin_pp)
 print gain_db
 
-* vb against the tap of code 12 over the last period
-meas tran vb_end avg v(xf.vb) from=$&last_period to=$&window_stop
-meas tran tap_end avg v(xf.xcore.xvbgen.tap12) from=$&last_period to=$&window_stop
-let vb_tap_mv = 1000 * abs(vb_end - tap_end)
-print vb_tap_mv
+* vb and the taps of codes 11 to 13 over the last period, for vb_tap_post.py
+meas tran vb_code12 avg v(xf.vb) from=$&last_period to=$&window_stop
+meas tran tap_code12 avg v(xf.xcore.xvbgen.tap12) from=$&last_period to=$&window_stop
+meas tran below_code12 avg v(xf.xcore.xvbgen.tap11) from=$&last_period to=$&window_stop
+meas tran above_code12 avg v(xf.xcore.xvbgen.tap13) from=$&last_period to=$&window_stop
+echo "* vb and the taps beside it over the last period at code 12" > vb_taps.txt
+print vb_code12 tap_code12 below_code12 above_code12 >> vb_taps.txt
 
 * vb settling after the code step at 4 us, to within 5 mV of its final value
-let vb_error = abs(v(xf.vb) - vb_end)
+let vb_error = abs(v(xf.vb) - vb_code12)
 meas tran vb_settled when vb_error=5e-3 cross=last
 let vb_settle_us = 1e6 * (vb_settled - 4e-6)
 print vb_settle_us

@@ -5,12 +5,16 @@ import os
 import re
 from pathlib import Path
 
+from itaki import vb_tap
+
 TRIM_SOURCES = ("vtrim0", "vtrim1", "vtrim2", "vtrim3")
 READING = "mag(v(outp)-v(outn))"
 VB_NODE = "xf.vb"
 TAP_NODE = "xf.xcore.xvbgen.tap{code}"
 CODES = 16
 LOAD = 0.5e-12
+DEFAULT_CODE = 8
+TRIM_GAIN_DB = 6.0
 PARENTS = ("spice/itaki_core.spice", "spice/itaki_filter.spice")
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -139,19 +143,41 @@ def testbench(header, includes, vdd, vcm, rsrc, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def rejection_lines(ftone, passband=100e3):
-    """Control lines that read the CM-to-DM gain at ftone and the DM gain in the passband."""
+def rejection_lines(ftone, passband=100e3, name="rejection"):
+    """Control lines that read the CM-to-DM gain at ftone and the DM gain in the passband.
+
+    They print NAME_cm_gain and NAME_dm_gain. The drive is set back to common
+    mode first, so the lines can follow an earlier reading in the same run.
+    """
+    _check_label(name)
     return [
+        "alter vcmin acmag=1",
+        "alter vdmp acmag=0",
+        "alter vdmn acmag=0",
         f"ac lin 1 {_value(ftone, 'ftone')} {_value(ftone, 'ftone')}",
-        f"let rejection_cm_gain = {READING}",
-        "print rejection_cm_gain",
+        f"let {name}_cm_gain = {READING}",
+        f"print {name}_cm_gain",
         "alter vcmin acmag=0",
         "alter vdmp acmag=0.5",
         "alter vdmn acmag=0.5",
         f"ac lin 1 {_value(passband, 'passband')} {_value(passband, 'passband')}",
-        f"let rejection_dm_gain = {READING}",
-        "print rejection_dm_gain",
+        f"let {name}_dm_gain = {READING}",
+        f"print {name}_dm_gain",
     ]
+
+
+def code_lines(code, vdd):
+    """Control lines that set the trim pins to code, a bit high at vdd."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise BenchError(f"{code!r} is not a trim code")
+    high = _value(vdd, "vdd")
+    return [f"alter {source} dc={high if (code >> bit) & 1 else 0}"
+            for bit, source in enumerate(TRIM_SOURCES)]
+
+
+def _check_label(name):
+    if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9]*", name):
+        raise BenchError(f"label {name!r} must be lower-case letters and digits")
 
 
 def parse_gain(output, name):
@@ -160,6 +186,21 @@ def parse_gain(output, name):
     if value <= 0:
         raise BenchError(f"{name} {value} must be finite and above zero")
     return value
+
+
+def rejection_reading(output, name="rejection"):
+    """CM-to-DM gain, DM gain and rejection in dB that rejection_lines printed under name."""
+    _check_label(name)
+    cm_gain = parse_gain(output, f"{name}_cm_gain")
+    dm_gain = parse_gain(output, f"{name}_dm_gain")
+    return cm_gain, dm_gain, rejection_db(dm_gain, cm_gain)
+
+
+def trim_gain_ok(gain_db):
+    """1 when the trim buys at least TRIM_GAIN_DB over code 8, else 0."""
+    if isinstance(gain_db, bool) or not isinstance(gain_db, (int, float)) or not math.isfinite(gain_db):
+        raise BenchError(f"trim gain {gain_db!r} is not a finite number")
+    return int(gain_db >= TRIM_GAIN_DB)
 
 
 def rejection_db(dm_gain, cm_gain):
@@ -194,12 +235,13 @@ def parse_value(output, name):
     return value
 
 
-def vb_tap_mv(output, code):
-    """|v(vb) - v(tap of code)| in mV from the lines that tap_lines printed."""
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
-        raise BenchError(f"{code!r} is not a trim code")
+def vb_tap_reading(output, code):
+    """vb against the tap of code, from the lines that tap_lines printed."""
     taps = [parse_value(output, f"tap_op_{index}") for index in range(CODES)]
-    return 1e3 * abs(parse_value(output, "vb_op") - taps[code])
+    try:
+        return vb_tap.step_fraction(parse_value(output, "vb_op"), taps, code)
+    except vb_tap.TapError as error:
+        raise BenchError(str(error)) from None
 
 
 def sample_netlist(title, header, library, netlists):

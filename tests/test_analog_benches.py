@@ -1,9 +1,11 @@
 """The measurements inside the startup, fbb and vb_loop decks, run on stand-ins with known answers."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -99,71 +101,127 @@ def test_fbb_takes_the_codes_when_they_are_worst(tmp_path):
     assert figures["fbb_code8"] == pytest.approx(0.3, abs=0.005)
 
 
+def stub_tap(code):
+    return 0.30 + 0.01 * code + 0.0005 * code * (code - 1)
+
+
 def test_fbb_prints_each_code_tap_and_vb(tmp_path):
     figures = fbb(tmp_path, 0.2, 0.3, "G1SPIKE")
     for code in range(16):
-        expected = 0.6 if code == 6 else 0.30 + 0.01 * code
+        expected = 0.6 if code == 6 else stub_tap(code)
         assert figures[f"tap_code{code}"] == pytest.approx(expected, abs=1e-3)
         assert figures[f"vb_code{code}"] == pytest.approx(0.6, abs=1e-3)
 
 
+def post(folder, codes):
+    """vb_tap_post.py on the taps file that a deck left in folder: exit code and figures."""
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "vb_tap_post.py"), "--codes", codes],
+                            cwd=ROOT, env=env, capture_output=True, text=True)
+    return result.returncode, {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
 def tracking(tmp_path, **params):
     holders = {"G1SPIKE": "0", "G4SPIKE": "0", "TAP6SPIKE": "0"}
-    return run(tmp_path, "fbb_stub.sp", "fbb.sp", {"spike": 0.2, "track": 1, **params}, holders)
+    params = {"spike": 0.2, "track": 1, "source": stub_tap(6), **params}
+    figures = run(tmp_path, "fbb_stub.sp", "fbb.sp", params, holders)
+    code, steps = post(tmp_path, "0-15")
+    assert code == 0
+    return figures, steps
 
 
 def test_fbb_vb_on_its_tap_reads_zero(tmp_path):
-    figures = tracking(tmp_path)
-    assert figures["vb_tap_mv"] == pytest.approx(0, abs=0.1)
+    figures, steps = tracking(tmp_path)
+    assert steps["vb_tap_step"] == pytest.approx(0, abs=0.01)
+    assert steps["vb_tap_mv"] == pytest.approx(0, abs=0.1)
     assert figures["vb_drift_mv"] == pytest.approx(0, abs=0.1)
 
 
-@pytest.mark.parametrize("first_mv, second_mv", [(30, 25), (25, 30), (-30, 25)])
-def test_fbb_vb_tap_keeps_the_largest_error(tmp_path, first_mv, second_mv):
-    figures = tracking(tmp_path, first_code=3, first_mv=first_mv, second_code=12, second_mv=second_mv)
-    assert figures["vb_tap_mv"] == pytest.approx(30, abs=0.1)
+# The step above tap 3 is 13 mV and the one below it 12 mV; below tap 12 it is 21 mV.
+@pytest.mark.parametrize("first_mv, second_mv, code, fraction", [
+    (6, -8, 3, 6 / 13),
+    (3, -12, 12, 12 / 21),
+    (-6, -8, 3, 6 / 12),
+])
+def test_fbb_vb_tap_step_keeps_the_largest_share(tmp_path, first_mv, second_mv, code, fraction):
+    figures, steps = tracking(tmp_path, first_code=3, first_mv=first_mv, second_code=12, second_mv=second_mv)
+    assert steps["vb_tap_step"] == pytest.approx(fraction, abs=0.005)
+    assert steps["vb_tap_code"] == code
+    assert steps["vb_tap_mv"] == pytest.approx(abs(first_mv if code == 3 else second_mv), abs=0.1)
     assert 1000 * (figures["vb_code3"] - figures["tap_code3"]) == pytest.approx(first_mv, abs=0.1)
     assert 1000 * (figures["vb_code12"] - figures["tap_code12"]) == pytest.approx(second_mv, abs=0.1)
+    assert figures["below_code3"] == pytest.approx(stub_tap(2), abs=1e-4)
+    assert figures["above_code3"] == pytest.approx(stub_tap(4), abs=1e-4)
+
+
+def test_fbb_reads_one_neighbour_at_the_ends(tmp_path):
+    figures, steps = tracking(tmp_path, first_code=0, first_mv=-4, second_code=15, second_mv=5)
+    assert "below_code0" not in figures and "above_code15" not in figures
+    assert figures["above_code0"] == pytest.approx(stub_tap(1), abs=1e-4)
+    assert figures["below_code15"] == pytest.approx(stub_tap(14), abs=1e-4)
+    assert steps["vb_tap_code"] == 0
+    assert steps["vb_tap_step"] == pytest.approx(4 / 10, abs=0.005)
 
 
 def test_fbb_stuck_vb_fails_the_tap_check(tmp_path):
-    # vb held at 0.6 V while the taps run from 0.30 V (code 0) to 0.45 V
-    figures = tracking(tmp_path, track=0)
-    assert figures["vb_tap_mv"] == pytest.approx(300, abs=0.5)
+    # vb held at 0.6 V, 30 steps of 10 mV over tap 0
+    figures, steps = tracking(tmp_path, track=0)
+    assert steps["vb_tap_step"] == pytest.approx(30, abs=0.05)
+    assert steps["vb_tap_code"] == 0
+    assert steps["vb_tap_mv"] == pytest.approx(300, abs=0.5)
 
 
 def test_fbb_slow_vb_is_caught_late_in_the_window(tmp_path):
-    # a 250 mV step into code 6 through a 3 us lag is 47 mV short after 4.99 us
-    figures = tracking(tmp_path, lag="3u")
-    assert figures["vb_tap_mv"] == pytest.approx(250 * math.exp(-4.99 / 3), rel=0.05)
-    assert figures["vb_drift_mv"] > 15
+    # each code's step and what is left of the one before decay through a 10 us lag
+    lag = 10.0
+    figures, steps = tracking(tmp_path, lag="10u")
+    left, shares, drifts = 0.0, [], []
+    for code in range(1, 16):
+        step = stub_tap(code) - stub_tap(code - 1)
+        shares.append((step + left) * math.exp(-4.99 / lag) / step)
+        drifts.append(1e3 * (step + left) * (math.exp(-3.99 / lag) - math.exp(-4.99 / lag)))
+        left = (step + left) * math.exp(-5 / lag)
+    assert steps["vb_tap_step"] == pytest.approx(max(shares), rel=0.05)
+    assert steps["vb_tap_step"] > 0.5
+    assert figures["vb_drift_mv"] == pytest.approx(max(drifts), rel=0.05)
 
 
 def test_fbb_missing_node_gives_no_figure(tmp_path):
     figures = run(tmp_path, "fbb_stub.sp", "fbb.sp", replace={"vtap9 tap9": "vtap9 other9"})
     assert "fbb_v" not in figures
-    assert "vb_tap_mv" not in figures
+    code, steps = post(tmp_path, "0-15")
+    assert code != 0 and steps == {}
 
 
 # function
 
 
-@pytest.mark.parametrize("offset_mv", [12, -15])
-def test_function_vb_against_tap12(tmp_path, offset_mv):
+@pytest.mark.parametrize("offset_mv, fraction", [(12, 12 / 50), (-15, 15 / 40)])
+def test_function_vb_against_tap12(tmp_path, offset_mv, fraction):
     figures = run(tmp_path, "function_stub.sp", "function.sp", {"offset_mv": offset_mv, "ripple_mv": 30})
-    assert figures["vb_tap_mv"] == pytest.approx(abs(offset_mv), abs=0.2)
     assert figures["gain_db"] == pytest.approx(0, abs=0.01)
+    code, steps = post(tmp_path, "12")
+    assert code == 0
+    assert steps["vb_tap_step"] == pytest.approx(fraction, abs=0.005)
+    assert steps["vb_tap_mv"] == pytest.approx(abs(offset_mv), abs=0.2)
+    assert steps["vb_tap_code"] == 12
 
 
 def test_function_gain_and_vb_are_separate(tmp_path):
     figures = run(tmp_path, "function_stub.sp", "function.sp", {"gain": 0.5, "offset_mv": 40})
     assert figures["gain_db"] == pytest.approx(-6.02, abs=0.02)
-    assert figures["vb_tap_mv"] == pytest.approx(40, abs=0.2)
+    assert post(tmp_path, "12")[1]["vb_tap_step"] == pytest.approx(0.8, abs=0.005)
 
 
 def test_function_missing_tap_gives_no_figure(tmp_path):
-    figures = run(tmp_path, "function_stub.sp", "function.sp", replace={"vtap12 tap12": "vtap12 other12"})
-    assert "vb_tap_mv" not in figures
+    run(tmp_path, "function_stub.sp", "function.sp", replace={"vtap13 tap13": "vtap13 other13"})
+    code, steps = post(tmp_path, "12")
+    assert code != 0 and steps == {}
+
+
+def test_function_taps_file_is_not_read_for_other_codes(tmp_path):
+    run(tmp_path, "function_stub.sp", "function.sp", {"offset_mv": 12})
+    assert post(tmp_path, "0-15")[0] != 0
 
 
 # vb_loop

@@ -95,12 +95,15 @@ def test_bench_on_standin(project, tmp_path):
     run = run_bench(project, tmp_path)
     assert run.returncode == 0, run.stderr
     values = figures(run.stdout)
-    assert set(values) == {"rej_db", "rej_ok", "code", "open_end", "vb_tap_mv", "seed"}
-    assert len(run.stdout.splitlines()) == 6
+    assert set(values) == {"rej_db", "rej_ok", "rej8_db", "trim_gain_db", "trim_gain_ok", "code",
+                           "open_end", "vb_tap_step", "vb_tap_mv", "tap_step_mv", "seed"}
+    assert len(run.stdout.splitlines()) == 11
     assert values["code"] == "10" and values["open_end"] == "0" and values["seed"] == "1"
 
     # vb sits a quarter step of 1.8 V / 17 above tap 10, and 3/4 below tap 11
     assert float(values["vb_tap_mv"]) == pytest.approx(1e3 * 1.8 / 17 / 4, abs=0.01)
+    assert float(values["tap_step_mv"]) == pytest.approx(1e3 * 1.8 / 17, abs=0.01)
+    assert float(values["vb_tap_step"]) == pytest.approx(0.25, abs=1e-3)
 
     log = (tmp_path / "trim_search.log").read_text()
     dm = filter_bench.parse_gain(log, "rejection_dm_gain")
@@ -108,6 +111,18 @@ def test_bench_on_standin(project, tmp_path):
     assert dm == pytest.approx(1.0, abs=0.01)
     assert float(values["rej_db"]) == pytest.approx(20 * math.log10(dm / cm), abs=1e-3)
     assert values["rej_ok"] == ("1" if float(values["rej_db"]) >= 50 else "0")
+
+    # code 8 leaves 2.2 units of the outp capacitor unmatched against 0.2 at code 10
+    dm8 = filter_bench.parse_gain(log, "rej8_dm_gain")
+    cm8 = filter_bench.parse_gain(log, "rej8_cm_gain")
+    readings = dict(re.findall(r"code +(\d+): CM-to-DM gain (\S+)", run.stderr))
+    assert cm8 == pytest.approx(float(readings["8"]), rel=1e-3)
+    assert dm8 == pytest.approx(dm, rel=1e-3)
+    assert float(values["rej8_db"]) == pytest.approx(20 * math.log10(dm8 / cm8), abs=1e-3)
+    gain = float(values["rej_db"]) - float(values["rej8_db"])
+    assert float(values["trim_gain_db"]) == pytest.approx(gain, abs=2e-3)
+    assert gain == pytest.approx(20 * math.log10(float(readings["8"]) / float(readings["10"])), abs=0.01)
+    assert gain > 6 and values["trim_gain_ok"] == "1"
 
 
 def test_bench_limit_turns_rej_ok_off(project, tmp_path):
@@ -151,9 +166,13 @@ TAPS = "".join(f"tap_op_{code} = {0.1 * (code + 1):.6e}\n" for code in range(16)
 
 def test_vb_tap_known_answer_and_sign():
     output = "vb_op = 1.020000e+00\n" + TAPS
-    assert filter_bench.vb_tap_mv(output, 9) == pytest.approx(20.0, abs=1e-6)
-    assert filter_bench.vb_tap_mv(output, 10) == pytest.approx(80.0, abs=1e-6)
-    assert filter_bench.vb_tap_mv(output, 0) == pytest.approx(920.0, abs=1e-6)
+    above = filter_bench.vb_tap_reading(output, 9)
+    assert 1e3 * (above.vb - above.tap) == pytest.approx(20.0, abs=1e-6)
+    assert above.fraction == pytest.approx(0.2, abs=1e-6)
+    below = filter_bench.vb_tap_reading(output, 10)
+    assert 1e3 * (below.tap - below.vb) == pytest.approx(80.0, abs=1e-6)
+    assert below.fraction == pytest.approx(0.8, abs=1e-6)
+    assert filter_bench.vb_tap_reading(output, 0).fraction == pytest.approx(9.2, abs=1e-6)
 
 
 @pytest.mark.parametrize("output, code", [
@@ -164,10 +183,66 @@ def test_vb_tap_known_answer_and_sign():
     ("vb_op = 1.0\n" + TAPS, 16),
     ("vb_op = 1.0\n" + TAPS, 3.0),
     ("vb_op = 1.0\nvb_op = 1.1\n" + TAPS, 3),
+    ("vb_op = 1.0\n" + TAPS.replace("tap_op_4 = 5.0", "tap_op_4 = 3.0"), 3),
 ])
 def test_vb_tap_garbled_fails(output, code):
     with pytest.raises(filter_bench.BenchError):
-        filter_bench.vb_tap_mv(output, code)
+        filter_bench.vb_tap_reading(output, code)
+
+
+# the reading at code 8
+
+def test_code_lines_set_the_bits_in_order():
+    assert filter_bench.code_lines(8, 1.62) == ["alter vtrim0 dc=0", "alter vtrim1 dc=0",
+                                                "alter vtrim2 dc=0", "alter vtrim3 dc=1.62"]
+    assert filter_bench.code_lines(5, 1.8) == ["alter vtrim0 dc=1.8", "alter vtrim1 dc=0",
+                                               "alter vtrim2 dc=1.8", "alter vtrim3 dc=0"]
+    for code in (16, -1, 8.0, True):
+        with pytest.raises(filter_bench.BenchError):
+            filter_bench.code_lines(code, 1.8)
+
+
+def test_rejection_lines_start_from_common_mode_under_their_name():
+    lines = filter_bench.rejection_lines(30e6, name="rej8")
+    assert lines[:3] == ["alter vcmin acmag=1", "alter vdmp acmag=0", "alter vdmn acmag=0"]
+    assert lines.index("print rej8_cm_gain") < lines.index("alter vcmin acmag=0") < lines.index("print rej8_dm_gain")
+    assert "ac lin 1 30000000 30000000" in lines and "ac lin 1 100000 100000" in lines
+    for name in ("Rej8", "rej_8", "", None):
+        with pytest.raises(filter_bench.BenchError):
+            filter_bench.rejection_lines(30e6, name=name)
+
+
+GAINS = "rejection_cm_gain = 1.0e-05\nrejection_dm_gain = 1.0\nrej8_cm_gain = 4.0e-05\nrej8_dm_gain = 0.5\n"
+
+
+def test_rejection_reading_known_answer():
+    assert filter_bench.rejection_reading(GAINS) == (1e-5, 1.0, pytest.approx(100.0, abs=1e-9))
+    cm8, dm8, rej8_db = filter_bench.rejection_reading(GAINS, "rej8")
+    assert (cm8, dm8) == (4e-5, 0.5)
+    assert rej8_db == pytest.approx(20 * math.log10(0.5 / 4e-5), abs=1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    GAINS.replace("rej8_cm_gain", "rej9_cm_gain"),
+    GAINS.replace("rej8_dm_gain = 0.5", "rej8_dm_gain = 0"),
+    GAINS.replace("rej8_cm_gain = 4.0e-05", "rej8_cm_gain = nan"),
+    GAINS.replace("rej8_cm_gain = 4.0e-05", "rej8_cm_gain = -4.0e-05"),
+    GAINS + "rej8_cm_gain = 4.0e-05\n",
+    GAINS.replace("rej8_dm_gain = 0.5", "rej8_dm_gain = 0.5,0.4"),
+])
+def test_garbled_code8_reading_fails(text):
+    with pytest.raises(filter_bench.BenchError):
+        filter_bench.rejection_reading(text, "rej8")
+
+
+def test_trim_gain_ok_at_six_db():
+    assert filter_bench.trim_gain_ok(6.0) == 1
+    assert filter_bench.trim_gain_ok(5.999) == 0
+    assert filter_bench.trim_gain_ok(-12.0) == 0
+    assert filter_bench.trim_gain_ok(40) == 1
+    for value in (math.nan, None, "6", True):
+        with pytest.raises(filter_bench.BenchError):
+            filter_bench.trim_gain_ok(value)
 
 
 def test_tap_lines_probe_vb_and_every_tap():
