@@ -125,14 +125,17 @@ xswp15 mux seln15 tap15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.8 nf=1 as=0.14
 * follower
 xibs ibs ibs vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ own diode for ibs, bias mirror unit
 xtail tail ibs vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ I0, slews 23.6 pF at 0.5 V/us at tt
-xinpa mirror mux tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12 um2 of gate a side for offset
-xinpb mirror mux tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xinna vb vbs tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xinnb vb vbs tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xloada mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ lvt: pfet_01v8 needs 1.24 V of Vsg at ss_1v62_m40 and starves the input pair
-xloadb mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xouta vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ wide for a low Vdsat: code 15 sits 0.19 V under vdd at 125 C, 1.62 V
-xoutb vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xinpa mirror mux tail vss sky130_fd_pr__nfet_01v8 w=16 l=3 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ L=3 so the 0.15 V on this side at code 15 (ss_1v62_m40) moves its current little, 96 um2 of gate a side for offset
+xinpb mirror mux tail vss sky130_fd_pr__nfet_01v8 w=16 l=3 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xinna vb vbs tail vss sky130_fd_pr__nfet_01v8 w=16 l=3 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xinnb vb vbs tail vss sky130_fd_pr__nfet_01v8 w=16 l=3 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xloada mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=5 nf=1 as=18.56 ad=18.56 ps=128.58 pd=128.58 $ lvt: pfet_01v8 needs 1.24 V of Vsg at ss_1v62_m40 and starves the input pair; L=5 for a current that barely follows Vsd
+xloadb mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=5 nf=1 as=18.56 ad=18.56 ps=128.58 pd=128.58
+* At code 15, ss_1v62_m40, the output devices have 0.09 V of Vsd and carry about 10 % less than the load
+* at the same Vsg. They are 70/64 as wide as the load, which gives most of it back. In saturation the
+* extra width lifts vb by 3 to 6 mV, a fifth of the low taps' step.
+xouta vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=5 nf=1 as=20.3 ad=20.3 ps=140.58 pd=140.58 $ wide and long for a low Vdsat at code 15
+xoutb vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=5 nf=1 as=20.3 ad=20.3 ps=140.58 pd=140.58
 
 * bypass, 23.6 pF (20.9 pF at the low cap corner)
 xbypass0 vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ largest allowed plate
