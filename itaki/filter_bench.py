@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 TRIM_SOURCES = ("vtrim0", "vtrim1", "vtrim2", "vtrim3")
+LEAD_SOURCES = ("vdmp", "vdmn")
 READING = "mag(v(outp)-v(outn))"
 VB_NODE = "xf.vb"
 TAP_NODE = "xf.xcore.xvbgen.tap{code}"
@@ -60,7 +61,7 @@ def _value(value, name):
     return f"{value:.9g}"
 
 
-def supply_and_drive(vdd, vcm, rsrc):
+def supply_and_drive(vdd, vcm, rsrc, leads=False):
     """Supplies, vcm, the input drive through rsrc, the trim pins and reset.
 
     Shared by the filter and OTA testbenches. The trim pins come from vtrim0
@@ -69,9 +70,12 @@ def supply_and_drive(vdd, vcm, rsrc):
     Each input is fed through rsrc from one source at vcm that carries the AC
     tone. The two half sources vdmp and vdmn sit in series with it at zero AC,
     so a later alter of their acmag turns the drive differential without a new
-    deck.
+    deck. With leads, the tone moves from vcmin to vdmp and vdmn at unit AC
+    each, so that every lead is its own source (LEAD_SOURCES) whose magnitude
+    and phase a tester's imbalance or a lead exchange can alter.
     """
     common = _value(vcm, "vcm")
+    tone = ("ac 0", "ac 1 0", "ac 1 0") if leads else ("ac 1", "ac 0 0", "ac 0 180")
     return [
         "",
         "* supplies and references",
@@ -80,9 +84,9 @@ def supply_and_drive(vdd, vcm, rsrc):
         f"vvcm vcm 0 {common}",
         "",
         "* drive through the source resistance",
-        f"vcmin cmin 0 dc {common} ac 1",
-        "vdmp dmp cmin dc 0 ac 0 0",
-        "vdmn dmn cmin dc 0 ac 0 180",
+        f"vcmin cmin 0 dc {common} {tone[0]}",
+        f"vdmp dmp cmin dc 0 {tone[1]}",
+        f"vdmn dmn cmin dc 0 {tone[2]}",
         f"rsrcp dmp inp {_value(rsrc, 'rsrc')}",
         f"rsrcn dmn inn {_value(rsrc, 'rsrc')}",
         "",
@@ -119,8 +123,8 @@ def existing(path):
     return path
 
 
-def testbench(header, includes, vdd, vcm, rsrc, temp=None):
-    """Deck with the macro driven in common mode, ready for the trim search."""
+def testbench(header, includes, vdd, vcm, rsrc, temp=None, leads=False):
+    """Deck with the macro driven in common mode, ready for the trim search (leads: see supply_and_drive)."""
     if float(_value(rsrc, "rsrc")) <= 0 or float(_value(vdd, "vdd")) <= 0:
         raise BenchError("vdd and rsrc must be above zero")
     lines = ["* itaki_filter trim and rejection testbench", header.rstrip()]
@@ -128,7 +132,7 @@ def testbench(header, includes, vdd, vcm, rsrc, temp=None):
     if temp is not None:
         lines.append(f".temp {_value(temp, 'temperature')}")
 
-    lines += supply_and_drive(vdd, vcm, rsrc)
+    lines += supply_and_drive(vdd, vcm, rsrc, leads)
     lines += [
         "",
         "xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n itaki_filter",

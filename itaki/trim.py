@@ -1,7 +1,9 @@
 """Trim search: step every V_B code in one ngspice run and keep the code with the least reading."""
 
 import argparse
+import cmath
 import math
+import numbers
 import os
 import re
 import subprocess
@@ -25,6 +27,8 @@ SERIES_LINE = re.compile(rf"trim_([a-z]+)_(\d+) = ({NUMBER})")
 KEPT_LINE = re.compile(rf"trim_kept = ({NUMBER})")
 BEGIN = "trim_search_begin"
 END = "trim_search_end"
+EXCHANGE_PARTS = ("firstreal", "firstimag", "secondreal", "secondimag")
+MAGNITUDE = re.compile(r"\s*mag\((.+)\)\s*")
 
 # ngspice reports most failures on a line of its own and still exits 0
 FAILURE = re.compile(
@@ -35,6 +39,12 @@ FAILURE = re.compile(
 
 class TrimError(Exception):
     pass
+
+
+class Lead(NamedTuple):
+    source: str
+    magnitude: float
+    phase: float
 
 
 class SearchResult(NamedTuple):
@@ -104,6 +114,20 @@ def check_reapplied(readings, code, reading):
     if nearest != code or not math.isclose(reading, readings[code], rel_tol=1e-2):
         raise TrimError(f"reading {reading:.6g} at code {code} is not that code's "
                         f"{readings[code]:.6g} (nearest: code {nearest})")
+
+
+def average_exchanged(first, second):
+    """Mean of the complex readings taken before and after the drive leads are exchanged.
+
+    The differential part of the drive changes sign between the two readings
+    and the filter's own CM-to-DM part does not, so the mean holds only the latter.
+    """
+    for name, value in (("first", first), ("second", second)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Complex):
+            raise TrimError(f"{name} reading {value!r} is not a number")
+        if not cmath.isfinite(value):
+            raise TrimError(f"{name} reading {value} is not finite")
+    return (complex(first) + complex(second)) / 2
 
 
 def parse_series(text, labels=()):
@@ -181,13 +205,76 @@ def _check_positive(value, what):
         raise TrimError(f"{what} {value} must be finite and above zero")
 
 
+def _check_leads(leads):
+    leads = [Lead(*lead) for lead in leads]
+    if len(leads) != 2:
+        raise TrimError(f"{len(leads)} drive leads, 2 expected")
+    for lead in leads:
+        _check_name(lead.source, "lead source")
+        _check_positive(lead.magnitude, f"{lead.source} magnitude")
+        if isinstance(lead.phase, bool) or not isinstance(lead.phase, (int, float)) \
+                or not math.isfinite(lead.phase):
+            raise TrimError(f"{lead.source} phase {lead.phase!r} is not a finite number")
+    if leads[0].source.lower() == leads[1].source.lower():
+        raise TrimError(f"both leads are driven by {leads[0].source}")
+    return leads
+
+
+def _signal(reading_expr):
+    """The complex expression inside a reading of the form mag(...)."""
+    match = MAGNITUDE.fullmatch(reading_expr)
+    depth = 0
+    for character in match.group(1) if match else "":
+        depth += {"(": 1, ")": -1}.get(character, 0)
+        if depth < 0:
+            break
+    if not match or depth != 0:
+        raise TrimError(f"the reading {reading_expr!r} is not mag() of one expression, "
+                        "which the lead exchange needs")
+    return match.group(1)
+
+
+def _lead_lines(leads, exchanged=False):
+    settings = [(lead.magnitude, lead.phase) for lead in leads]
+    if exchanged:
+        settings.reverse()
+    lines = []
+    for lead, (magnitude, phase) in zip(leads, settings):
+        lines += [f"alter {lead.source} acmag={magnitude:.12g}",
+                  f"alter {lead.source} acphase={phase:.12g}"]
+    return lines
+
+
+def _exchanged_reading(code, freq, signal, leads, readings_file):
+    """Control lines for one code's reading taken twice, the second time with the leads exchanged."""
+    first, second = f"trim_first_{code}", f"trim_second_{code}"
+    first_plot = f"{{$trim_first_plot_{code}}}.{first}"
+    lines = _lead_lines(leads) + [
+        f"ac lin 1 {freq:.9g} {freq:.9g}",
+        f"let {first} = {signal}",
+        f'set trim_first_plot_{code} = "$curplot"',
+    ]
+    lines += _lead_lines(leads, exchanged=True) + [
+        f"ac lin 1 {freq:.9g} {freq:.9g}",
+        f"let {second} = {signal}",
+        f"let trim_reading_{code} = mag(({first_plot} + {second}) / 2)",
+        f"print trim_reading_{code} >> {readings_file}",
+    ]
+    parts = {"firstreal": f"real({first_plot})", "firstimag": f"imag({first_plot})",
+             "secondreal": f"real({second})", "secondimag": f"imag({second})"}
+    for label in EXCHANGE_PARTS:
+        lines += [f"let trim_{label}_{code} = {parts[label]}",
+                  f"print trim_{label}_{code} >> {readings_file}"]
+    return lines
+
+
 def _code_levels(trim_sources, vdd, code):
     return [f"alter {source} dc={vdd if (code >> bit) & 1 else 0}"
             for bit, source in enumerate(trim_sources)]
 
 
 def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
-                      readings_file=READINGS_FILE, extras=None):
+                      readings_file=READINGS_FILE, extras=None, leads=None, exchange=False):
     """The DUT deck with a control block that steps every code and applies the least one again.
 
     dut_deck has no control block of its own, and trim_sources names the
@@ -197,6 +284,14 @@ def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
     expression) is evaluated on the same analysis and written beside the
     reading. The lines in after run once the kept code is applied again, so a
     bench can measure at that code in the same run.
+
+    leads holds two Lead settings (source, AC magnitude, phase in degrees),
+    applied with alter before the codes are stepped. With exchange, each code
+    is read twice, the second time with the two settings exchanged between the
+    sources, and the reading is the magnitude of the mean of the two complex
+    values inside reading_expr, which must then be mag() of one expression.
+    The readings file then holds the real and imaginary parts of both, and the
+    leads are set back to the first order before the lines in after.
     """
     trim_sources = list(trim_sources)
     if len(trim_sources) != 4:
@@ -212,6 +307,14 @@ def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
         raise TrimError("every extra control line must be one line of text")
     _check_name(readings_file, "readings file")
     extras = _check_extras(extras)
+    if leads is not None:
+        leads = _check_leads(leads)
+    if exchange:
+        if leads is None:
+            raise TrimError("the lead exchange needs the two drive leads")
+        if extras:
+            raise TrimError("extra expressions are not read with the lead exchange")
+        signal = _signal(reading_expr)
 
     body = dut_deck.rstrip().splitlines()
     if any(line.strip().lower().startswith(".control") for line in body):
@@ -226,9 +329,16 @@ def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
         f"echo {BEGIN} > {readings_file}",
     ]
 
+    if leads is not None and not exchange:
+        control += _lead_lines(leads)
+
     # step every code
     for code in range(CODES):
         control += _code_levels(trim_sources, vdd, code)
+        if exchange:
+            control += _exchanged_reading(code, freq, signal, leads, readings_file)
+            control.append(f'set trim_plot_{code} = "$curplot"')
+            continue
         control += [
             f"ac lin 1 {freq:.9g} {freq:.9g}",
             f"let trim_reading_{code} = {reading_expr}",
@@ -260,6 +370,8 @@ def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
         control.append(f"if trim_kept = {code}")
         control += ["  " + line for line in _code_levels(trim_sources, vdd, code)]
         control.append("end")
+    if exchange:
+        control += _lead_lines(leads)
 
     control += after
     control += [".endc", ".end"]
@@ -267,11 +379,14 @@ def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
 
 
 def run_search(deck_text, workdir, trim_sources, vdd, freq, reading_expr, after=(),
-               ngspice="ngspice", extras=None):
+               ngspice="ngspice", extras=None, leads=None, exchange=False):
     """Run the search in workdir and return the readings, the kept code and ngspice's output.
 
     The result also holds the open-end figure of the readings and, under
-    parts, the 16 values of each extra expression.
+    parts, the 16 values of each extra expression. With exchange (see
+    build_search_deck), each reading is the magnitude of average_exchanged
+    over the two complex readings, whose parts are under parts, and it must
+    agree with the one that ngspice chose the code by.
 
     Raises TrimError when ngspice fails, reports an error, or leaves readings
     that are missing or garbled. The output holds stdout and stderr, where the
@@ -280,8 +395,8 @@ def run_search(deck_text, workdir, trim_sources, vdd, freq, reading_expr, after=
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = build_search_deck(deck_text, trim_sources, vdd, freq, reading_expr, after,
-                             extras=extras)
-    labels = tuple(_check_extras(extras))
+                             extras=extras, leads=leads, exchange=exchange)
+    labels = EXCHANGE_PARTS if exchange else tuple(_check_extras(extras))
     (workdir / DECK_FILE).write_text(deck)
     readings_path = workdir / READINGS_FILE
     readings_path.unlink(missing_ok=True)
@@ -314,10 +429,33 @@ def run_search(deck_text, workdir, trim_sources, vdd, freq, reading_expr, after=
     text = readings_path.read_text()
     series = parse_series(text, labels)
     readings = series.pop("reading")
+    if exchange:
+        readings = exchanged_readings(readings, series)
     code = select_code(readings)
     if parse_kept_code(text) != code:
         raise TrimError(f"ngspice applied code {parse_kept_code(text)}, the search keeps {code}")
     return SearchResult(readings, code, output, open_end(readings), series)
+
+
+def exchanged_readings(simulated, parts):
+    """Readings from both lead orders' complex parts, checked against the ones ngspice kept its code by."""
+    if len(simulated) != CODES:
+        raise TrimError(f"{len(simulated)} readings, {CODES} expected")
+    for label in EXCHANGE_PARTS:
+        if len(parts.get(label, ())) != CODES:
+            raise TrimError(f"no {label} part for every code")
+    readings = []
+    for code in range(CODES):
+        values = [parts[label][code] for label in EXCHANGE_PARTS]
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in values):
+            raise TrimError(f"code {code}: a part of the two readings is not a number")
+        first, second = complex(*values[:2]), complex(*values[2:])
+        reading = abs(average_exchanged(first, second))
+        if not math.isclose(reading, simulated[code], rel_tol=1e-9):
+            raise TrimError(f"code {code}: ngspice read {simulated[code]:.6g} from the two lead "
+                            f"orders, their parts give {reading:.6g}")
+        readings.append(reading)
+    return readings
 
 
 def main(argv=None):
