@@ -49,6 +49,8 @@ The trim code is a pin and the search is product code (`itaki/trim.py`). It driv
 
 When the kept code is 0 or 15 and the readings still fall toward it over the last two steps, the search reports `open_end = 1`: the null lies outside the range. ota_trim also prints the in-phase and quadrature parts of each reading, the code where the quadrature part changes sign, and the depth (the largest reading over the kept one).
 
+A tester's two drives are never balanced well enough for a reading at the null, so the search can take each reading twice, the second time with the drive leads exchanged, and average the two complex readings before the magnitude is taken (`run_search` with `leads` and `exchange`). The source's imbalance then cancels. The figures are in the note Tester drive balance.
+
 `make trim NETLIST=... FTONE=...` runs the search on a netlist (default: the schematic filter at tt) and prints the 16 readings and the kept code. A netlist written by `make mc` carries its own corner, temperature, supply and mismatch seed, so `make trim NETLIST=build/mc/seed07.spice FTONE=30e6` repeats that sample's search. `make size FC=5e6` prints G, C1, C2, Cc and each drawn capacitor from the design equations (the netlists use FC=4.77e6).
 
 ## Verification
@@ -73,6 +75,7 @@ When the kept code is 0 or 15 and the readings still fall toward it over the las
 | flow | command, no corners | flow_setup, flow_hold, flow_violations: the decoder through the stock ORFS flow on sky130hd, timed at slow and fast Liberty with a 5 % derate against a 20 ns virtual clock (flow/README.md) |
 | ota_gm (signoff/ota.toml) | deck | ota_gm |
 | cm_tone | deck | none (recorded by `make cmtone`) |
+| tester | command | none (recorded by `make tester`) |
 | response, rejection_sweep | deck, command | none (curves recorded by `make plots`) |
 
 The rows f3db_code0 to noise_code15, the three vb_tap rows and vb_settle are our own. vb_settle holds the 5 us that the trim procedure gives each code. The trim may keep any code, so the filter's rows hold at codes 0 and 15 as well as at the default code 8. The vb_tap rows read |vb - tap| against 20 mV, under the smallest tap step, so a reversed decoder, a hold that never releases or a follower that cannot reach its tap fails them.
@@ -152,10 +155,11 @@ make test                       # unit tests, the decoder and the drawn core fro
 | `make mc VDD=1.62` | the 40 mismatch samples of filter_trim at ss_1v62_m40, one netlist a seed in build/mc/seedNN.spice and a summary |
 | `make cmtone` | a 100 mVpp CM tone at ftone at ss_1v62_m40 and ff_1v98_125, codes 0, 8 and 15: tail margin, peak forward bias, vb ripple |
 | `make crossings` | filter_ac, filter_hd3 and ota_trim at the corners the specification's ranges allow beyond the locked three |
+| `make tester` | the trim search on the whole filter at tt under a 0.1 % and a 0.057 degree drive imbalance, each without and with the lead exchange |
 | `make model CORNER=...` | the model bench at one corner, then the model's table against code |
 | `make logic` | the Verilator testbench and the Icarus reset test of the decoder |
 | `make flow` | the decoder through the stock flow, with its slacks and violations |
 | `make tables` | the electrical-characteristics tables of doc/datasheet.md, from the last `signoff run` of both configurations |
 | `make plots` | the datasheet's curves in doc/plots/, each from its own `signoff sim` run |
 
-`.ci/run` installs the Python packages (pytest, numpy and matplotlib, and make and git where they are missing), checks for the tools it cannot install, and calls `make test`. `make mc`, `make cmtone` and `make crossings` are records outside CI.
+`.ci/run` installs the Python packages (pytest, numpy and matplotlib, and make and git where they are missing), checks for the tools it cannot install, and calls `make test`. `make mc`, `make cmtone`, `make crossings` and `make tester` are records outside CI.
