@@ -1,4 +1,4 @@
-"""Pair-width imbalance, gate offset and Cc removal on copies of a netlist that holds subckt ota."""
+"""Imbalances and Cc removal on copies of a netlist that holds subckt ota, and copies of a cell for one instance."""
 
 import argparse
 import math
@@ -106,8 +106,8 @@ def describe(statement):
         statement.nodes, statement.model = positional[1:3], positional[3]
 
 
-def cell_body(statements):
-    """Ports of subckt ota and the statements directly inside it."""
+def cell_body(statements, cell=CELL, needed=tuple(GATES.values())):
+    """Ports of one subckt (ota unless named) and the statements directly inside it."""
     stack = []
     ports = None
     body = []
@@ -115,24 +115,24 @@ def cell_body(statements):
         directive = statement.name.lower()
         if directive == ".subckt" and len(statement.tokens) > 1:
             stack.append(statement.tokens[1].lower())
-            if stack[-1] == CELL:
+            if stack[-1] == cell:
                 if ports is not None:
-                    raise NetlistError(f"subckt {CELL} is defined twice")
+                    raise NetlistError(f"subckt {cell} is defined twice")
                 ports = [t.lower() for t in statement.tokens[2:] if "=" not in t and t.lower() != "params:"]
             continue
         if directive == ".ends":
             if stack:
                 stack.pop()
             continue
-        if stack and stack[-1] == CELL:
+        if stack and stack[-1] == cell:
             body.append(statement)
     if ports is None:
-        raise NetlistError(f"no subckt {CELL} in the netlist")
-    if CELL in stack:
-        raise NetlistError(f"subckt {CELL} has no .ends")
-    missing = [gate for gate in GATES.values() if gate not in ports]
+        raise NetlistError(f"no subckt {cell} in the netlist")
+    if cell in stack:
+        raise NetlistError(f"subckt {cell} has no .ends")
+    missing = [port for port in needed if port not in ports]
     if missing:
-        raise NetlistError(f"subckt {CELL} has no port {', '.join(missing)}")
+        raise NetlistError(f"subckt {cell} has no port {', '.join(missing)}")
     return ports, body
 
 
@@ -174,22 +174,21 @@ def check_bins(width, name):
             )
 
 
-def imbalance(text, side, fraction):
+def imbalance(text, side, fraction, cell=CELL):
     """Copy with the W of every pair device on one side scaled by 1 + fraction.
 
     Returns the new text and the new finger width in um.
     """
     if side not in GATES:
         raise NetlistError(f"side must be one of {', '.join(GATES)}, got {side!r}")
-    if not (math.isfinite(fraction) and fraction > -1):
-        raise NetlistError(f"fraction {fraction} would not leave a positive width")
+    check_fraction(fraction)
     lines = text.splitlines(keepends=True)
-    _, body = cell_body(split_statements(lines))
+    _, body = cell_body(split_statements(lines), cell)
 
     # both sides must match before one is scaled
     sides = {key: pair_devices(body, gate) for key, gate in GATES.items()}
     if not sides[side]:
-        raise NetlistError(f"no {PAIR_MODEL} with its gate on {GATES[side]} in subckt {CELL}")
+        raise NetlistError(f"no {PAIR_MODEL} with its gate on {GATES[side]} in subckt {cell}")
     counts = {key: sum(multiplicity(d) for d in devices) for key, devices in sides.items()}
     if counts["p"] != counts["n"]:
         raise NetlistError(f"pair sides hold {counts['p']:g} (inp) and {counts['n']:g} (inn) devices")
@@ -203,15 +202,27 @@ def imbalance(text, side, fraction):
         width = finger_width(device) * (1 + fraction)
         check_bins(width, device.name)
         widths.add(round(width, 9))
-        keys = []
-        for i in device.lines:
-            code = code_part(lines[i])
-            lines[i] = PARAMETER.sub(lambda match: scaled(match, fraction, added, keys), code) + lines[i][len(code):]
-        if keys.count("w") != 1:
-            raise NetlistError(f"{device.name}: found W {keys.count('w')} times where it can be rewritten")
+        rewrite_width(lines, device, fraction, added)
     if len(widths) != 1:
         raise NetlistError(f"pair fingers on {GATES[side]} differ in width: {sorted(widths)} um")
     return "".join(lines), widths.pop()
+
+
+def check_fraction(fraction):
+    if isinstance(fraction, bool) or not isinstance(fraction, (int, float)):
+        raise NetlistError(f"fraction {fraction!r} is not a number")
+    if not (math.isfinite(fraction) and fraction > -1):
+        raise NetlistError(f"fraction {fraction} would not leave a positive width")
+
+
+def rewrite_width(lines, device, fraction, added):
+    """W of one device times 1 + fraction in place, with its diffusion areas and perimeters."""
+    keys = []
+    for i in device.lines:
+        code = code_part(lines[i])
+        lines[i] = PARAMETER.sub(lambda match: scaled(match, fraction, added, keys), code) + lines[i][len(code):]
+    if keys.count("w") != 1:
+        raise NetlistError(f"{device.name}: found W {keys.count('w')} times where it can be rewritten")
 
 
 def scaled(match, fraction, added, keys):
@@ -229,32 +240,29 @@ def scaled(match, fraction, added, keys):
     return key + equals + value
 
 
-def offset_names(gate):
-    """The internal node and the source that offset() adds for one gate pin."""
-    return f"{gate}_offset", f"voffset_{gate}"
+def offset_names(gate, touching=None):
+    """The internal node and the source that offset() and gate_offset() add for one gate net."""
+    suffix = "" if touching is None else f"_{touching}"
+    return f"{gate}_offset{suffix}", f"voffset_{gate}{suffix}"
 
 
-def cell_header(statements):
+def cell_header(statements, cell=CELL):
     for statement in statements:
-        if statement.name.lower() == ".subckt" and len(statement.tokens) > 1 and statement.tokens[1].lower() == CELL:
+        if statement.name.lower() == ".subckt" and len(statement.tokens) > 1 and statement.tokens[1].lower() == cell:
             return statement
-    raise NetlistError(f"no subckt {CELL} in the netlist")
+    raise NetlistError(f"no subckt {cell} in the netlist")
 
 
 def gate_span(lines, statement):
     """Line index and character span of a device's gate, the third token of its statement."""
-    count = 0
-    for index in statement.lines:
-        code = code_part(lines[index])
-        start = code.index("+") + 1 if code.lstrip().startswith("+") else 0
-        for match in TOKEN.finditer(code, start):
-            if count == 2:
-                return index, match.span()
-            count += 1
-    raise NetlistError(f"{statement.name}: no gate found")
+    try:
+        index, span = token_span([lines[i] for i in statement.lines], 2)
+    except NetlistError:
+        raise NetlistError(f"{statement.name}: no gate found") from None
+    return statement.lines[index], span
 
 
-def offset(text, side, volts):
+def offset(text, side, volts, cell=CELL):
     """Copy with a DC source in series with the gates of one side of the pair.
 
     Those gates move to a new node inside subckt ota, which sits volts above
@@ -262,23 +270,51 @@ def offset(text, side, volts):
     """
     if side not in GATES:
         raise NetlistError(f"side must be one of {', '.join(GATES)}, got {side!r}")
+    return gate_offset(text, volts, PAIR_MODEL, GATES[side], cell=cell, needed=tuple(GATES.values()))[0]
+
+
+def mos_devices(body, model, gate, touching=None):
+    """Devices of one model with their gate on a net and, if given, a drain or source on another.
+
+    Extraction writes drain and source in either order, so touching matches both.
+    """
+    devices = []
+    for statement in body:
+        if statement.model != model:
+            continue
+        if len(statement.nodes) != 4:
+            raise NetlistError(f"{statement.name}: {model} needs 4 nodes, found {len(statement.nodes)}")
+        drain, gate_net, source, _ = statement.nodes
+        if gate_net == gate and (touching is None or touching in (drain, source)):
+            devices.append(statement)
+    return devices
+
+
+def gate_offset(text, volts, model, gate, touching=None, cell=CELL, needed=()):
+    """Copy with a DC source in series with the gates of some devices of one cell.
+
+    The devices are those of the model with their gate on gate and, if
+    touching is given, a drain or source on touching. Their gates move to a
+    new node that sits volts above gate. Returns the text and the names of
+    the moved devices.
+    """
     if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
         raise NetlistError(f"offset {volts!r} is not a finite number of volts")
-    gate = GATES[side]
-    node, source = offset_names(gate)
+    node, source = offset_names(gate, touching)
     lines = text.splitlines(keepends=True)
     statements = split_statements(lines)
-    ports, body = cell_body(statements)
+    ports, body = cell_body(statements, cell, needed)
 
-    devices = pair_devices(body, gate)
+    devices = mos_devices(body, model, gate, touching)
     if not devices:
-        raise NetlistError(f"no {PAIR_MODEL} with its gate on {gate} in subckt {CELL}")
+        where = "" if touching is None else f" and {touching} at a drain or source"
+        raise NetlistError(f"no {model} with its gate on {gate}{where} in subckt {cell}")
     used = set(ports)
     for statement in body:
         used.update(token.lower() for token in statement.tokens if "=" not in token)
     for name in (node, source):
         if name in used:
-            raise NetlistError(f"{name} already exists in subckt {CELL}")
+            raise NetlistError(f"{name} already exists in subckt {cell}")
 
     for device in devices:
         index, (start, end) = gate_span(lines, device)
@@ -287,22 +323,19 @@ def offset(text, side, volts):
         lines[index] = lines[index][:start] + node + lines[index][end:]
 
     # source right after the subckt line, positive end on the new node
-    header = cell_header(statements)
+    header = cell_header(statements, cell)
     last = lines[header.lines[-1]]
     ending = last[len(last.rstrip("\r\n")):]
     lines.insert(header.lines[-1] + 1, f"{source} {node} {gate} dc {volts:.12g}{ending}")
-    return "".join(lines)
+    return "".join(lines), [device.name for device in devices]
 
 
-def remove_cc(text):
-    """Copy without the two Cc of subckt ota.
+def find_cc(body, cell=CELL):
+    """The two Cc of a cell, by the gate that each one reaches.
 
     A Cc is a cap_mim_m3_1 on inp or inn, or one with a plate that reaches
-    inp or inn through a single resistor. The resistor stays behind, open at
-    its far end.
+    inp or inn through a single resistor.
     """
-    lines = text.splitlines(keepends=True)
-    _, body = cell_body(split_statements(lines))
     gates = set(GATES.values())
     series = {}
     for statement in body:
@@ -325,11 +358,130 @@ def remove_cc(text):
             touched.append(direct | through)
     if len(found) != 2:
         names = ", ".join(s.name for s in found) or "none"
-        raise NetlistError(f"expected 2 {CAP_MODEL} on inp or inn in subckt {CELL}, found {names}")
+        raise NetlistError(f"expected 2 {CAP_MODEL} on inp or inn in subckt {cell}, found {names}")
     if touched[0] | touched[1] != gates or any(len(t) != 1 for t in touched):
         raise NetlistError(f"{found[0].name} and {found[1].name} are not one Cc on each of inp and inn")
+    return {next(iter(gates_reached)): statement for statement, gates_reached in zip(found, touched)}
+
+
+def remove_cc(text):
+    """Copy without the two Cc of subckt ota.
+
+    The resistor in series with a Cc stays behind, open at its far end.
+    """
+    lines = text.splitlines(keepends=True)
+    _, body = cell_body(split_statements(lines))
+    found = sorted(find_cc(body).values(), key=lambda statement: statement.lines[0])
     dropped = {i for statement in found for i in statement.lines}
     return "".join(line for i, line in enumerate(lines) if i not in dropped), [s.name for s in found]
+
+
+def scale_cc(text, side, fraction, cell=CELL):
+    """Copy with the W of one side's Cc scaled by 1 + fraction. Returns the text and its name."""
+    if side not in GATES:
+        raise NetlistError(f"side must be one of {', '.join(GATES)}, got {side!r}")
+    check_fraction(fraction)
+    lines = text.splitlines(keepends=True)
+    _, body = cell_body(split_statements(lines), cell)
+    capacitor = find_cc(body, cell)[GATES[side]]
+    rewrite_width(lines, capacitor, fraction, 0.0)
+    return "".join(lines), capacitor.name
+
+
+def capacitors_on(body, net):
+    return [statement for statement in body if statement.model == CAP_MODEL and net in statement.nodes]
+
+
+def scale_capacitors(text, net, fraction, cell):
+    """Copy with the W of every cap_mim_m3_1 of one cell that has a plate on net scaled by 1 + fraction.
+
+    Returns the text and the names of the scaled capacitors.
+    """
+    check_fraction(fraction)
+    lines = text.splitlines(keepends=True)
+    _, body = cell_body(split_statements(lines), cell, needed=())
+    found = capacitors_on(body, net)
+    if not found:
+        raise NetlistError(f"no {CAP_MODEL} on {net} in subckt {cell}")
+    for capacitor in found:
+        rewrite_width(lines, capacitor, fraction, 0.0)
+    return "".join(lines), [capacitor.name for capacitor in found]
+
+
+def copy_cell(text, cell, name):
+    """Text with a copy of one subckt under a new name, placed right after the original.
+
+    Instances inside the copy still name the cells they named before.
+    """
+    if not isinstance(name, str) or not re.fullmatch(r"[a-z_][a-z0-9_]*", name):
+        raise NetlistError(f"{name!r} is not a plain lower-case cell name")
+    lines = text.splitlines(keepends=True)
+    statements = split_statements(lines)
+    defined = [s.tokens[1].lower() for s in statements if s.name.lower() == ".subckt" and len(s.tokens) > 1]
+    if name in defined:
+        raise NetlistError(f"subckt {name} already exists")
+    cell_body(statements, cell, needed=())
+    header = cell_header(statements, cell)
+
+    # the first .ends that closes the cell's own level
+    depth, end = 0, None
+    for statement in statements[statements.index(header) + 1:]:
+        directive = statement.name.lower()
+        if directive == ".subckt":
+            depth += 1
+        elif directive == ".ends":
+            if depth == 0:
+                end = statement
+                break
+            depth -= 1
+    first, last = header.lines[0], end.lines[-1]
+
+    copied = lines[first:last + 1]
+    _, (start, stop) = token_span(copied[:1], 1)
+    copied[0] = copied[0][:start] + name + copied[0][stop:]
+    ends = copied[-1]
+    if len(ends.strip().split()) > 1:
+        copied[-1] = re.sub(r"(?i)(\.ends\s+)\S+", lambda match: match.group(1) + name, ends, count=1)
+    if not copied[-1].endswith("\n"):
+        copied[-1] += "\n"
+    tail = lines[last + 1:]
+    if not lines[last].endswith("\n"):
+        lines[last] += "\n"
+    return "".join(lines[:last + 1] + copied + tail)
+
+
+def token_span(lines, position):
+    """Index into lines and character span of the token at position in the statement they hold."""
+    count = 0
+    for index, line in enumerate(lines):
+        code = code_part(line)
+        start = code.index("+") + 1 if code.lstrip().startswith("+") else 0
+        for match in TOKEN.finditer(code, start):
+            if count == position:
+                return index, match.span()
+            count += 1
+    raise NetlistError(f"no token {position} in {lines[0].strip()!r}")
+
+
+def retarget(text, parent, instance, old, new):
+    """Copy in which one instance of subckt parent names cell new in place of old."""
+    lines = text.splitlines(keepends=True)
+    _, body = cell_body(split_statements(lines), parent, needed=())
+    found = [s for s in body if s.name.lower() == instance.lower()]
+    if len(found) != 1:
+        raise NetlistError(f"{len(found)} instances named {instance} in subckt {parent}, 1 expected")
+    statement = found[0]
+    if statement.name[0].lower() != "x" or statement.model != old:
+        raise NetlistError(f"{instance} in subckt {parent} is {statement.model or 'no instance'}, not {old}")
+
+    # the model is the last token before the first parameter
+    position = len(statement.nodes) + 1
+    index, (start, stop) = token_span([lines[i] for i in statement.lines], position)
+    line = statement.lines[index]
+    if lines[line][start:stop].lower() != old:
+        raise NetlistError(f"{instance}: cell {lines[line][start:stop]!r} is not where it was read")
+    lines[line] = lines[line][:start] + new + lines[line][stop:]
+    return "".join(lines)
 
 
 def main(argv=None):

@@ -1,13 +1,14 @@
-# Recorded runs outside CI: the CM-tone transient and the crossings
+# Recorded runs outside CI: the CM-tone transient, the crossings and the filter under one imbalance at a time
 
 CMTONE_CORNERS := ss_1v62_m40 ff_1v98_125
 CROSSING_CONFIG := build/crossings/itaki.toml
 CROSSING_BENCHES := filter_ac filter_hd3 ota_trim
+MISMATCH_CORNER := ss_1v62_m40
 
 # Figure lines of a run folder's logs, since signoff sim shortens long lists.
 FIGURE_LINES := grep -h -E '^ *[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]'
 
-.PHONY: cmtone crossings
+.PHONY: cmtone crossings filtermismatch
 
 # The schematic OTA, because the margin is read off the tail device by name, which extraction renumbers.
 cmtone: decoder
@@ -36,3 +37,13 @@ crossings: decoder
 		done; \
 	done; \
 	cat build/crossings/summary.txt; exit $$status
+
+# The extracted core at one corner with the kit's random mismatch off, so each one-sigma
+# imbalance acts alone. About 40 minutes with two ngspice runs at once.
+filtermismatch: decoder layout
+	@rm -rf build/filtermismatch && mkdir -p build/filtermismatch
+	@status=0; \
+	signoff sim -j 1 --samples 0 --out build/filtermismatch/run $(CONFIG) filter_mismatch --corner $(MISMATCH_CORNER) \
+		> build/filtermismatch/summary.txt 2>&1 || status=1; \
+	cat build/filtermismatch/run/spec/filter_mismatch/$(MISMATCH_CORNER)/command.log >> build/filtermismatch/summary.txt || status=1; \
+	cat build/filtermismatch/summary.txt; exit $$status
