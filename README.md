@@ -75,6 +75,7 @@ When the kept code is 0 or 15 and the readings still fall toward it over the las
 | ota_gm (signoff/ota.toml) | deck | ota_gm |
 | cm_tone | deck | none (recorded by `make cmtone`) |
 | response, rejection_sweep | deck, command | none (curves recorded by `make plots`) |
+| filter_mismatch | command | none (recorded by `make filtermismatch`, doc/filter_mismatch.md) |
 
 The rows f3db_code0 to noise_code15, the three vb_tap rows and vb_settle are our own. vb_settle holds the 5 us that the trim procedure gives each code. The trim may keep any code, so the filter's rows hold at codes 0 and 15 as well as at the default code 8. The vb_tap rows read |vb - tap| against 20 mV, under the smallest tap step, so a reversed decoder, a hold that never releases or a follower that cannot reach its tap fails them.
 
@@ -153,10 +154,11 @@ make test                       # unit tests, the decoder and the drawn core fro
 | `make mc VDD=1.62` | the 40 mismatch samples of filter_trim at ss_1v62_m40, one netlist a seed in build/mc/seedNN.spice and a summary |
 | `make cmtone` | a 100 mVpp CM tone at ftone at ss_1v62_m40 and ff_1v98_125, codes 0, 8 and 15: tail margin, peak forward bias, vb ripple |
 | `make crossings` | filter_ac, filter_hd3 and ota_trim at the corners the specification's ranges allow beyond the locked three |
+| `make filtermismatch` | the filter's trim search at ss_1v62_m40 with one one-sigma imbalance at a time, sized from the kit's mismatch parameters |
 | `make model CORNER=...` | the model bench at one corner, then the model's table against code |
 | `make logic` | the Verilator testbench and the Icarus reset test of the decoder |
 | `make flow` | the decoder through the stock flow, with its slacks and violations |
 | `make tables` | the electrical-characteristics tables of doc/datasheet.md, from the last `signoff run` of both configurations |
 | `make plots` | the datasheet's curves in doc/plots/, each from its own `signoff sim` run |
 
-`.ci/run` installs the Python packages (pytest, numpy and matplotlib, and make and git where they are missing), checks for the tools it cannot install, and calls `make test`. `make mc`, `make cmtone` and `make crossings` are records outside CI.
+`.ci/run` installs the Python packages (pytest, numpy and matplotlib, and make and git where they are missing), checks for the tools it cannot install, and calls `make test`. `make mc`, `make cmtone`, `make crossings` and `make filtermismatch` are records outside CI.
