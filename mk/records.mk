@@ -1,4 +1,4 @@
-# Recorded runs outside CI: the CM-tone transient, the crossings and the tester's drive
+# Recorded runs outside CI: the CM-tone transient, the crossings, the rejection over temperature, the tester's drive and the filter under one imbalance at a time
 
 CMTONE_CORNERS := ss_1v62_m40 ff_1v98_125
 CROSSING_CONFIG := build/crossings/itaki.toml
@@ -6,11 +6,12 @@ CROSSING_BENCHES := filter_ac filter_hd3 ota_trim ota_offset
 # the threshold case at the temperature and supply points of the own width rows
 OFFSET_POINTS := --corner tt_1v80_27,ss_1v62_m40,ff_1v98_125 --at temp=-40,125 --at vdd=1.62,1.98
 TESTER_CORNER := tt_1v80_27
+MISMATCH_CORNER := ss_1v62_m40
 
 # Figure lines of a run folder's logs, since signoff sim shortens long lists.
 FIGURE_LINES := grep -h -E '^ *[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]'
 
-.PHONY: cmtone crossings tester
+.PHONY: cmtone crossings overtemp tester filtermismatch
 
 # The schematic OTA, because the margin is read off the tail device by name, which extraction renumbers.
 cmtone: decoder
@@ -51,8 +52,6 @@ crossings: decoder
 # for the datasheet's rejection after one trim at 27 C and 1.8 V.
 OVERTEMP_CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 
-.PHONY: overtemp
-
 overtemp: decoder layout
 	@rm -rf build/overtemp && mkdir -p build/overtemp
 	@set -e; for corner in $(OVERTEMP_CORNERS); do \
@@ -64,8 +63,6 @@ overtemp: decoder layout
 		cat build/overtemp/$$corner.md; echo; \
 	done
 
-.PHONY: tester
-
 # The trim search on the whole filter with the extracted OTA, under an imbalanced drive with and
 # without the lead exchange. The bench prints its table on stderr, which only its own log keeps.
 tester: decoder layout
@@ -76,3 +73,13 @@ tester: decoder layout
 	cat build/tester/run/spec/tester/$(TESTER_CORNER)/command.log >> build/tester/summary.txt || status=1; \
 	grep -q '^skew_residual = ' build/tester/summary.txt || status=1; \
 	cat build/tester/summary.txt; exit $$status
+
+# The extracted core at one corner with the kit's random mismatch off, so each one-sigma
+# imbalance acts alone. About 40 minutes with two ngspice runs at once.
+filtermismatch: decoder layout
+	@rm -rf build/filtermismatch && mkdir -p build/filtermismatch
+	@status=0; \
+	signoff sim -j 1 --samples 0 --out build/filtermismatch/run $(CONFIG) filter_mismatch --corner $(MISMATCH_CORNER) \
+		> build/filtermismatch/summary.txt 2>&1 || status=1; \
+	cat build/filtermismatch/run/spec/filter_mismatch/$(MISMATCH_CORNER)/command.log >> build/filtermismatch/summary.txt || status=1; \
+	cat build/filtermismatch/summary.txt; exit $$status
