@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was reviewed before design work by reading it against the requirements, again in a second round on two further cases, and a third time on the first cut of the circuits (rows R3.1 to R3.7). Each row keeps the failing case, its severity, the fix and what covers it now. "Not run yet" names the part that will bring the check.
+The plan was reviewed before design work by reading it against the requirements, again in a second round on two further cases, a third time on the first cut of the circuits (rows R3.1 to R3.7), and a fourth time on the built design with mismatch of other kinds and temperatures away from the trim (rows R4.1 to R4.5). Each row keeps the failing case, its severity, the fix and what covers it now. "Not run yet" names the part that will bring the check.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading it against the requirements,
      - At ss_1v62_m40 the pair source sits near the follower ceiling and the cap corner moves a MIM-only C_s / C_i ratio, so the trim search would end at code 15.
      - high
      - String from vdd to vss with the replica at tap 6. The MIM Cs of the first cut is gone (R3.1).
-     - ota_trim best_code at all three corners on the extracted core; fbb judges vb against every tap (vb_tap_fbb).
+     - ota_trim best_code at all three corners on the extracted core; fbb judges vb against every tap (vb_tap_step_fbb, vb_tap_step_fbb_corner).
    * - 2
      - Forward bias at code 0 above 0.3 V at ff_1v98_125 when the LSB is a current times a resistor.
      - high
@@ -106,12 +106,12 @@ The plan was reviewed before design work by reading it against the requirements,
      - vb stays held at vdd in 2 of 10 mismatch samples at ss, because the release threshold sat within 10 % of its signal.
      - high
      - Threshold at a quarter of the sentinel's current (doc/failures/vb_release_margin.md).
-     - Own rows vb_tap_fbb (every code, both ramps, 125 C), vb_tap_function and vb_tap_trim (40 samples at ss_1v62_m40).
+     - Own rows vb_tap_step_fbb (every code, both ramps, 125 C), vb_tap_step_function and vb_tap_step_trim (40 samples at ss_1v62_m40), which replaced the vb_tap rows (R4.5).
    * - R3.5
      - A reversed decoder, a hold that never releases or a follower that cannot reach its tap passes every row.
      - medium
      - function ends at code 12 and judges vb against tap 12. fbb judges vb against the tap of each code. The follower now reaches the top taps at 125 C (doc/failures/vb_top_taps.md).
-     - vb_tap_function and vb_tap_fbb at every corner.
+     - vb_tap_step_function and vb_tap_step_fbb at every corner (R4.5).
    * - R3.6
      - The saturation printout leaves out the tail, the pair and the CMFB tails, and a 100 mVpp CM tone at ss leaves the tail 69 mV.
      - medium
@@ -122,3 +122,28 @@ The plan was reviewed before design work by reading it against the requirements,
      - medium
      - Not fixed. The replica copies G1, whose gate is at vcm, while G2 to G4 sit at the nodes' CM, which the CMFB's systematic offset lifts by 20 to 30 mV. The forward-bias budget takes the lift, and the forward_bias row holds with 0.06 V to spare at 125 C.
      - filter_ac prints out_cm_mv and node1_cm_mv at every corner; forward_bias row.
+   * - R4.1
+     - The null follows temperature. At tt, 125 C the in-phase part never changes sign and the search ends at code 15 with 9.9 dB of depth. ss at 125 C, 1.62 V ends at code 15 with 7.6 dB and ff at -40 C keeps 2.0 dB. A tt part trimmed at 27 C reads 82 dB at 125 C.
+     - high
+     - Not fixed. The model at -40 and 125 C names the moving term: the width imbalance's effective body-effect ratio (dgmb + dgds) / dgm goes from 0.934 to 1.020 of eta while the capacitance ratio that it must match stays put (doc/null_kinds.md). Three attempts (capacitance ratio, R_c and Cc in the model, a second trim on R_c, the pair's inversion level and length) did not hold the null (doc/attempts/null_kinds.md). The datasheet now gives the rejection after one trim at 27 C and 1.8 V over temperature and supply instead of about 100 dB.
+     - Own rows best_code_temp, depth_temp and cc_benefit_temp on ota_trim at -40 and 125 C and both supplies at every corner, listed in signoff/pending with their best figures; `make overtemp` for the datasheet's table.
+   * - R4.2
+     - The trim serves the width test vehicle only. With 2 mV in series with one side's gates the kept codes are 13, 2 and 0 at tt, ss and ff with 2.6 to 5.1 dB of depth, and under the kit's mismatch the kept code beats code 8 by a median 1.3 dB.
+     - high
+     - Partly fixed. The model now takes the threshold case (2 mV in series with one side's gates) and agrees with the transistors within 0.1 dB at tt. ota_offset runs the trim search on that case, filter_trim prints each sample's rejection at code 8 beside the kept code's, and doc/filter_mismatch.md shows that G1's pair threshold sets the filter's CM-to-DM gain under the kit's mismatch, 27 dB above any other kind, with 2.5 dB back from the trim. No capacitance ratio, R_c, Cc or pair sizing places both nulls, because the two kinds need ratios 14 % apart (doc/null_kinds.md, three attempts in doc/attempts/null_kinds.md), so the cells are unchanged.
+     - Own rows best_code_offset, depth_offset and ota_rejection_offset on ota_offset at every corner, model_agreement_offset on the model bench at tt and filter_trim_gain over the 40 samples at ss_1v62_m40. ota_rejection_offset and model_agreement_offset are met. The others are in signoff/pending with their best figures. `make filtermismatch` on commit 7b9977a.
+   * - R4.3
+     - The external procedure follows the tester. A 0.1 % amplitude imbalance between the two 50 ohm drives moves the kept code from 12 to 0 and a 0.057 degree skew to 1, with 14 to 15 dB lost.
+     - high
+     - The trim search takes each reading twice, the second time with the drive leads exchanged, and keeps the magnitude of the mean of the two complex readings (`exchange` in itaki/trim.py). The datasheet's procedure reads that way and states the balance that a single reading would need (2.75 ppm and 0.093 mdeg at tt) and that the fixture beyond the exchange is not cancelled.
+     - tests/test_trim.py and tests/test_tester.py (known leak that cancels, both orders, missing and garbled second readings); `make tester` on commit 7b9977a, where both exchanged searches kept code 12 with nothing lost (doc/tester.md).
+   * - R4.4
+     - No rejection row can fail on a dead trim. With Cc removed the OTA still reads 62.9 to 66.6 dB, above the 50 dB row, and cc_benefit is judged at tt only.
+     - medium
+     - Own rows depth (the largest reading over the kept one) and cc_benefit_corners (the kept rejection over the one with Cc removed) at every corner, and the same figures at four temperature and supply points of each corner and with the gate offset.
+     - depth and cc_benefit_corners on ota_trim at every corner in CI; depth_temp, cc_benefit_temp and depth_offset, which are in signoff/pending (R4.1, R4.2).
+   * - R4.5
+     - The vb_tap rows cannot tell code 15 from code 14 at ss, -40 C, 1.62 V, where the tap step is 18.2 mV and vb sat 13.6 mV under tap 15 against a 20 mV limit. fbb swept the codes only at 125 C.
+     - medium
+     - The rows judge |vb - tap| over the tap step on vb's side against 0.5 (vb_tap_step_fbb, vb_tap_step_fbb_corner, vb_tap_step_function, vb_tap_step_trim). The follower's input devices are 16/3 um, its load 64/5 um and its output 70/5 um, so vb holds code 15 there (doc/failures/vb_step_share.md).
+     - fbb at 125 C and at each corner's own temperature and supply, function at every corner and filter_trim over 40 samples at ss_1v62_m40, in CI. `signoff sim` of fbb at ss_1v62_m40 on commit f9e53b7 read 0.289 at -40 C and 0.282 worst at 125 C.

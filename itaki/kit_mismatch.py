@@ -196,41 +196,38 @@ def device_expressions(block, device_line):
     return expressions, dict(assignments(lines[0]))
 
 
+def _kit_expressions(header_text, file_name, model, prefix, parameter):
+    """The expressions behind one device parameter of a continuous-model subckt, and the file read."""
+    files = header_files(header_text)
+    models = [path for path in files if path.name == file_name]
+    if len(models) != 1:
+        raise KitError(f"the corner header does not include {file_name} once")
+    block = subckt_block(models[0].read_text(errors="replace"), model)
+    own, device = device_expressions(block, prefix)
+    if parameter not in device:
+        raise KitError(f"subckt {model} gives its device no {parameter}")
+    return {**global_expressions(files), **own, parameter: device[parameter]}, models[0]
+
+
 def threshold_sigma(header_text, model, width, length, count=1.0):
     """One sigma of delvto in V for one device of the continuous models, and the file it came from."""
-    files = header_files(header_text)
-    models = [path for path in files if path.name == "models_fet.spice"]
-    if len(models) != 1:
-        raise KitError("the corner header does not include models_fet.spice once")
-    block = subckt_block(models[0].read_text(errors="replace"), model)
-    own, device = device_expressions(block, "m")
-    if "delvto" not in device:
-        raise KitError(f"subckt {model} sets no delvto on its device")
-    expressions = {**global_expressions(files), **own, "delvto": device["delvto"]}
+    expressions, path = _kit_expressions(header_text, "models_fet.spice", model, "m", "delvto")
     values = {**header_values(header_text), "w": width, "l": length, "mult": count, "nf": 1.0}
     sigma, _ = one_sigma(expressions, values, "delvto")
     if not (math.isfinite(sigma) and sigma > 0):
         raise KitError(f"delvto of {model} does not move with the mismatch draw")
-    return sigma, models[0]
+    return sigma, path
 
 
 def capacitor_sigma(header_text, width, length, count=1.0):
     """One sigma of a cap_mim_m3_1 plate as a share of its capacitance, and the file it came from."""
-    files = header_files(header_text)
-    models = [path for path in files if path.name == "models_capacitors.spice"]
-    if len(models) != 1:
-        raise KitError("the corner header does not include models_capacitors.spice once")
-    block = subckt_block(models[0].read_text(errors="replace"), CAP_MODEL)
-    own, device = device_expressions(block, "c")
-    if "c" not in device:
-        raise KitError(f"subckt {CAP_MODEL} gives its capacitor no c")
-    expressions = {**global_expressions(files), **own, "c": device["c"]}
+    expressions, path = _kit_expressions(header_text, "models_capacitors.spice", CAP_MODEL, "c", "c")
     values = {**header_values(header_text), "w": width, "l": length, "mult": count}
     step, nominal = one_sigma(expressions, values, "c")
     if not (math.isfinite(step) and nominal > 0 and step > 0):
         raise KitError(f"{CAP_MODEL} does not move with the mismatch draw")
     dw = Scope(expressions, values, 0.0).value("wc") - width
-    return step / nominal, dw, models[0]
+    return step / nominal, dw, path
 
 
 def discrete_bin(pm3_text, width, length):

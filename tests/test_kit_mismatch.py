@@ -96,7 +96,7 @@ def copy_kit(tmp_path, name, edit):
     ("models_fet.spice", lambda t: t.replace("+ delvto = {(sw", "+ delvto = {[sw"), PFET, "cannot read"),
     ("models_fet.spice", lambda t: t.replace("*(0.008*8/l+0.992)", "*foo(l)"), NFET, "cannot evaluate"),
     ("models_fet.spice", lambda t: t.replace(".ends sky130_fd_pr__pfet_01v8_lvt", ""), PFET, "no .ends"),
-    ("models_fet.spice", lambda t: t.replace("+ delvto = {swx_vth", "+ deltox = {swx_vth"), NFET, "sets no delvto"),
+    ("models_fet.spice", lambda t: t.replace("+ delvto = {swx_vth", "+ deltox = {swx_vth"), NFET, "gives its device no delvto"),
     ("models_global.spice", lambda t: t + ".param sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc = {sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc}\n",
      PFET, "depends on itself"),
 ])

@@ -49,7 +49,7 @@ The trim code is a pin and the search is product code (`itaki/trim.py`). It driv
 
 When the kept code is 0 or 15 and the readings still fall toward it over the last two steps, the search reports `open_end = 1`: the null lies outside the range. ota_trim also prints the in-phase and quadrature parts of each reading, the code where the quadrature part changes sign, and the depth (the largest reading over the kept one).
 
-A tester's two drives are never balanced well enough for a reading at the null, so the search can take each reading twice, the second time with the drive leads exchanged, and average the two complex readings before the magnitude is taken (`run_search` with `leads` and `exchange`). The source's imbalance then cancels. The figures are in the note Tester drive balance.
+A tester's two drives are never balanced well enough for a reading at the null, so the search can take each reading twice, the second time with the drive leads exchanged, and average the two complex readings before the magnitude is taken (`run_search` with `leads` and `exchange`). The source's imbalance then cancels. `make tester` records what an imbalanced drive does to the search with and without the exchange (doc/tester.md).
 
 `make trim NETLIST=... FTONE=...` runs the search on a netlist (default: the schematic filter at tt) and prints the 16 readings and the kept code. A netlist written by `make mc` carries its own corner, temperature, supply and mismatch seed, so `make trim NETLIST=build/mc/seed07.spice FTONE=30e6` repeats that sample's search. `make size FC=5e6` prints G, C1, C2, Cc and each drawn capacitor from the design equations (the netlists use FC=4.77e6).
 
@@ -59,19 +59,19 @@ A tester's two drives are never balanced well enough for a reading at the null, 
 
 | Bench | Kind | Rows |
 |---|---|---|
-| ota_trim | command | ota_rejection, best_code, ota_rejection_fhigh, cc_benefit |
+| ota_trim | command | ota_rejection, best_code, ota_rejection_fhigh, cc_benefit, depth, cc_benefit_corners, and best_code_temp, depth_temp, cc_benefit_temp at -40 and 125 C with 1.62 and 1.98 V |
 | ota_offset | command | best_code_offset, depth_offset, ota_rejection_offset (2 mV in series with the side p gates, each sign) |
-| filter_trim | command | filter_rejection, vb_tap_trim (40 mismatch samples at ss_1v62_m40) |
+| filter_trim | command | filter_rejection, vb_tap_step_trim, filter_trim_gain (40 mismatch samples at ss_1v62_m40) |
 | filter_ac | deck, post | f3db, f3db_code0, f3db_code15, and a printout of the output CM and of the saturation margin of the pairs, tails, CMFB tails and folding devices at codes 0, 8 and 15 |
 | filter_hd3 | deck, post | hd3, hd3_code0, hd3_code15 |
 | filter_noise | deck, post | noise, noise_code0, noise_code15, with thermal and flicker parts |
 | supply | deck | supply_current |
-| fbb | deck | forward_bias, vb_tap_fbb |
-| function | deck | function_typical, function, vb_tap_function, vb_settle |
+| fbb | deck, post | forward_bias, vb_tap_step_fbb (125 C), vb_tap_step_fbb_corner (each corner's own temperature and supply) |
+| function | deck, post | function_typical, function, vb_tap_step_function, vb_settle |
 | cmfb_loop | deck, post | cmfb_margin |
 | vb_loop | deck | vb_margin |
 | startup | deck | startup |
-| model | command | model_agreement, with the model's and the transistors' rejection at every code and both null codes (doc/model.md) |
+| model | command | model_agreement (width imbalance), model_agreement_offset (2 mV gate offset), with the model's and the transistors' rejection at every code and both null codes of each case (doc/model.md) |
 | logic | command, no corners | logic_bench (Verilator testbench against a reference decode, all 16 codes with rst_n high and low), logic_reset (Icarus, trim pins at x and z with rst_n low, on the RTL and on the synthesised cells) |
 | flow | command, no corners | flow_setup, flow_hold, flow_violations: the decoder through the stock ORFS flow on sky130hd, timed at slow and fast Liberty with a 5 % derate against a 20 ns virtual clock (flow/README.md) |
 | ota_gm (signoff/ota.toml) | deck | ota_gm |
@@ -80,7 +80,7 @@ A tester's two drives are never balanced well enough for a reading at the null, 
 | response, rejection_sweep | deck, command | none (curves recorded by `make plots`) |
 | filter_mismatch | command | none (recorded by `make filtermismatch`, doc/filter_mismatch.md) |
 
-The rows f3db_code0 to noise_code15, the three vb_tap rows and vb_settle are our own. vb_settle holds the 5 us that the trim procedure gives each code. The trim may keep any code, so the filter's rows hold at codes 0 and 15 as well as at the default code 8. The vb_tap rows read |vb - tap| against 20 mV, under the smallest tap step, so a reversed decoder, a hold that never releases or a follower that cannot reach its tap fails them.
+The rows f3db_code0 to noise_code15, the four vb_tap_step rows, vb_settle, the null rows of ota_trim and ota_offset beyond best_code, filter_trim_gain and model_agreement_offset are our own. vb_settle holds the 5 us that the trim procedure gives each code. The trim may keep any code, so the filter's rows hold at codes 0 and 15 as well as at the default code 8. The vb_tap_step rows divide |vb - tap| by the tap step on vb's side and allow 0.5, so a reversed decoder, a hold that never releases or a follower that lands nearer a neighbouring tap fails them. depth (the largest of the 16 readings over the kept one) and cc_benefit_corners (the kept rejection over the one with Cc removed) fail on a trim that does nothing, which the 50 dB rejection rows do not, and the _temp and _offset rows ask the same of the null at -40 and 125 C and with a gate offset in place of the width imbalance. filter_trim_gain counts the mismatch samples whose kept code beats code 8 by 6 dB or more. signoff has no median statistic, so the row asks for 21 of 40 (a mean of at least 0.525), which puts the median at 6 dB or more.
 
 | Planted fault | Configuration | Caught by |
 |---|---|---|

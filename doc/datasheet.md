@@ -1,6 +1,6 @@
 # itaki-filter datasheet
 
-itaki-filter is a fully differential second-order Butterworth low-pass filter for SKY130 SoCs, placed in front of an ADC. Its -3 dB frequency is about 5 MHz. Common-mode interference from nearby logic stays common mode up to 30 MHz, where the filter's CM-to-DM rejection is about 100 dB after a one-time production trim.
+itaki-filter is a fully differential second-order Butterworth low-pass filter for SKY130 SoCs, placed in front of an ADC. Its -3 dB frequency is about 5 MHz. Common-mode interference from nearby logic stays common mode up to 30 MHz, where the OTA's CM-to-DM rejection after a one-time production trim is about 100 dB at the trim temperature and supply and at least 65 dB from -40 to 125 C at either supply, against the specification's 50 dB.
 
 The filter is a gm-C loop of four folded-cascode OTAs. Each OTA's pfet_01v8_lvt input pair sits in its own n-well, with the bodies on a DC bias vb instead of on the common source. A capacitor Cc (637 fF, with a 2 k resistor in series) runs from each gate to the pair's common source. Where the body effect eta matches the capacitances at the common source, the common-mode current into the tail node cancels, and with it the CM-to-DM current that a mismatched pair would otherwise produce. vb comes from a 16-tap resistor string, one tap per trim code, so the production trim sets eta for all four OTAs at once. The filter capacitors are reduced by Cc, so the differential response does not depend on Cc.
 
@@ -101,6 +101,50 @@ The model (`model/rejection.py`, described in doc/model.md) solves the pair's sm
 
 ![Input-referred noise density at the three corners](plots/noise.png)
 
+## Rejection over temperature and supply
+
+A part is trimmed once and then runs from -40 to 125 C on either supply. The tables give the OTA rejection at 30 MHz (gm over the CM-to-DM transconductance, extracted core) at each temperature and supply, with the code kept by a search at 27 C and 1.8 V, beside the rejection that a search at that point would give. Each table keeps its corner's process models and takes the temperature and supply of each line. The width columns have one pair 1 % wider on either side, the threshold columns have 2 mV in series with one side's gates, of either sign. Each figure is the worse of the two sides or signs, and the codes in parentheses are those the two searches keep.
+
+Written by `make overtemp` (itaki/overtemp.py, from the transistor figures of the model bench at each point) on the sources of commit 7b9977a.
+
+| tt_1v80_27 | Width, trimmed at 27 C and 1.8 V | Width, searched here (codes) | Threshold, trimmed at 27 C and 1.8 V | Threshold, searched here (codes) |
+|---|---|---|---|---|
+| -40 C, 1.62 V | 77.1 dB | 81.3 dB (2, 2) | 66.9 dB | 67.8 dB (4, 4) |
+| -40 C, 1.8 V | 88.0 dB | 88.1 dB (11, 11) | 71.1 dB | 71.1 dB (12, 12) |
+| -40 C, 1.98 V | 89.4 dB | 90.1 dB (13, 13) | 72.0 dB | 72.0 dB (13, 13) |
+| 27 C, 1.62 V | 84.1 dB | 95.9 dB (4, 4) | 70.0 dB | 70.3 dB (9, 9) |
+| 27 C, 1.8 V | 103.4 dB | 103.4 dB (11, 12) | 72.9 dB | 72.9 dB (13, 13) |
+| 27 C, 1.98 V | 95.7 dB | 100.5 dB (13, 13) | 73.8 dB | 73.8 dB (14, 14) |
+| 125 C, 1.62 V | 82.7 dB | 84.0 dB (15, 15) | 75.2 dB | 75.9 dB (5, 5) |
+| 125 C, 1.8 V | 81.2 dB | 83.1 dB (15, 15) | 77.4 dB | 77.6 dB (9, 9) |
+| 125 C, 1.98 V | 81.3 dB | 83.4 dB (15, 15) | 78.3 dB | 78.4 dB (10, 10) |
+
+| ss_1v62_m40 | Width, trimmed at 27 C and 1.8 V | Width, searched here (codes) | Threshold, trimmed at 27 C and 1.8 V | Threshold, searched here (codes) |
+|---|---|---|---|---|
+| -40 C, 1.62 V | 74.7 dB | 91.0 dB (4, 4) | 67.4 dB | 71.9 dB (2, 2) |
+| -40 C, 1.8 V | 85.6 dB | 85.6 dB (15, 15) | 81.3 dB | 81.3 dB (12, 12) |
+| -40 C, 1.98 V | 82.7 dB | 82.7 dB (15, 15) | 84.1 dB | 85.1 dB (14, 14) |
+| 27 C, 1.62 V | 84.5 dB | 86.5 dB (11, 11) | 73.1 dB | 74.8 dB (4, 4) |
+| 27 C, 1.8 V | 80.0 dB | 80.0 dB (15, 15) | 82.3 dB | 82.3 dB (12, 12) |
+| 27 C, 1.98 V | 79.3 dB | 79.3 dB (15, 15) | 84.9 dB | 85.1 dB (13, 13) |
+| 125 C, 1.62 V | 75.9 dB | 75.9 dB (15, 15) | 81.5 dB | 83.5 dB (5, 5) |
+| 125 C, 1.8 V | 74.8 dB | 74.8 dB (15, 15) | 89.7 dB | 91.1 dB (9, 9) |
+| 125 C, 1.98 V | 74.9 dB | 74.9 dB (15, 15) | 95.1 dB | 95.7 dB (11, 11) |
+
+| ff_1v98_125 | Width, trimmed at 27 C and 1.8 V | Width, searched here (codes) | Threshold, trimmed at 27 C and 1.8 V | Threshold, searched here (codes) |
+|---|---|---|---|---|
+| -40 C, 1.62 V | 75.7 dB | 75.8 dB (1, 1) | 65.7 dB | 66.0 dB (9, 9) |
+| -40 C, 1.8 V | 77.3 dB | 78.7 dB (9, 9) | 67.9 dB | 67.9 dB (13, 13) |
+| -40 C, 1.98 V | 77.5 dB | 79.5 dB (9, 9) | 68.6 dB | 68.6 dB (13, 14) |
+| 27 C, 1.62 V | 79.5 dB | 79.5 dB (0, 0) | 68.1 dB | 68.2 dB (10, 10) |
+| 27 C, 1.8 V | 82.0 dB | 82.0 dB (0, 0) | 69.9 dB | 69.9 dB (14, 14) |
+| 27 C, 1.98 V | 82.4 dB | 82.9 dB (6, 6) | 70.6 dB | 70.6 dB (15, 15) |
+| 125 C, 1.62 V | 90.1 dB | 93.8 dB (2, 2) | 73.3 dB | 76.9 dB (0, 0) |
+| 125 C, 1.8 V | 86.9 dB | 100.6 dB (5, 5) | 74.9 dB | 79.1 dB (0, 0) |
+| 125 C, 1.98 V | 85.9 dB | 105.7 dB (6, 7) | 75.5 dB | 80.3 dB (0, 0) |
+
+After one trim at 27 C and 1.8 V the width imbalance keeps at least 74.7 dB and the threshold imbalance at least 65.7 dB anywhere in the range, so the specification's 50 dB holds with either kind. The null itself does not. Away from the trim point the width null leaves the codes (the search keeps 15 at 125 C on tt and at most points of ss), and a threshold imbalance never has a null deeper than a few dB, because the two kinds need different ratios of capacitance at the common source and the ratio that nulls one moves with temperature (doc/null_kinds.md). A search at each point would gain under 5 dB at 23 of the 27 width points and at every threshold point, and 12 to 20 dB where the width null lies deep at that point (tt at 27 C and 1.62 V, ss at -40 C and 1.62 V, ff at 125 C with 1.8 and 1.98 V). The own rows that ask for a null at those points are open in signoff/pending.
+
 ## Trim procedure
 
 The trim is done once, in production test, and the code is stored outside the macro (fuses or NVM). Every rejection figure in this datasheet is judged after a trim at the same corner. The tester applies the following.
@@ -108,13 +152,15 @@ The trim is done once, in production test, and the code is stored outside the ma
 1. Power the macro up as described below, with rst_n low.
 2. Drive both inputs from 50 ohm sources at 0.55 V DC with the same tone, 100 mVpp at 30 MHz and in phase on inp and inn, with no differential signal. 100 mVpp is the amplitude at which the tail's headroom and the forward body bias were checked (`make cmtone`).
 3. Take rst_n high and set the trim pins to code 0.
-4. For each code from 0 to 15: set the pins, wait at least 5 us for vb to settle (row vb_settle), then read the differential output's amplitude at 30 MHz.
+4. For each code from 0 to 15: set the pins, wait at least 5 us for vb to settle (row vb_settle), then read the differential output at 30 MHz as a complex value against the drive's phase. Exchange the two drive leads at the fixture, read again, and take the mean of the two complex readings. The reading of the code is the magnitude of that mean.
 5. Keep the code with the least reading. On a tie, keep the code nearest 8, and between two codes equally far from 8 the higher one.
 6. Store the code, and apply it to the pins at every power-up after rst_n goes high.
 
 At the kept code the differential output is under 2 uVpp for the 100 mVpp tone (the filter rejection after the trim was at least 95.4 dB, with a median of 104.5 dB, in the mismatch run), so the reading must be narrowband, for example a long coherent ADC record and an FFT. If the kept code is 0 or 15 and the readings still fall toward it, the null lies outside the range. The part is then kept at the end code. In the mismatch run 6 of 40 samples kept an end code, and every one of them met 50 dB.
 
-The procedure is the product code in `itaki/trim.py`, which the benches use on the simulated macro.
+The drive's own imbalance is a differential input, which the filter passes with unit gain, while the null it must find is a CM-to-DM gain under 1e-6. Read once per code, the kept code at tt holds only while the two sources agree within 2.75 ppm in amplitude and 0.093 mdeg (9 fs) in phase. A 0.1 % amplitude difference moves the kept code from 12 to 0 and a 0.057 degree skew moves it to 1, and either costs 14 to 15 dB (`make tester`, doc/tester.md). The lead exchange in step 4 cancels the sources' imbalance, and in the same bench both exchanged searches kept code 12. It does not cancel an imbalance between the exchange point and the pins, so the exchange must be made as close to the pins as the fixture allows, and the paths beyond it must match within the figures above.
+
+The procedure is the product code in `itaki/trim.py` (with `exchange` for step 4's two readings), which the benches use on the simulated macro.
 
 ## Power-up
 
@@ -133,8 +179,8 @@ Only the OTA is drawn. It measures 91.36 x 112.42 um (10,271 um2), including its
 
 - The macro's own layout: only the OTA with its CMFB is drawn and extracted. The bias, the V_B generator, the filter capacitors and the decoder are simulated as schematic, and the wiring between blocks is not extracted.
 - The routed decoder's netlist is timed by the flow but is not the one simulated in the filter. The filter benches simulate the synthesised netlist of the same RTL.
-- Mismatch other than the 1 % pair-width imbalance, except in the 40-sample filter_trim run at ss_1v62_m40.
+- Mismatch other than the 1 % pair-width imbalance and the 2 mV gate offset, except in the 40-sample filter_trim run at ss_1v62_m40 and the one-at-a-time runs of doc/filter_mismatch.md.
 - Supply rejection, input impedance, loads other than 0.5 pF per side, and common-mode tones above 100 mVpp.
-- The rejection with a code trimmed at one temperature or supply and kept at another. The null moves with the corner (codes 12, 4 and 7 at tt, ss and ff), and doc/null_budget.md gives its move with the supply at each corner.
+- The filter's rejection with a code trimmed at one temperature or supply and kept at another. The OTA's is in the tables above.
 - Noise in a transient. The noise rows come from ngspice's .noise, an estimate.
 - The crossings beyond the three corners are recorded in doc/crossings.md, with the cases where the trim keeps an end code.

@@ -40,3 +40,7 @@ The gap is what the capacitance ratio would have to absorb, and one code moves e
 ## Best figures
 
 On the extracted core of commit 307c401 (benches ota_trim and ota_offset, `signoff sim` at each corner): depth_offset 2.6, 5.0 and 5.1 dB at tt, ss and ff; best_code_offset 13, 2 and 0. The width null over temperature and supply is in `signoff/pending` from the same runs.
+
+## The trim gain in the filter
+
+filter_trim_gain asks that the kept code beat code 8 by 6 dB in the median of the 40 mismatch samples at ss_1v62_m40. `make mc VDD=1.62` on commit 7b9977a gave 2 of 40 samples at 6 dB or more (a yield of 0.05 against 0.525), a median gain of 1.4 dB and at most 15.4 dB. doc/filter_mismatch.md shows that G1's pair threshold sets the filter's CM-to-DM gain under the kit's mismatch, 27 dB above any other kind, so the trim gain in the filter is the depth of the threshold null in G1. The three attempts above are the attempts on that null, and the row stays in `signoff/pending` with them.
