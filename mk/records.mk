@@ -36,7 +36,10 @@ crossings: decoder
 			echo "== $$bench at $$corner" >> build/crossings/summary.txt; \
 			signoff sim -j 1 --out build/crossings/$$corner.$$bench $(CROSSING_CONFIG) $$bench --corner $$corner \
 				>> build/crossings/summary.txt 2>&1 || status=1; \
-			$(FIGURE_LINES) build/crossings/$$corner.$$bench/spec/$$bench/*/*.log >> build/crossings/summary.txt || status=1; \
+			for run in build/crossings/$$corner.$$bench/spec/$$bench/*/; do \
+				echo "-- $$run" >> build/crossings/summary.txt; \
+				$(FIGURE_LINES) $$run*.log >> build/crossings/summary.txt || status=1; \
+			done; \
 		done; \
 	done; \
 	echo "== ota_offset at the temperature and supply points" >> build/crossings/summary.txt; \
