@@ -141,7 +141,7 @@ The plan was reviewed before design work by reading it against the requirements,
      - No rejection row can fail on a dead trim. With Cc removed the OTA still reads 62.9 to 66.6 dB, above the 50 dB row, and cc_benefit is judged at tt only.
      - medium
      - Own rows depth (the largest reading over the kept one) and cc_benefit_corners (the kept rejection over the one with Cc removed) at every corner, and the same figures at four temperature and supply points of each corner and with the gate offset.
-     - depth and cc_benefit_corners on ota_trim at every corner in CI; depth_temp, cc_benefit_temp and depth_offset, which are in signoff/pending (R4.1, R4.2).
+     - depth and cc_benefit_corners on ota_trim at every corner in CI, 21.1, 15.9 and 20.2 dB and 38.3, 29.6 and 38.8 dB at tt, ss and ff in the CI run of commit e14ff63; depth_temp, cc_benefit_temp and depth_offset, which are in signoff/pending (R4.1, R4.2).
    * - R4.5
      - The vb_tap rows cannot tell code 15 from code 14 at ss, -40 C, 1.62 V, where the tap step is 18.2 mV and vb sat 13.6 mV under tap 15 against a 20 mV limit. fbb swept the codes only at 125 C.
      - medium

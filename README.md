@@ -32,7 +32,7 @@ G1 feeds node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop. 
 | `ota` | spice/ota.spice, layout/ota.py | Folded cascode with a 6-finger pfet_01v8_lvt pair (4/1.0 um fingers) in its own well on vb, Cc = 637 fF from the common source to each gate through a 2 k res_high_po, tail of 6 x 48/4 um pfet_01v8, NMOS sinks of 8/3 um units for low flicker noise, two of five steered by the CMFB. Drawn as two mirror halves, 91 x 112 um |
 | `cmfb` | spice/cmfb.spice | Differential-difference pair, PMOS lvt, driving the steered sinks |
 | `bias` | spice/bias.spice | Constant-gm core on res_high_po with start-up and a supply-qualified rdy. The four OTA outputs come from their own reference, whose per-code branches are sized for +12 % to -7 % of I0 so that f-3dB does not move with the code |
-| `vbgen` | spice/vbgen.spice | Pair replica, res_high_po string with the replica at tap 6, one-hot transmission-gate mux, NMOS-input follower, 24 pF bypass, hold PMOS released once a sentinel copy of the replica carries a quarter of its current |
+| `vbgen` | spice/vbgen.spice | Pair replica, res_high_po string with the replica at tap 6, one-hot transmission-gate mux, NMOS-input follower with long devices (16/3 um inputs, 64/5 um lvt load) so vb holds the top taps at ss, -40 C, 24 pF bypass, hold PMOS released once a sentinel copy of the replica carries a quarter of its current |
 | `trim_decoder` | rtl/trim_decoder.sv | Combinational 4-to-16 one-hot decoder with its complement, synthesised by `make decoder` into build/rtl/trim_decoder.spice |
 | `itaki_core` | spice/itaki_core.spice | The four OTAs, C1 and C2, bias, vbgen and decoder, with the loop-break points brought out |
 | `itaki_filter` | spice/itaki_filter.spice | The macro, which ties the break points of itaki_core |
@@ -50,6 +50,8 @@ The trim code is a pin and the search is product code (`itaki/trim.py`). It driv
 When the kept code is 0 or 15 and the readings still fall toward it over the last two steps, the search reports `open_end = 1`: the null lies outside the range. ota_trim also prints the in-phase and quadrature parts of each reading, the code where the quadrature part changes sign, and the depth (the largest reading over the kept one).
 
 A tester's two drives are never balanced well enough for a reading at the null, so the search can take each reading twice, the second time with the drive leads exchanged, and average the two complex readings before the magnitude is taken (`run_search` with `leads` and `exchange`). The source's imbalance then cancels. `make tester` records what an imbalanced drive does to the search with and without the exchange (doc/tester.md).
+
+The null that the code sets serves the width imbalance at the trim temperature. A threshold imbalance needs a ratio of capacitances at the common source 14 % away from the width imbalance's, and the width imbalance's own ratio moves with temperature, so neither gets a deep null from the one code (doc/null_kinds.md). After one trim at 27 C and 1.8 V the OTA still keeps 65.7 dB or more from -40 to 125 C at both supplies with either kind (`make overtemp`, tables in doc/datasheet.md). The rows that ask for the null itself in those cases are open in `signoff/pending`.
 
 `make trim NETLIST=... FTONE=...` runs the search on a netlist (default: the schematic filter at tt) and prints the 16 readings and the kept code. A netlist written by `make mc` carries its own corner, temperature, supply and mismatch seed, so `make trim NETLIST=build/mc/seed07.spice FTONE=30e6` repeats that sample's search. `make size FC=5e6` prints G, C1, C2, Cc and each drawn capacitor from the design equations (the netlists use FC=4.77e6).
 
@@ -93,51 +95,62 @@ The Cc fault also moves the model: on a patched copy of the sources of commit 71
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit bd89b4e (2026-12-24, 8 cores, empty HOME, 14 min 41 s of wall time), read from `build/signoff/itaki/spec/table.md`, `values.csv` and the run folders. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF PASS: all 29 row items were met and the three planted faults were caught. `signoff/pending` holds only our own items, the misses of the plan's aims.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e14ff63 (2026-12-24, 8 cores, empty HOME, 23 min 59 s of wall time), read from `build/signoff/itaki/spec/values.csv` and the run folders. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: 34 of the 40 row items were met, the six missed are our own rows listed in `signoff/pending` (best_code_temp, depth_temp, cc_benefit_temp, best_code_offset, depth_offset, filter_trim_gain), and the three planted faults were caught. Every locked row is met. The clone sat outside the project's parent folder, so the run found no lock to compare (N/A), and `signoff lock` in the working copy gave LOCK PASS.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|---|
-| ota_rejection (dB) | at least 50 | 103.3 | 91.1 | 106.2 |
+| ota_rejection (dB) | at least 50 | 103.4 | 91.0 | 105.7 |
 | filter_rejection (share of 40 samples at or above 50 dB) | at least 0.9 | | 1.0 | |
-| best_code | 1 to 14 | 12 | 4 | 7 |
-| f3db (MHz) | 3.5 to 6.5 | 5.00 | 3.73 | 6.25 |
+| best_code | 1 to 14 | 12 | 4 | 6 |
+| f3db (MHz) | 3.5 to 6.5 | 5.01 | 3.73 | 6.25 |
 | hd3 (dBc) | at most -40 | -56.3 | -47.6 | -64.9 |
-| noise (uV rms) | at most 200 | 132.4 | 122.4 | 149.5 |
+| noise (uV rms) | at most 200 | 132.3 | 122.3 | 149.4 |
 | supply_current (mA) | at most 1.6 | 0.976 | | |
-| forward_bias at 125 C, 1.62 V and 1.98 V (V) | at most 0.3 | 0.216, 0.222 | 0.230, 0.233 | 0.198, 0.214 |
-| function_typical (dB) | -1 to 1 | 0.006 | | |
-| function (dB) | -1 to 1 | 0.006 | -0.024 | -0.017 |
+| forward_bias at 125 C, 1.62 V and 1.98 V (V) | at most 0.3 | 0.214, 0.221 | 0.228, 0.231 | 0.198, 0.213 |
+| function_typical (dB) | -1 to 1 | 0.005 | | |
+| function (dB) | -1 to 1 | 0.005 | -0.023 | -0.017 |
 | cmfb_margin (deg) | at least 45 | 81.2 | 81.1 | 83.1 |
-| vb_margin (deg) | at least 45 | 90.2 | 90.7 | 89.8 |
+| vb_margin (deg) | at least 45 | 85.4 | 87.6 | 82.9 |
 | startup after 1 us and 100 us ramps (us) | at most 10 | 0.003, 0 | 0.141, 0 | 0, 0 |
-| model_agreement (dB) | at most 3 | 0.34 | | |
+| model_agreement (dB) | at most 3 | 0.42 | | |
 | logic_bench, logic_reset | at most 0 | 0, 0 (no analog corner) | | |
 | flow_setup, flow_hold (ns) | at least 0 | 9.867, 0.387 (slow and fast Liberty) | | |
 | flow_violations | at most 0 | 0 | | |
 | ota_rejection_fhigh (dB, stretch) | at least 40 | 63.8 | 60.5 | 66.1 |
-| cc_benefit (dB, stretch) | at least 15 | 38.2 | | |
+| cc_benefit (dB, stretch) | at least 15 | 38.3 | | |
 
 Our own rows, at the same run:
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|---|
-| f3db_code0, f3db_code15 (MHz) | 3.5 to 6.5 | 5.06, 5.02 | 3.83, 3.65 | 6.21, 6.40 |
-| hd3_code0, hd3_code15 (dBc) | at most -40 | -59.0, -54.9 | -50.4, -46.6 | -66.4, -63.5 |
-| noise_code0, noise_code15 (uV rms) | at most 200 | 137.0, 129.0 | 126.5, 121.9 | 154.5, 143.7 |
-| vb_tap_fbb at 1.62 V and 1.98 V (mV) | at most 20 | 9.8, 6.8 | 10.8, 5.9 | 11.0, 8.6 |
-| vb_tap_function (mV) | at most 20 | 3.3 | 8.7 | 1.8 |
-| vb_settle (us) | at most 5 | 1.71 | 2.14 | 1.25 |
-| vb_tap_trim (mV, worst of 40 samples) | at most 20 | | 17.0 | |
+| f3db_code0, f3db_code15 (MHz) | 3.5 to 6.5 | 5.06, 5.03 | 3.83, 3.66 | 6.21, 6.40 |
+| hd3_code0, hd3_code15 (dBc) | at most -40 | -58.9, -54.8 | -50.4, -46.5 | -66.4, -63.5 |
+| noise_code0, noise_code15 (uV rms) | at most 200 | 136.9, 128.8 | 126.4, 121.7 | 154.4, 143.6 |
+| vb_tap_step_fbb at 125 C, 1.62 V and 1.98 V | at most 0.5 | 0.26, 0.31 | 0.22, 0.28 | 0.31, 0.36 |
+| vb_tap_step_fbb_corner | at most 0.5 | 0.17 | 0.29 | 0.36 |
+| vb_tap_step_function | at most 0.5 | 0.07 | 0.10 | 0.13 |
+| vb_settle (us) | at most 5 | 1.40 | 1.85 | 0.93 |
+| vb_tap_step_trim (worst of 40 samples) | at most 0.5 | | 0.36 | |
+| depth (dB) | at least 10 | 21.1 | 15.9 | 20.2 |
+| cc_benefit_corners (dB) | at least 15 | 38.3 | 29.6 | 38.8 |
+| best_code_temp at -40 C with 1.62 and 1.98 V, 125 C with 1.62 and 1.98 V | 1 to 14 | 2, 13, 15, 15 (missed) | 4, 15, 15, 15 (missed) | 1, 9, 2, 6 |
+| depth_temp (dB), same points | at least 10 | 5.3, 10.1, 10.1, 10.2 (missed) | 15.9, 8.6, 7.6, 7.2 (missed) | 1.7, 1.9, 12.7, 20.2 (missed) |
+| cc_benefit_temp (dB), same points | at least 15 | 17.9, 25.0, 19.5, 17.9 | 29.6, 19.1, 12.9, 11.0 (missed) | 10.7, 12.9, 28.0, 38.8 (missed) |
+| best_code_offset | 1 to 14 | 13 | 2 | 0 (missed) |
+| depth_offset (dB) | at least 10 | 2.5 (missed) | 5.2 (missed) | 5.0 (missed) |
+| ota_rejection_offset (dB) | at least 50 | 72.9 | 71.9 | 80.3 |
+| model_agreement_offset (dB) | at most 3 | 0.09 | | |
+| filter_trim_gain (share of 40 samples with 6 dB or more) | at least 0.525 | | 0.05 (missed) | |
 
-The trim on the extracted core, from ota_trim's printout (side p wide, side n wide):
+The trim on the extracted core, from ota_trim's and ota_offset's printouts:
 
-| Corner | Kept code | Quadrature sign change | Depth |
-|---|---|---|---|
-| tt_1v80_27 | 12, 12 | 10.9, 11.1 | 21.2, 22.6 dB |
-| ss_1v62_m40 | 4, 4 | 5.4, 5.6 | 16.4, 15.5 dB |
-| ff_1v98_125 | 7, 7 | 6.1, 6.4 | 20.6, 22.4 dB |
+| Corner | Kept code, side p and side n wide | Quadrature sign change | Depth | Kept code, +2 mV and -2 mV | Quadrature sign change | Depth |
+|---|---|---|---|---|---|---|
+| tt_1v80_27 | 11, 12 | 10.7, 11.0 | 21.1, 22.3 dB | 13, 13 | 13.0, 12.8 | 2.5, 2.6 dB |
+| ss_1v62_m40 | 4, 4 | 5.2, 5.5 | 16.7, 15.9 dB | 2, 2 | 5.8, 5.7 | 5.3, 5.2 dB |
+| ff_1v98_125 | 6, 7 | 6.0, 6.3 | 20.2, 20.7 dB | 0, 0 | 9.2, 8.9 | 5.0, 5.2 dB |
 
-The model bench at tt gave the null at code 12 for both the model and the transistors, and 92.5 dB from the model against 92.6 and 92.2 dB from the transistors at code 8 (doc/model.md has ss and ff). Over the 40 mismatch samples at ss_1v62_m40 the filter rejection ran from 95.4 dB, with a median of 104.5 dB, and 6 samples kept an end code (three at 0, three at 15). filter_ac printed an output CM 16 to 18 mV above vcm, no device out of saturation at codes 0, 8 and 15, a least folding margin of 7.7 mV (the NMOS cascodes at ff, code 0), and an f-3dB spread over codes 0, 8 and 15 of 1.1 %, 4.7 % and 3.0 % at tt, ss and ff. filter_noise split the tt noise into 122.9 uV thermal and 52.1 uV flicker. Startup reads 0 or a fraction of a microsecond because the bias current is inside its 5 % band at or just after the end of the ramp. The misses of the plan's aims (best code 6 to 9 at tt, f-3dB spread of 2 %, the null at the other supply of a corner, the crossings, the CM-tone tail margin, the model within 3 dB at the kept code) are listed in `signoff/pending`.
+The model bench at tt put the width null at code 11 with side p wide in the model and the transistors alike, and with side n wide at 11 in the model and 12 in the transistors. The threshold null was at 13 in both with +2 mV, and at 14 in the model and 13 in the transistors with -2 mV. Over the 40 mismatch samples at ss_1v62_m40 the filter rejection ran from 95.3 dB, with a median of 104.4 dB, and 6 samples kept an end code (three at 0, three at 15). The kept code beat code 8 by a median of 1.4 dB and by 6 dB or more in 2 samples. filter_ac printed an output CM 16 to 18 mV above vcm, no device out of saturation at codes 0, 8 and 15, a least folding margin of 7.7 mV (an NMOS folding device of G3 at ff, code 0), and an f-3dB spread over codes 0, 8 and 15 of 1.1 %, 4.7 % and 3.0 % at tt, ss and ff. filter_noise split the tt noise into 122.8 uV thermal and 52.0 uV flicker. Startup reads 0 or a fraction of a microsecond because the bias current is inside its 5 % band at or just after the end of the ramp. The six missed rows and the misses of the plan's aims (best code 6 to 9 at tt, f-3dB spread of 2 %, the null at the other supply of a corner, the crossings, the CM-tone tail margin, the model within 3 dB at the kept code, the width and threshold nulls within one code) are listed in `signoff/pending`.
 
 ## Set-up and commands
 
@@ -156,7 +169,8 @@ make test                       # unit tests, the decoder and the drawn core fro
 | `make trim NETLIST=... FTONE=30e6` | the trim search on a netlist, with its 16 readings |
 | `make mc VDD=1.62` | the 40 mismatch samples of filter_trim at ss_1v62_m40, one netlist a seed in build/mc/seedNN.spice and a summary |
 | `make cmtone` | a 100 mVpp CM tone at ftone at ss_1v62_m40 and ff_1v98_125, codes 0, 8 and 15: tail margin, peak forward bias, vb ripple |
-| `make crossings` | filter_ac, filter_hd3 and ota_trim at the corners the specification's ranges allow beyond the locked three |
+| `make crossings` | filter_ac, filter_hd3, ota_trim and ota_offset at the corners the specification's ranges allow beyond the locked three, and ota_offset at -40 and 125 C with 1.62 and 1.98 V at each locked corner |
+| `make overtemp` | the model bench's transistor figures at nine temperature and supply points of each locked corner's process: the rejection after one trim at 27 C and 1.8 V against a search at each point, for the datasheet |
 | `make tester` | the trim search on the whole filter at tt under a 0.1 % and a 0.057 degree drive imbalance, each without and with the lead exchange |
 | `make filtermismatch` | the filter's trim search at ss_1v62_m40 with one one-sigma imbalance at a time, sized from the kit's mismatch parameters |
 | `make model CORNER=...` | the model bench at one corner, then the model's table against code |

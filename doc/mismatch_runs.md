@@ -1,6 +1,6 @@
 # Mismatch runs of the shared trim
 
-filter_trim runs the whole filter with the kit's mismatch models at one seed a sample: the trim search on the CM-to-DM gain at 30 MHz, then the passband DM gain over the CM-to-DM gain at the kept code, and |vb - tap| there. CI runs 40 samples at ss_1v62_m40 (rows filter_rejection and vb_tap_trim). The runs below were made outside CI with `signoff sim signoff/itaki.toml filter_trim --corner C --samples 10 -j 2` on the cells of commit fa6719d, which has the drawn core and the cells of the final CI run.
+filter_trim runs the whole filter with the kit's mismatch models at one seed a sample: the trim search on the CM-to-DM gain at 30 MHz, then the passband DM gain over the CM-to-DM gain at the kept code, and |vb - tap| there. CI runs 40 samples at ss_1v62_m40 (rows filter_rejection, vb_tap_step_trim and filter_trim_gain). The runs below were made outside CI with `signoff sim signoff/itaki.toml filter_trim --corner C --samples 10 -j 2` on the cells of commit fa6719d, which has the drawn core and the cells of the final CI run.
 
 | Seed | tt code | tt rejection (dB) | tt open end | ff code | ff rejection (dB) | ff open end |
 |---|---|---|---|---|---|---|
