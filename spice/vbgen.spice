@@ -133,7 +133,8 @@ xloada mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=5 nf=1 as=18.56 
 xloadb mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=5 nf=1 as=18.56 ad=18.56 ps=128.58 pd=128.58
 * At code 15, ss_1v62_m40, the output devices have 0.09 V of Vsd and carry about 10 % less than the load
 * at the same Vsg. They are 70/64 as wide as the load, which gives most of it back. In saturation the
-* extra width lifts vb by 3 to 6 mV, a fifth of the low taps' step.
+* extra width lifts vb above its tap, by up to 12 mV (a third of the step) at ff and 125 C. With equal
+* widths code 15 at ss_1v62_m40 read 0.47 of its step, against 0.29 with these.
 xouta vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=5 nf=1 as=20.3 ad=20.3 ps=140.58 pd=140.58 $ wide and long for a low Vdsat at code 15
 xoutb vb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=5 nf=1 as=20.3 ad=20.3 ps=140.58 pd=140.58
 

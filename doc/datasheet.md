@@ -1,6 +1,6 @@
 # itaki-filter datasheet
 
-itaki-filter is a fully differential second-order Butterworth low-pass filter for SKY130 SoCs, placed in front of an ADC. Its -3 dB frequency is about 5 MHz. Common-mode interference from nearby logic stays common mode up to 30 MHz, where the OTA's CM-to-DM rejection after a one-time production trim is about 100 dB at the trim temperature and supply and at least 65 dB from -40 to 125 C at either supply, against the specification's 50 dB.
+itaki-filter is a fully differential second-order Butterworth low-pass filter for SKY130 SoCs, placed in front of an ADC. Its -3 dB frequency is about 5 MHz. Common-mode interference from nearby logic stays common mode up to 30 MHz, where the OTA's CM-to-DM rejection after a one-time production trim is about 100 dB at the trim temperature and supply and at least 65 dB from -40 to 125 C at either supply (`make overtemp`, tables below), against the specification's 50 dB.
 
 The filter is a gm-C loop of four folded-cascode OTAs. Each OTA's pfet_01v8_lvt input pair sits in its own n-well, with the bodies on a DC bias vb instead of on the common source. A capacitor Cc (637 fF, with a 2 k resistor in series) runs from each gate to the pair's common source. Where the body effect eta matches the capacitances at the common source, the common-mode current into the tail node cancels, and with it the CM-to-DM current that a mismatched pair would otherwise produce. vb comes from a 16-tap resistor string, one tap per trim code, so the production trim sets eta for all four OTAs at once. The filter capacitors are reduced by Cc, so the differential response does not depend on Cc.
 
@@ -169,7 +169,7 @@ The trim is done once, in production test, and the code is stored outside the ma
 
 At the kept code the differential output is under 2 uVpp for the 100 mVpp tone (the filter rejection after the trim was at least 95.3 dB, with a median of 104.4 dB, in the mismatch run), so the reading must be narrowband, for example a long coherent ADC record and an FFT. If the kept code is 0 or 15 and the readings still fall toward it, the null lies outside the range. The part is then kept at the end code. In the mismatch run 6 of 40 samples kept an end code, and every one of them met 50 dB.
 
-The drive's own imbalance is a differential input, which the filter passes with unit gain, while the null it must find is a CM-to-DM gain under 1e-6. Read once per code, the kept code at tt holds only while the two sources agree within 2.75 ppm in amplitude and 0.093 mdeg (9 fs) in phase. A 0.1 % amplitude difference moves the kept code from 12 to 0 and a 0.057 degree skew moves it to 1, and either costs 14 to 15 dB (`make tester`, doc/tester.md). The lead exchange in step 4 cancels the sources' imbalance, and in the same bench both exchanged searches kept code 12. It does not cancel an imbalance between the exchange point and the pins, so the exchange must be made as close to the pins as the fixture allows, and the paths beyond it must match within the figures above.
+The drive's own imbalance is a differential input, which the filter passes at 30 MHz with its differential gain there of about 0.03, while the null it must find is a CM-to-DM gain under 1e-6. Read once per code, the kept code at tt holds only while the two sources agree within 2.75 ppm in amplitude and 0.093 mdeg (9 fs) in phase. A 0.1 % amplitude difference moves the kept code from 12 to 0 and a 0.057 degree skew moves it to 1, and either costs 14 to 15 dB (`make tester`, doc/tester.md). The lead exchange in step 4 cancels the sources' imbalance, and in the same bench both exchanged searches kept code 12. It does not cancel an imbalance between the exchange point and the pins, so the exchange must be made as close to the pins as the fixture allows, and the paths beyond it must match within the figures above.
 
 The procedure is the product code in `itaki/trim.py` (with `exchange` for step 4's two readings), which the benches use on the simulated macro.
 

@@ -1,6 +1,6 @@
 # Trim readings and the tester's drive
 
-The trim search reads the filter's differential output while both inputs carry the same 30 MHz tone. At the kept code the filter's own CM-to-DM gain is under 1e-6, so any differential part of the drive itself shows up in the reading with the filter's passband gain of 1 and swamps it. A 0.1 % amplitude difference between the two 50 ohm sources is a differential input of 1e-3 of the tone, and the filter passes it at about 2.7e-5 of the tone, sixty times the null.
+The trim search reads the filter's differential output while both inputs carry the same 30 MHz tone. At the kept code the filter's own CM-to-DM gain is under 1e-6, so any differential part of the drive itself shows up in the reading and swamps it. A 0.1 % amplitude difference between the two 50 ohm sources is a differential input of 1e-3 of the tone. The filter's differential gain at 30 MHz is about 0.028, six times past its 5 MHz corner on a second-order roll-off, so the difference reaches the output at about 2.7e-5 of the tone, sixty times the null.
 
 `make tester` runs the filter trim search at tt_1v80_27 with the extracted OTA and one pair 1 % wider, once with an ideal drive and then with each of two imbalanced drives, each without and with the lead exchange. It ran on the sources of commit 7b9977a.
 
