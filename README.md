@@ -95,7 +95,7 @@ The Cc fault also moves the model: on a patched copy of the sources of commit 71
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e14ff63 (2026-12-24, 8 cores, empty HOME, 23 min 59 s of wall time), read from `build/signoff/itaki/spec/values.csv` and the run folders. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: 34 of the 40 row items were met, the six missed are our own rows listed in `signoff/pending` (best_code_temp, depth_temp, cc_benefit_temp, best_code_offset, depth_offset, filter_trim_gain), and the three planted faults were caught. Every locked row is met. The clone sat outside the project's parent folder, so the run found no lock to compare (N/A), and `signoff lock` in the working copy gave LOCK PASS.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e14ff63 (2026-12-24, 8 cores, empty HOME, 23 min 59 s of wall time), read from `build/signoff/itaki/spec/values.csv` and the run folders. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: 34 of the 40 row items were met, the six missed are our own rows listed in `signoff/pending` (best_code_temp, depth_temp, cc_benefit_temp, best_code_offset, depth_offset, filter_trim_gain), and the three planted faults were caught. Every locked row is met. That clone sat outside the project's parent folder, so the run found no lock to compare (N/A). A second `.ci/run` on a clean clone of commit fe54374, whose changes since e14ff63 are comments and documents, sat beside the project, passed the lock check of both configurations, gave the same verdicts and every figure of values.csv to the printed digit, and took 21 min 53 s.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|---|
