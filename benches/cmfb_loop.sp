@@ -15,11 +15,15 @@ vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 0
+vinphase0 inphase0 0 0
+vinphase1 inphase1 0 0
+vinphase2 inphase2 0 0
+vinphase3 inphase3 0 0
 vrst rst_n 0 0
 
 * Each probe sits between the OTA-output side (a) and the load side (b), where the CMFBs sense.
 * Node 1 carries G1, G2 and G4, so one probe pair breaks all three loops.
-xcore vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n n1ap n1an n1bp n1bn n2ap n2an vb vb itaki_core
+xcore vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n n1ap n1an n1bp n1bn n2ap n2an vb vb inphase0 inphase1 inphase2 inphase3 itaki_core
 vprb1p n1ap n1bp dc 0 ac 0
 vprb1n n1an n1bn dc 0 ac 0
 iprb1p 0 n1bp dc 0 ac 0

@@ -16,9 +16,13 @@ vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 0
+vinphase0 inphase0 0 0
+vinphase1 inphase1 0 0
+vinphase2 inphase2 0 0
+vinphase3 inphase3 0 0
 vrst rst_n 0 0
 
-xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n itaki_filter
+xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n inphase0 inphase1 inphase2 inphase3 itaki_filter
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -15,13 +15,17 @@ vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 0
+vinphase0 inphase0 0 0
+vinphase1 inphase1 0 0
+vinphase2 inphase2 0 0
+vinphase3 inphase3 0 0
 vrst rst_n 0 {vdd}
 
 * vbs is only a gate, so a series source breaks the direct path there without loading it, and its zero DC
 * keeps the loop closed for the operating point. The replica closes a second, positive path from vb through
 * V_R and the string to the mux. With the follower gain A = vb/(mux - vbs) and that path k = mux/vb, the
 * loop broken at the output is A (1 - k) = (vb - mux)/(mux - vbs), read from the same run.
-xcore vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n n1p n1n n1p n1n outp outn vb vbs itaki_core
+xcore vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n n1p n1n n1p n1n outp outn vb vbs inphase0 inphase1 inphase2 inphase3 itaki_core
 vprobe vbs vb dc 0 ac 1
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p

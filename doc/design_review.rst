@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was reviewed before design work by reading it against the requirements, again in a second round on two further cases, a third time on the first cut of the circuits (rows R3.1 to R3.7), and a fourth time on the built design with mismatch of other kinds and temperatures away from the trim (rows R4.1 to R4.5). Each row keeps the failing case, its severity, the fix and what covers it now. "Not run yet" names the part that will bring the check.
+The plan was reviewed before design work by reading it against the requirements, again in a second round on two further cases, a third time on the first cut of the circuits (rows R3.1 to R3.7), and a fourth time on the built design with mismatch of other kinds and temperatures away from the trim (rows R4.1 to R4.5). A fifth round read the null work at 1 to 100 MHz (rows R5.1 to R5.5), and a sixth the plan of the in-phase trim (rows Q1 to Q5), whose first cut is in doc/inphase_trim.md. Each row keeps the failing case, its severity, the fix and what covers it now. "Not run yet" names the part that will bring the check.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,53 @@ The plan was reviewed before design work by reading it against the requirements,
      - medium
      - The rows judge |vb - tap| over the tap step on vb's side against 0.5 (vb_tap_step_fbb, vb_tap_step_fbb_corner, vb_tap_step_function, vb_tap_step_trim). The follower's input devices are 16/3 um, its load 64/5 um and its output 70/5 um, so vb holds code 15 there (doc/failures/vb_step_share.md).
      - fbb at 125 C and at each corner's own temperature and supply, function at every corner and filter_trim over 40 samples at ss_1v62_m40, in CI. `signoff sim` of fbb at ss_1v62_m40 on commit f9e53b7 read 0.289 at -40 C and 0.282 worst at 125 C.
+   * - R5.1
+     - The 30 MHz figure of the width test vehicle is a notch. In the model at tt, code 8, it reads 76.5 dB at 1 MHz, 77.7 dB at 10 MHz and 63.7 dB at 100 MHz, because R_c cancels the width kind's in-phase part at 30 MHz alone. No row reads below 30 MHz.
+     - high
+     - Partly fixed. The in-phase knob and the two-step search are built, and R_c is removed in the in-place runs, where the width kind keeps 86.3 to 100.7 dB at 1 MHz over attempts 4 to 8, and 82.8 dB or more at 1, 10 and 30 MHz at all three corners in attempt 4; at 30 MHz the later attempts fall to 69 to 80 dB where the V_B code runs to an end (doc/inphase_trim.md). R_c is still in the drawn core, because the knob is not yet in it.
+     - In-place runs of spice/inphase.spice on the extracted core at the three corners (`make knob`, doc/attempts/inphase_trim.md). The rows ota_rejection_band and ota_rejection_band_offset are not built yet and are listed in signoff/pending.
+   * - R5.2
+     - On the mismatch of real parts the rejection is an in-phase floor that no V_B code reaches: the threshold case reads 67.4, 67.9 and 72.4 dB at 1, 10 and 30 MHz at tt, and 16 mismatch samples of the filter at ss have a median of 59.9 dB at 1 MHz after the trim.
+     - high
+     - Partly fixed. The second trim reads a 1 MHz tone first (`run_two_step_search`, `make trim`); in place the threshold kind keeps 82.6 to 100.3 dB at 1 MHz at the three corners over attempts 4 to 8. filter_trim does not run it yet.
+     - tests/test_trim_two_step.py (synthetic two-knob response, ties, both orders, missing and garbled readings in either step). filter_rejection_band is not built yet and is listed in signoff/pending.
+   * - R5.3
+     - A capacitance at the common source moves only the quadrature part of r, so a second trim on C_s cannot reach the in-phase floor. A conductance at the common source can.
+     - high
+     - The knob is a negative conductance at the common source: a sense finger on vcm in the pair's well, mirrored back into cs in binary-weighted units, 0 to about -49 uS at tt, -34 uS at ss and -57 uS at ff (spice/inphase.spice).
+     - `make knob` at the three corners; the model's knob (model/rejection.py, tests/test_knob_model.py).
+   * - R5.4
+     - The background-trim plan compares the master with the slaves' least reading, which for a threshold imbalance sits on a flat floor.
+     - medium
+     - Not built yet: it belongs to the background trim, which comes after the in-phase trim.
+     - Not run yet (the background trim).
+   * - R5.5
+     - The tail's gate is a diode node whose pole lies in the band, so the in-phase null moves 10 to 20 uS between 1 and 30 MHz.
+     - high
+     - Partly fixed. 300 kOhm between the tail's diode and the six fingers' gates puts the pole near 80 kHz (estimated from the fingers' gate area). In place, attempt 2 (no hold) kept 66 to 71 dB at 30 MHz and attempt 4 (the resistor) 80 dB or more at 1, 10 and 30 MHz at every corner. The resistor is not yet in the ota cell or the drawing.
+     - In-place runs with `--bt-res` and `--bt-cap` (doc/attempts/inphase_trim.md, attempts 2 to 4).
+   * - Q1
+     - The in-phase knob moves the V_B code's quadrature null, about 0.7 code per uS with a plain conductance.
+     - high
+     - Partly fixed. Each bit switches a MIM capacitor off cs as it adds conductance, about 21 fF a code. The two low bits hold the sign change within 0.1 code a step at tt; bits 2 and 3 still move it by 0.4 to 1.2 and 2.5 to 4.1 codes, because their units carry more conductance at 30 MHz than at 1 MHz. At ss and ff the sign change lies outside the codes at every Cc tried, because ss needs a smaller Cc than tt and ff a larger one.
+     - `make knob` prints the sign change against the in-phase code (attempts 4 to 7). The vb_null_shift row is not built yet and is listed in signoff/pending.
+   * - Q2
+     - The background master's deliberate offset puts a DC differential current into the detector thousands of times its quadrature signal per code.
+     - high
+     - Not built yet: it belongs to the background trim.
+     - Not run yet (the background trim).
+   * - Q3
+     - A gate-driven knob that shares the common source takes a share of the tail current that follows the V_B code, and the full range would need more current than the budget.
+     - medium
+     - The sense finger's current is returned to cs by the mirror's base units, and each added unit's current is taken out again by its own sink on ib, so the knob's net DC current out of cs stays within -0.46 to +0.31 uA at in-phase and V_B codes 0, 8 and 15 at the three corners (0.5 % of the tail). Its code 15 draws at most 9.3 uA more supply than its code 0 in the one-OTA bench (ff).
+     - `python3 -m itaki.knob ... --dc` at the three corners (doc/inphase_trim.md). f3db, hd3 and noise at the four end combinations of both codes are not run yet, because the knob is not in the core; listed in signoff/pending.
+   * - Q4
+     - The V_B code moves the threshold kind's in-phase null, so the knob's setting moves with temperature.
+     - medium
+     - Not fixed; the production record re-runs both searches at each temperature point. In place at tt, 125 C, 1.62 V the width kind reads 78.5 dB at 1 MHz with the 27 C codes against 83.5 dB searched there.
+     - One point run in place (doc/inphase_trim.md). The over-temperature table at 1 MHz is not run yet; listed in signoff/pending.
+   * - Q5
+     - A second 16-code pass per filter_trim sample would take CI past 30 minutes.
+     - medium
+     - Both steps run in one ngspice run, the second step's codes set by the run's own control lines (`build_two_step_deck` in itaki/trim.py).
+     - tests/test_trim_two_step.py. filter_trim does not run the two-step search yet, so the time of one two-step sample in CI is not measured; listed in signoff/pending.

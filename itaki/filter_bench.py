@@ -8,6 +8,7 @@ from pathlib import Path
 from itaki import vb_tap
 
 TRIM_SOURCES = ("vtrim0", "vtrim1", "vtrim2", "vtrim3")
+INPHASE_SOURCES = ("vinphase0", "vinphase1", "vinphase2", "vinphase3")
 LEAD_SOURCES = ("vdmp", "vdmn")
 READING = "mag(v(outp)-v(outn))"
 VB_NODE = "xf.vb"
@@ -68,8 +69,9 @@ def _value(value, name):
 def supply_and_drive(vdd, vcm, rsrc, leads=False):
     """Supplies, vcm, the input drive through rsrc, the trim pins and reset.
 
-    Shared by the filter and OTA testbenches. The trim pins come from vtrim0
-    to vtrim3 at 0 V and rst_n is held at vdd.
+    Shared by the filter and OTA testbenches. The V_B trim pins come from
+    vtrim0 to vtrim3 and the in-phase pins from vinphase0 to vinphase3, all at
+    0 V, and rst_n is held at vdd.
 
     Each input is fed through rsrc from one source at vcm that carries the AC
     tone. The two half sources vdmp and vdmn sit in series with it at zero AC,
@@ -94,8 +96,9 @@ def supply_and_drive(vdd, vcm, rsrc, leads=False):
         f"rsrcp dmp inp {_value(rsrc, 'rsrc')}",
         f"rsrcn dmn inn {_value(rsrc, 'rsrc')}",
         "",
-        "* trim code and reset",
+        "* trim codes and reset",
         *[f"{source} trim{bit} 0 0" for bit, source in enumerate(TRIM_SOURCES)],
+        *[f"{source} inphase{bit} 0 0" for bit, source in enumerate(INPHASE_SOURCES)],
         f"vrst rst_n 0 {_value(vdd, 'vdd')}",
     ]
 
@@ -139,7 +142,8 @@ def testbench(header, includes, vdd, vcm, rsrc, temp=None, leads=False):
     lines += supply_and_drive(vdd, vcm, rsrc, leads)
     lines += [
         "",
-        "xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n itaki_filter",
+        "xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n "
+        "inphase0 inphase1 inphase2 inphase3 itaki_filter",
         f"cloadp outp vss {LOAD:g}",
         f"cloadn outn vss {LOAD:g}",
         ".end",
@@ -170,13 +174,18 @@ def rejection_lines(ftone, passband=100e3, name="rejection"):
     ]
 
 
-def code_lines(code, vdd):
+def code_lines(code, vdd, sources=TRIM_SOURCES):
     """Control lines that set the trim pins to code, a bit high at vdd."""
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
         raise BenchError(f"{code!r} is not a trim code")
     high = _value(vdd, "vdd")
     return [f"alter {source} dc={high if (code >> bit) & 1 else 0}"
-            for bit, source in enumerate(TRIM_SOURCES)]
+            for bit, source in enumerate(sources)]
+
+
+def inphase_lines(code, vdd):
+    """Control lines that set the in-phase pins to code."""
+    return code_lines(code, vdd, INPHASE_SOURCES)
 
 
 def _check_label(name):

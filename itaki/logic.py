@@ -2,9 +2,10 @@
 
 import re
 
-# 16 codes with rst_n high and low, and 4 trim pins at 0, 1, x or z each
-DECODER_VECTORS = 32
-RESET_VECTORS = 256
+# 16 V_B codes by 16 in-phase codes with rst_n high and low, and
+# the 8 code pins at 0, 1, x or z each with rst_n low
+DECODER_VECTORS = 512
+RESET_VECTORS = 65536
 
 COUNT = re.compile(r"^\s*=\s*(\d+)\s*$")
 
@@ -42,7 +43,7 @@ def checked_vectors(found, expected, source):
 
 
 def decoder_failures(text, source="decoder_tb"):
-    """Wrong output bits of the Verilator testbench over its 32 vectors."""
+    """Wrong output bits of the Verilator testbench over its 512 vectors."""
     found = counts(text, ["vectors", "failures"], source)
     checked_vectors(found, DECODER_VECTORS, source)
     return found["failures"]

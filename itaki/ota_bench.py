@@ -15,6 +15,9 @@ OFFSET_SIGNS = {"plus": 1, "minus": -1}
 PARTS = {"inphase": "real(i(vop)-i(von))", "quadrature": "imag(i(vop)-i(von))"}
 SELECTS = " ".join(f"sel{code}" for code in range(16)) + " " + " ".join(
     f"seln{code}" for code in range(16))
+INPHASE_PINS = " ".join(f"inphase{bit}" for bit in range(4))
+INPHASE_OUTPUTS = " ".join(f"ip{bit}" for bit in range(4)) + " " + " ".join(
+    f"ipn{bit}" for bit in range(4))
 
 
 def _value(value, name):
@@ -38,7 +41,7 @@ def testbench(header, includes, vdd, vcm, rsrc, temp):
     lines += [
         "",
         "* the OTA with its real neighbours",
-        f"xdec trim0 trim1 trim2 trim3 rst_n {SELECTS} vdd vss trim_decoder",
+        f"xdec trim0 trim1 trim2 trim3 rst_n {INPHASE_PINS} {SELECTS} {INPHASE_OUTPUTS} vdd vss trim_decoder",
         "xbias vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 seln9 seln10 seln11 seln12 seln13 seln14 seln15 ib1 ib2 ib3 ib4 ibs ibr rdy bias",
         f"xvbgen vdd vss vcm {SELECTS} ibs ibr rdy vb vb vbgen",
         "xdut vdd vss inp inn outp outn vb vcm ib1 outp outn ota",

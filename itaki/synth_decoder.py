@@ -25,12 +25,16 @@ TIE_CELL = "sky130_fd_sc_hd__conb_1"
 TIE_PINS = {"1": "HI", "0": "LO"}
 BUFFER_CELL = "sky130_fd_sc_hd__buf_2"
 
-BUS_NAMES = {"trim": "trim", "rst_n": "rst_n", "sel": "sel", "sel_n": "seln"}
+BUS_NAMES = {"trim": "trim", "rst_n": "rst_n", "inphase": "inphase",
+             "sel": "sel", "sel_n": "seln", "ip": "ip", "ip_n": "ipn"}
 PORT_ORDER = (
     [f"trim{k}" for k in range(4)]
     + ["rst_n"]
+    + [f"inphase{k}" for k in range(4)]
     + [f"sel{k}" for k in range(16)]
     + [f"seln{k}" for k in range(16)]
+    + [f"ip{k}" for k in range(4)]
+    + [f"ipn{k}" for k in range(4)]
     + ["vdd", "vss"]
 )
 

@@ -1,4 +1,4 @@
-"""Trim search: step every V_B code in one ngspice run and keep the code with the least reading."""
+"""Trim search: step every code in one ngspice run and keep the code with the least reading."""
 
 import argparse
 import cmath
@@ -20,13 +20,19 @@ READINGS_FILE = "trim_readings.txt"
 DECK_FILE = "trim_search.sp"
 LOG_FILE = "trim_search.log"
 
+# Readings under the floor are solver noise, not a null. The balanced schematic
+# filter reads -320 to -343 dB at every code, and a search on that picks a code
+# from the noise, so main() refuses anything 200 dB under the passband gain.
+PASSBAND_GAIN = 1.0
+FLOOR_DB = 200.0
+FLOOR = PASSBAND_GAIN * 10 ** (-FLOOR_DB / 20)
+
+STEPS = ("inphase", "vb")
+STEP_NAMES = {"trim": "V_B", "inphase": "in-phase", "vb": "V_B"}
+
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?i:nan|inf)"
-SERIES_LINE = re.compile(rf"trim_([a-z]+)_(\d+) = ({NUMBER})")
-KEPT_LINE = re.compile(rf"trim_kept = ({NUMBER})")
-BEGIN = "trim_search_begin"
-END = "trim_search_end"
 EXCHANGE_PARTS = ("firstreal", "firstimag", "secondreal", "secondimag")
 MAGNITUDE = re.compile(r"\s*mag\((.+)\)\s*")
 
@@ -53,6 +59,19 @@ class SearchResult(NamedTuple):
     output: str
     open_end: int
     parts: dict
+
+
+class StepResult(NamedTuple):
+    readings: list
+    code: int
+    open_end: int
+    parts: dict
+
+
+class TwoStepResult(NamedTuple):
+    inphase: StepResult
+    vb: StepResult
+    output: str
 
 
 def search_order():
@@ -116,6 +135,30 @@ def check_reapplied(readings, code, reading):
                         f"{readings[code]:.6g} (nearest: code {nearest})")
 
 
+def check_floor(readings, floor):
+    """Refuse readings under the simulator's numerical floor, because the least of them is noise."""
+    _check_positive(floor, "floor")
+    select_code(readings)
+    under = [code for code, value in enumerate(readings) if value < floor]
+    if len(under) == CODES:
+        raise TrimError(f"every code read under the numerical floor of {floor:.3g} "
+                        f"(largest {max(readings):.3g}), so the netlist has no imbalance to trim "
+                        "and the readings are solver noise")
+    if under:
+        raise TrimError(f"code {', '.join(map(str, under))} read under the numerical floor of "
+                        f"{floor:.3g} (least {min(readings):.3g}), so the readings are solver "
+                        "noise and no code is kept")
+
+
+def unmoved(readings, tolerance=1e-9):
+    """True when no code moves the reading by more than tolerance of it, as when the knob is not in the netlist.
+
+    The least of such readings is round-off, so the kept code is then no result.
+    """
+    select_code(readings)
+    return max(readings) - min(readings) <= tolerance * max(readings)
+
+
 def average_exchanged(first, second):
     """Mean of the complex readings taken before and after the drive leads are exchanged.
 
@@ -130,24 +173,34 @@ def average_exchanged(first, second):
     return (complex(first) + complex(second)) / 2
 
 
-def parse_series(text, labels=()):
-    """Per-code values from the block that the search deck writes.
+def _check_step(step):
+    if step not in STEP_NAMES:
+        raise TrimError(f"step {step!r} is not one of {', '.join(STEP_NAMES)}")
+
+
+def parse_series(text, labels=(), step="trim"):
+    """Per-code values from the block that the search deck writes for one step.
 
     Returns the readings under "reading" and one list for each extra label.
-    A reading may parse as nan or below zero and is refused by select_code
-    later, but an extra value must be finite here.
+    The one-step search writes its block as step "trim", the two-step search
+    one block as "inphase" and one as "vb". A reading may parse as nan or
+    below zero and is refused by select_code later, but an extra value must
+    be finite here.
     """
+    _check_step(step)
     names = ("reading", *labels)
+    begin, end = f"{step}_search_begin", f"{step}_search_end"
+    pattern = re.compile(rf"{step}_([a-z]+)_(\d+) = ({NUMBER})")
     lines = [line.strip() for line in text.splitlines()]
-    if lines.count(BEGIN) != 1 or lines.count(END) != 1:
+    if lines.count(begin) != 1 or lines.count(end) != 1:
         raise TrimError("reading block markers missing or repeated")
-    start, stop = lines.index(BEGIN), lines.index(END)
+    start, stop = lines.index(begin), lines.index(end)
     if stop < start:
         raise TrimError("reading block ends before it begins")
 
     values = {name: {} for name in names}
     for line in lines[start + 1:stop]:
-        match = SERIES_LINE.fullmatch(line)
+        match = pattern.fullmatch(line)
         if not match or match.group(1) not in values:
             raise TrimError(f"unparsed line in the reading block: {line!r}")
         name, code, value = match.group(1), int(match.group(2)), float(match.group(3))
@@ -171,9 +224,11 @@ def parse_readings(text):
     return parse_series(text)["reading"]
 
 
-def parse_kept_code(text):
-    """Code that the simulator applied again after the search."""
-    values = [KEPT_LINE.fullmatch(line.strip()) for line in text.splitlines()]
+def parse_kept_code(text, step="trim"):
+    """Code that the simulator applied again after the search (or after one step of it)."""
+    _check_step(step)
+    pattern = re.compile(rf"{step}_kept = ({NUMBER})")
+    values = [pattern.fullmatch(line.strip()) for line in text.splitlines()]
     values = [match for match in values if match]
     if len(values) != 1:
         raise TrimError(f"{len(values)} kept-code lines, 1 expected")
@@ -186,6 +241,15 @@ def parse_kept_code(text):
 def _check_name(name, what):
     if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][\w.]*", name):
         raise TrimError(f"{what} {name!r} is not a plain name")
+
+
+def _check_sources(sources, what):
+    sources = list(sources)
+    if len(sources) != 4:
+        raise TrimError(f"{len(sources)} {what} sources, 4 expected")
+    for source in sources:
+        _check_name(source, f"{what} source")
+    return sources
 
 
 def _check_extras(extras):
@@ -220,6 +284,27 @@ def _check_leads(leads):
     return leads
 
 
+def _check_options(reading_expr, after, readings_file, extras, leads, exchange):
+    """Checked copies of the settings that both search decks share, and the signal for the exchange."""
+    if not isinstance(reading_expr, str) or not reading_expr.strip() or "\n" in reading_expr:
+        raise TrimError("the reading expression must be one non-empty line")
+    after = [after] if isinstance(after, str) else list(after)
+    if any(not isinstance(line, str) or "\n" in line for line in after):
+        raise TrimError("every extra control line must be one line of text")
+    _check_name(readings_file, "readings file")
+    extras = _check_extras(extras)
+    if leads is not None:
+        leads = _check_leads(leads)
+    signal = None
+    if exchange:
+        if leads is None:
+            raise TrimError("the lead exchange needs the two drive leads")
+        if extras:
+            raise TrimError("extra expressions are not read with the lead exchange")
+        signal = _signal(reading_expr)
+    return after, extras, leads, signal
+
+
 def _signal(reading_expr):
     """The complex expression inside a reading of the form mag(...)."""
     match = MAGNITUDE.fullmatch(reading_expr)
@@ -245,32 +330,90 @@ def _lead_lines(leads, exchanged=False):
     return lines
 
 
-def _exchanged_reading(code, freq, signal, leads, readings_file):
+def _exchanged_reading(step, code, freq, signal, leads, readings_file):
     """Control lines for one code's reading taken twice, the second time with the leads exchanged."""
-    first, second = f"trim_first_{code}", f"trim_second_{code}"
-    first_plot = f"{{$trim_first_plot_{code}}}.{first}"
+    first, second = f"{step}_first_{code}", f"{step}_second_{code}"
+    first_plot = f"{{${step}_first_plot_{code}}}.{first}"
     lines = _lead_lines(leads) + [
         f"ac lin 1 {freq:.9g} {freq:.9g}",
         f"let {first} = {signal}",
-        f'set trim_first_plot_{code} = "$curplot"',
+        f'set {step}_first_plot_{code} = "$curplot"',
     ]
     lines += _lead_lines(leads, exchanged=True) + [
         f"ac lin 1 {freq:.9g} {freq:.9g}",
         f"let {second} = {signal}",
-        f"let trim_reading_{code} = mag(({first_plot} + {second}) / 2)",
-        f"print trim_reading_{code} >> {readings_file}",
+        f"let {step}_reading_{code} = mag(({first_plot} + {second}) / 2)",
+        f"print {step}_reading_{code} >> {readings_file}",
     ]
     parts = {"firstreal": f"real({first_plot})", "firstimag": f"imag({first_plot})",
              "secondreal": f"real({second})", "secondimag": f"imag({second})"}
     for label in EXCHANGE_PARTS:
-        lines += [f"let trim_{label}_{code} = {parts[label]}",
-                  f"print trim_{label}_{code} >> {readings_file}"]
+        lines += [f"let {step}_{label}_{code} = {parts[label]}",
+                  f"print {step}_{label}_{code} >> {readings_file}"]
     return lines
 
 
-def _code_levels(trim_sources, vdd, code):
+def _code_levels(sources, vdd, code):
     return [f"alter {source} dc={vdd if (code >> bit) & 1 else 0}"
-            for bit, source in enumerate(trim_sources)]
+            for bit, source in enumerate(sources)]
+
+
+def _sweep(step, sources, vdd, freq, reading_expr, extras, leads, signal, readings_file):
+    """Control lines that read every code of one step and close its block of the readings file."""
+    lines = []
+    for code in range(CODES):
+        lines += _code_levels(sources, vdd, code)
+        if signal is not None:
+            lines += _exchanged_reading(step, code, freq, signal, leads, readings_file)
+        else:
+            lines += [
+                f"ac lin 1 {freq:.9g} {freq:.9g}",
+                f"let {step}_reading_{code} = {reading_expr}",
+                f"print {step}_reading_{code} >> {readings_file}",
+            ]
+            for label, expression in extras.items():
+                lines += [f"let {step}_{label}_{code} = {expression}",
+                          f"print {step}_{label}_{code} >> {readings_file}"]
+        lines.append(f'set {step}_plot_{code} = "$curplot"')
+    lines.append(f"echo {step}_search_end >> {readings_file}")
+    return lines
+
+
+def _keep_least(step, sources, vdd, readings_file):
+    """Control lines that pick one step's least reading, print its code and apply that code."""
+    # same order as select_code
+    lines = ["setplot new"]
+    lines += [f"let {step}_reading_{code} = {{${step}_plot_{code}}}.{step}_reading_{code}"
+              for code in range(CODES)]
+    order = search_order()
+    lines += [f"let {step}_least = {step}_reading_{order[0]}", f"let {step}_kept = {order[0]}"]
+    for code in order[1:]:
+        lines += [
+            f"if {step}_reading_{code} < {step}_least",
+            f"  let {step}_least = {step}_reading_{code}",
+            f"  let {step}_kept = {code}",
+            "end",
+        ]
+    lines.append(f"print {step}_kept >> {readings_file}")
+
+    # apply the kept code
+    for code in range(CODES):
+        lines.append(f"if {step}_kept = {code}")
+        lines += ["  " + line for line in _code_levels(sources, vdd, code)]
+        lines.append("end")
+    return lines
+
+
+def _dut_body(dut_deck):
+    body = dut_deck.rstrip().splitlines()
+    if any(line.strip().lower().startswith(".control") for line in body):
+        raise TrimError("the DUT deck already has a control block")
+    while body and body[-1].strip().lower() in (".end", ""):
+        body.pop()
+    return body
+
+
+CONTROL_HEAD = (".control", "set num_threads=1", "set numdgt=17")
 
 
 def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
@@ -293,83 +436,19 @@ def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
     The readings file then holds the real and imaginary parts of both, and the
     leads are set back to the first order before the lines in after.
     """
-    trim_sources = list(trim_sources)
-    if len(trim_sources) != 4:
-        raise TrimError(f"{len(trim_sources)} trim sources, 4 expected")
-    for source in trim_sources:
-        _check_name(source, "trim source")
+    trim_sources = _check_sources(trim_sources, "trim")
     _check_positive(vdd, "vdd")
     _check_positive(freq, "frequency")
-    if not isinstance(reading_expr, str) or not reading_expr.strip() or "\n" in reading_expr:
-        raise TrimError("the reading expression must be one non-empty line")
-    after = [after] if isinstance(after, str) else list(after)
-    if any(not isinstance(line, str) or "\n" in line for line in after):
-        raise TrimError("every extra control line must be one line of text")
-    _check_name(readings_file, "readings file")
-    extras = _check_extras(extras)
-    if leads is not None:
-        leads = _check_leads(leads)
-    if exchange:
-        if leads is None:
-            raise TrimError("the lead exchange needs the two drive leads")
-        if extras:
-            raise TrimError("extra expressions are not read with the lead exchange")
-        signal = _signal(reading_expr)
+    after, extras, leads, signal = _check_options(reading_expr, after, readings_file, extras,
+                                                  leads, exchange)
+    body = _dut_body(dut_deck)
 
-    body = dut_deck.rstrip().splitlines()
-    if any(line.strip().lower().startswith(".control") for line in body):
-        raise TrimError("the DUT deck already has a control block")
-    while body and body[-1].strip().lower() in (".end", ""):
-        body.pop()
-
-    control = [
-        ".control",
-        "set num_threads=1",
-        "set numdgt=17",
-        f"echo {BEGIN} > {readings_file}",
-    ]
-
+    control = [*CONTROL_HEAD, f"echo trim_search_begin > {readings_file}"]
     if leads is not None and not exchange:
         control += _lead_lines(leads)
-
-    # step every code
-    for code in range(CODES):
-        control += _code_levels(trim_sources, vdd, code)
-        if exchange:
-            control += _exchanged_reading(code, freq, signal, leads, readings_file)
-            control.append(f'set trim_plot_{code} = "$curplot"')
-            continue
-        control += [
-            f"ac lin 1 {freq:.9g} {freq:.9g}",
-            f"let trim_reading_{code} = {reading_expr}",
-            f"print trim_reading_{code} >> {readings_file}",
-        ]
-        for label, expression in extras.items():
-            control += [f"let trim_{label}_{code} = {expression}",
-                        f"print trim_{label}_{code} >> {readings_file}"]
-        control.append(f'set trim_plot_{code} = "$curplot"')
-    control.append(f"echo {END} >> {readings_file}")
-
-    # pick the least reading in the same order as select_code
-    control.append("setplot new")
-    control += [f"let trim_reading_{code} = {{$trim_plot_{code}}}.trim_reading_{code}"
-                for code in range(CODES)]
-    order = search_order()
-    control += [f"let trim_least = trim_reading_{order[0]}", f"let trim_kept = {order[0]}"]
-    for code in order[1:]:
-        control += [
-            f"if trim_reading_{code} < trim_least",
-            f"  let trim_least = trim_reading_{code}",
-            f"  let trim_kept = {code}",
-            "end",
-        ]
-    control.append(f"print trim_kept >> {readings_file}")
-
-    # apply the kept code again
-    for code in range(CODES):
-        control.append(f"if trim_kept = {code}")
-        control += ["  " + line for line in _code_levels(trim_sources, vdd, code)]
-        control.append("end")
+    control += _sweep("trim", trim_sources, vdd, freq, reading_expr, extras, leads, signal,
+                      readings_file)
+    control += _keep_least("trim", trim_sources, vdd, readings_file)
     if exchange:
         control += _lead_lines(leads)
 
@@ -378,25 +457,59 @@ def build_search_deck(dut_deck, trim_sources, vdd, freq, reading_expr, after=(),
     return "\n".join(body + [""] + control) + "\n"
 
 
-def run_search(deck_text, workdir, trim_sources, vdd, freq, reading_expr, after=(),
-               ngspice="ngspice", extras=None, leads=None, exchange=False):
-    """Run the search in workdir and return the readings, the kept code and ngspice's output.
+def build_two_step_deck(dut_deck, inphase_sources, vb_sources, vdd, f_inphase, f_vb, reading_expr,
+                        after=(), readings_file=READINGS_FILE, extras=None, leads=None,
+                        exchange=False):
+    """The DUT deck with a control block that trims the in-phase code and then the V_B code.
 
-    The result also holds the open-end figure of the readings and, under
-    parts, the 16 values of each extra expression. With exchange (see
-    build_search_deck), each reading is the magnitude of average_exchanged
-    over the two complex readings, whose parts are under parts, and it must
-    agree with the one that ngspice chose the code by.
-
-    Raises TrimError when ngspice fails, reports an error, or leaves readings
-    that are missing or garbled. The output holds stdout and stderr, where the
-    lines in after print their own results.
+    The 16 in-phase codes are read at f_inphase with the V_B code held at 8,
+    and the least one is applied. The 16 V_B codes are then read at f_vb
+    beside it, and the least one is applied before the lines in after. Both
+    codes are picked and applied by ngspice's own if and let lines, so the
+    whole trim is one run. Readings, extras, leads and the exchange work as
+    in build_search_deck, on both steps. Each step writes its own block to
+    the readings file, with names that begin with inphase_ or vb_.
     """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    deck = build_search_deck(deck_text, trim_sources, vdd, freq, reading_expr, after,
-                             extras=extras, leads=leads, exchange=exchange)
-    labels = EXCHANGE_PARTS if exchange else tuple(_check_extras(extras))
+    inphase_sources = _check_sources(inphase_sources, "in-phase")
+    vb_sources = _check_sources(vb_sources, "V_B")
+    pins = {source.lower() for source in inphase_sources + vb_sources}
+    if len(pins) != 8:
+        raise TrimError("the in-phase and V_B bits need eight sources of their own")
+    _check_positive(vdd, "vdd")
+    _check_positive(f_inphase, "in-phase frequency")
+    _check_positive(f_vb, "V_B frequency")
+    after, extras, leads, signal = _check_options(reading_expr, after, readings_file, extras,
+                                                  leads, exchange)
+    if leads is not None and any(lead.source.lower() in pins for lead in leads):
+        raise TrimError("a drive lead is also a trim pin source")
+    body = _dut_body(dut_deck)
+
+    control = list(CONTROL_HEAD)
+    if leads is not None and not exchange:
+        control += _lead_lines(leads)
+
+    # in-phase code with V_B at code 8
+    control += _code_levels(vb_sources, vdd, DEFAULT_CODE)
+    control.append(f"echo inphase_search_begin > {readings_file}")
+    control += _sweep("inphase", inphase_sources, vdd, f_inphase, reading_expr, extras, leads,
+                      signal, readings_file)
+    control += _keep_least("inphase", inphase_sources, vdd, readings_file)
+
+    # V_B code beside the kept in-phase code
+    control.append(f"echo vb_search_begin >> {readings_file}")
+    control += _sweep("vb", vb_sources, vdd, f_vb, reading_expr, extras, leads, signal,
+                      readings_file)
+    control += _keep_least("vb", vb_sources, vdd, readings_file)
+    if exchange:
+        control += _lead_lines(leads)
+
+    control += after
+    control += [".endc", ".end"]
+    return "\n".join(body + [""] + control) + "\n"
+
+
+def _simulate(deck, workdir, ngspice):
+    """Run ngspice on deck in workdir and return its output and the text of the readings file."""
     (workdir / DECK_FILE).write_text(deck)
     readings_path = workdir / READINGS_FILE
     readings_path.unlink(missing_ok=True)
@@ -425,16 +538,77 @@ def run_search(deck_text, workdir, trim_sources, vdd, freq, reading_expr, after=
         raise TrimError(f"ngspice reported an error{reported} (see {workdir / LOG_FILE})")
     if not readings_path.exists():
         raise TrimError(f"ngspice wrote no readings (see {workdir / LOG_FILE})")
+    return output, readings_path.read_text()
 
-    text = readings_path.read_text()
-    series = parse_series(text, labels)
+
+def _read_step(text, step, labels, exchange, floor):
+    """One step's readings and kept code, which must be the code that ngspice applied."""
+    series = parse_series(text, labels, step)
     readings = series.pop("reading")
     if exchange:
         readings = exchanged_readings(readings, series)
+    if floor is not None:
+        check_floor(readings, floor)
     code = select_code(readings)
-    if parse_kept_code(text) != code:
-        raise TrimError(f"ngspice applied code {parse_kept_code(text)}, the search keeps {code}")
-    return SearchResult(readings, code, output, open_end(readings), series)
+    applied = parse_kept_code(text, step)
+    if applied != code:
+        raise TrimError(f"ngspice applied code {applied}, the search keeps {code}")
+    return StepResult(readings, code, open_end(readings), series)
+
+
+def run_search(deck_text, workdir, trim_sources, vdd, freq, reading_expr, after=(),
+               ngspice="ngspice", extras=None, leads=None, exchange=False, floor=None):
+    """Run the search in workdir and return the readings, the kept code and ngspice's output.
+
+    The result also holds the open-end figure of the readings and, under
+    parts, the 16 values of each extra expression. With exchange (see
+    build_search_deck), each reading is the magnitude of average_exchanged
+    over the two complex readings, whose parts are under parts, and it must
+    agree with the one that ngspice chose the code by. With floor, any
+    reading under it is an error (see check_floor).
+
+    Raises TrimError when ngspice fails, reports an error, or leaves readings
+    that are missing or garbled. The output holds stdout and stderr, where the
+    lines in after print their own results.
+    """
+    if floor is not None:
+        _check_positive(floor, "floor")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = build_search_deck(deck_text, trim_sources, vdd, freq, reading_expr, after,
+                             extras=extras, leads=leads, exchange=exchange)
+    labels = EXCHANGE_PARTS if exchange else tuple(_check_extras(extras))
+    output, text = _simulate(deck, workdir, ngspice)
+    step = _read_step(text, "trim", labels, exchange, floor)
+    return SearchResult(step.readings, step.code, output, step.open_end, step.parts)
+
+
+def run_two_step_search(deck_text, workdir, inphase_sources, vb_sources, vdd, f_inphase, f_vb,
+                        reading_expr, after=(), ngspice="ngspice", extras=None, leads=None,
+                        exchange=False, floor=None):
+    """Run the two-step trim (see build_two_step_deck) in workdir, in one ngspice run.
+
+    Returns the in-phase step, the V_B step and ngspice's output. Each step
+    holds its readings, kept code, open-end figure and parts, read and
+    checked as in run_search, and its kept code must be the one that ngspice
+    applied. floor applies to the readings of both steps.
+    """
+    if floor is not None:
+        _check_positive(floor, "floor")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = build_two_step_deck(deck_text, inphase_sources, vb_sources, vdd, f_inphase, f_vb,
+                               reading_expr, after, extras=extras, leads=leads, exchange=exchange)
+    labels = EXCHANGE_PARTS if exchange else tuple(_check_extras(extras))
+    output, text = _simulate(deck, workdir, ngspice)
+
+    steps = {}
+    for step in STEPS:
+        try:
+            steps[step] = _read_step(text, step, labels, exchange, floor)
+        except TrimError as error:
+            raise TrimError(f"{STEP_NAMES[step]} step: {error}") from None
+    return TwoStepResult(steps["inphase"], steps["vb"], output)
 
 
 def exchanged_readings(simulated, parts):
@@ -458,12 +632,17 @@ def exchanged_readings(simulated, parts):
     return readings
 
 
+def _db(value):
+    return 20 * math.log10(value) if value > 0 else float("-inf")
+
+
 def main(argv=None):
     root = Path(__file__).resolve().parent.parent
-    parser = argparse.ArgumentParser(description="Trim search on the whole filter.")
+    parser = argparse.ArgumentParser(description="Two-step trim search on the whole filter.")
     parser.add_argument("--netlist", nargs="+", required=True,
                         help="SPICE files with the cells (and the parents, if they are in them)")
-    parser.add_argument("--ftone", type=float, default=30e6)
+    parser.add_argument("--finphase", type=float, default=1e6, help="tone of the in-phase step")
+    parser.add_argument("--ftone", type=float, default=30e6, help="tone of the V_B step")
     parser.add_argument("--corner", help="kit model section (default tt)")
     parser.add_argument("--temp", type=float, help="default 27")
     parser.add_argument("--vdd", type=float, help="default 1.8")
@@ -505,24 +684,34 @@ def main(argv=None):
         (workdir / ".spiceinit").write_text(SPICEINIT)
 
         start = time.monotonic()
-        result = run_search(deck, workdir, filter_bench.TRIM_SOURCES, settings["vdd"],
-                            args.ftone, filter_bench.READING)
+        result = run_two_step_search(deck, workdir, filter_bench.INPHASE_SOURCES,
+                                     filter_bench.TRIM_SOURCES, settings["vdd"], args.finphase,
+                                     args.ftone, filter_bench.READING, floor=FLOOR)
         seconds = time.monotonic() - start
     except (TrimError, filter_bench.BenchError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    print(f"CM-to-DM gain at {args.ftone:g} Hz, {where}, {settings['temp']:g} C, "
-          f"vdd {settings['vdd']:g} V")
-    print("code  gain        dB")
-    for code, value in enumerate(result.readings):
-        level = 20 * math.log10(value) if value > 0 else float("-inf")
-        mark = "  kept" if code == result.code else ""
-        print(f"{code:4d}  {value:.4e}  {level:7.2f}{mark}")
-    print(f"kept code {result.code}, open_end = {result.open_end} ({seconds:.1f} s, {workdir})")
-    if result.open_end:
-        print(f"The readings still fall toward code {result.code}, so the null lies outside "
-              "the trim range.")
+    print(f"CM-to-DM gain, {where}, {settings['temp']:g} C, vdd {settings['vdd']:g} V")
+    print(f"in-phase codes at {args.finphase:g} Hz with V_B code {DEFAULT_CODE}, "
+          f"V_B codes at {args.ftone:g} Hz with in-phase code {result.inphase.code}")
+    print("code  in-phase gain     dB    V_B gain          dB")
+    for code in range(CODES):
+        cells = []
+        for step in (result.inphase, result.vb):
+            value = step.readings[code]
+            mark = "*" if code == step.code else " "
+            cells.append(f"{value:.4e}  {_db(value):7.2f}{mark}")
+        print(f"{code:4d}  " + "   ".join(cells))
+    for name, step in (("in-phase", result.inphase), ("V_B", result.vb)):
+        print(f"kept {name} code {step.code}, open_end = {step.open_end}")
+        if unmoved(step.readings):
+            print(f"The {name} readings agree to a part in 1e9, so this netlist has no {name} "
+                  "knob and the kept code means nothing.")
+        if step.open_end:
+            print(f"The {name} readings still fall toward code {step.code}, so that null lies "
+                  "outside the trim range.")
+    print(f"({seconds:.1f} s, {workdir})")
     return 0
 
 

@@ -3,9 +3,12 @@
 PYTHON ?= python3
 FC ?= 5e6
 FTONE ?= 30e6
+FINPHASE ?= 1e6
 DECODER_SPICE := build/rtl/trim_decoder.spice
-NETLIST ?= $(filter-out $(DECODER_SPICE),$(wildcard spice/*.spice)) $(DECODER_SPICE)
+WIDTH_VEHICLE := build/trim/width_p.spice
 CONFIG ?= signoff/itaki.toml
+# The balanced schematic filter reads only solver noise, so the default is the width test vehicle.
+NETLIST ?= $(WIDTH_VEHICLE) $(DECODER_SPICE)
 VDD ?= 1.62
 MC_SAMPLES := 40
 MC_CORNER := $(if $(filter 1.62,$(VDD)),ss_1v62_m40)
@@ -21,9 +24,12 @@ $(DECODER_SPICE): rtl/trim_decoder.sv itaki/synth_decoder.py
 size:
 	$(PYTHON) -m itaki.sizing --fc $(FC)
 
-# The decoder is built first whenever the netlist list names it.
-trim: $(filter $(DECODER_SPICE),$(NETLIST))
-	$(PYTHON) -m itaki.trim --netlist $(NETLIST) --ftone $(FTONE)
+$(WIDTH_VEHICLE): $(wildcard spice/*.spice) $(CONFIG) signoff/itaki.limits.toml itaki/width_vehicle.py itaki/netlist.py
+	$(PYTHON) -m itaki.width_vehicle --config $(CONFIG) --output $@
+
+# The decoder and the vehicle are built first whenever the netlist list names them.
+trim: $(filter $(DECODER_SPICE) $(WIDTH_VEHICLE),$(NETLIST))
+	$(PYTHON) -m itaki.trim --netlist $(NETLIST) --finphase $(FINPHASE) --ftone $(FTONE)
 
 test-python:
 	$(PYTHON) -m pytest tests -q

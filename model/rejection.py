@@ -11,8 +11,9 @@ device's charge derivatives as the simulator gives them (C_gs, C_sg and C_dg are
 junctions C_js and C_jd go to the body. Eq. 1's gate-drain term becomes the C_dg column: in
 saturation the drain charge follows the gate, and for a width imbalance that term, not C_gd,
 sets the quadrature floor. Each gate carries its Cc branch (R_c in series with Cc to the common
-source), the common source sees the tail admittance g_ss + s C_tail, and each drain sees the
-folding node's own load g_f + s C_f. Extracted wiring capacitors join any two of these nodes.
+source, or Cc alone on the gate where R_c is 0), the common source sees the tail admittance
+g_ss + s C_tail and the in-phase knob's g_knob + s C_knob, and each drain sees the folding node's
+own load g_f + s C_f. Extracted wiring capacitors join any two of these nodes.
 The unknowns are the two gates, the two inner Cc plates, the common source and the two drains,
 so the solution is a 7 x 7 linear system, exact for these elements. The output of a side is the
 current into its folding load.
@@ -22,7 +23,7 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy
@@ -63,6 +64,21 @@ class Side:
 
 
 @dataclass(frozen=True)
+class Knob:
+    """The in-phase trim: a conductance and its capacitance from the common source to AC ground.
+
+    Both come from the knob cell's admittance at each pair of codes and frequency, simulated in
+    place on the extracted core, so the sense finger's own lag is in c_source and in g_source.
+    """
+
+    g_source: float = 0.0
+    c_source: float = 0.0
+
+
+NO_KNOB = Knob()
+
+
+@dataclass(frozen=True)
 class Pair:
     """Both sides, the tail, the source resistance and the wiring at one trim code.
 
@@ -75,6 +91,7 @@ class Pair:
     c_tail: float
     r_source: float
     wiring: tuple = ()
+    knob: Knob = NO_KNOB
 
     @property
     def eta(self):
@@ -108,8 +125,10 @@ def side_from(entries, where):
     names = [item.name for item in fields(Side)]
     _table(entries, names, where)
     side = Side(**{name: _finite(entries[name], f"{where}.{name}") for name in names})
-    if side.gm <= 0 or side.r_c <= 0 or side.g_f <= 0:
-        raise ModelError(f"{where}: gm, r_c and g_f must be above zero")
+    if side.gm <= 0 or side.g_f <= 0:
+        raise ModelError(f"{where}: gm and g_f must be above zero")
+    if side.r_c < 0:
+        raise ModelError(f"{where}: r_c must not be below zero")
     return side
 
 
@@ -139,13 +158,21 @@ def pair_from(entries, where):
 
 
 def load_currents(pair, frequency, drive_p, drive_n):
-    """Currents into the p and n folding loads, and v_s, for source voltages drive_p and drive_n."""
+    """Currents into the p and n folding loads, and v_s, for source voltages drive_p and drive_n.
+
+    A side with r_c = 0 has its Cc plate on the gate, and the plate's wiring goes with it.
+    """
     s = 2j * math.pi * _finite(frequency, "frequency")
     index = {name: k for k, name in enumerate(UNKNOWN)}
+    for name, side in (("p", pair.p), ("n", pair.n)):
+        if side.r_c == 0:
+            index[f"plate_{name}"] = index[f"gate_{name}"]
     y = numpy.zeros((len(UNKNOWN), len(UNKNOWN)), dtype=complex)
     rhs = numpy.zeros(len(UNKNOWN), dtype=complex)
 
     def branch(first, second, admittance):
+        if first in index and second in index and index[first] == index[second]:
+            return
         for node, other in ((first, second), (second, first)):
             if node in index:
                 y[index[node], index[node]] += admittance
@@ -153,13 +180,15 @@ def load_currents(pair, frequency, drive_p, drive_n):
                     y[index[node], index[other]] -= admittance
 
     source = index["source"]
+    knob = pair.knob
     for name, side, drive in (("p", pair.p, drive_p), ("n", pair.n, drive_n)):
         gate, drain = index[f"gate_{name}"], index[f"drain_{name}"]
 
         # drive through the source resistance, Cc through R_c, the folding load
         branch(f"gate_{name}", "ground", 1 / pair.r_source)
         rhs[gate] += drive / pair.r_source
-        branch(f"gate_{name}", f"plate_{name}", 1 / side.r_c)
+        if side.r_c > 0:
+            branch(f"gate_{name}", f"plate_{name}", 1 / side.r_c)
         branch(f"plate_{name}", "source", s * side.c_c)
         branch(f"drain_{name}", "ground", side.g_f + s * side.c_f)
 
@@ -177,10 +206,12 @@ def load_currents(pair, frequency, drive_p, drive_n):
             y[row, source] += s * c_s
             y[row, drain] += s * c_d
 
-    branch("source", "ground", pair.g_ss + s * pair.c_tail)
+    branch("source", "ground", pair.g_ss + s * pair.c_tail + knob.g_source + s * knob.c_source)
     for first, second, value in pair.wiring:
         branch(first, second, s * value)
 
+    for unused in set(range(len(UNKNOWN))) - set(index.values()):
+        y[unused, unused] = 1.0
     try:
         v = numpy.linalg.solve(y, rhs)
     except numpy.linalg.LinAlgError as error:
@@ -262,16 +293,174 @@ def table(pairs, ftone, fhigh):
     return rows
 
 
+KNOB_FIELDS = ("g", "c")
+F_INPHASE = 1e6
+F_VB = 30e6
+
+
+def read_knob(path):
+    """The knob's conductance and capacitance at every in-phase code, V_B code and frequency.
+
+    The file holds frequencies and, for g and c, lists indexed [in-phase code][V_B code][frequency].
+    """
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    if not isinstance(data, dict) or "frequencies" not in data:
+        raise ModelError(f"{path}: no frequencies")
+    frequencies = data["frequencies"]
+    if not isinstance(frequencies, list) or not frequencies:
+        raise ModelError(f"{path}: frequencies is not a list")
+    frequencies = [_finite(value, f"{path}: frequency") for value in frequencies]
+    if any(value <= 0 for value in frequencies) or len(set(frequencies)) != len(frequencies):
+        raise ModelError(f"{path}: frequencies must be distinct and above zero")
+    knob = {"frequencies": frequencies}
+    for name in KNOB_FIELDS:
+        grid = data.get(name)
+        if not isinstance(grid, list) or len(grid) != CODES:
+            raise ModelError(f"{path}: {name} must hold {CODES} in-phase codes")
+        rows = []
+        for inphase, codes in enumerate(grid):
+            if not isinstance(codes, list) or len(codes) != CODES:
+                raise ModelError(f"{path}: {name}[{inphase}] must hold {CODES} V_B codes")
+            row = []
+            for vb, values in enumerate(codes):
+                if not isinstance(values, list) or len(values) != len(frequencies):
+                    raise ModelError(f"{path}: {name}[{inphase}][{vb}] must hold one value a frequency")
+                row.append([_finite(value, f"{path}: {name}[{inphase}][{vb}]") for value in values])
+            rows.append(row)
+        knob[name] = rows
+    return knob
+
+
+def knob_at(knob, inphase, vb, frequency, between=None):
+    """Knob at one pair of codes and a tabled frequency. With between, the mean of the two
+    in-phase codes inphase and between, which stands for a part whose null falls between them."""
+    matches = [index for index, value in enumerate(knob["frequencies"])
+               if math.isclose(value, frequency, rel_tol=1e-9)]
+    if not matches:
+        raise ModelError(f"the knob table has no {frequency:g} Hz")
+    index = matches[0]
+    codes = [inphase] if between is None else [inphase, between]
+    g = sum(knob["g"][code][vb][index] for code in codes) / len(codes)
+    c = sum(knob["c"][code][vb][index] for code in codes) / len(codes)
+    return Knob(g, c)
+
+
+def with_rc(pairs, r_c):
+    """The same pairs with each side's R_c set to r_c (0 puts each Cc plate on its gate)."""
+    value = _finite(r_c, "r_c")
+    if value < 0:
+        raise ModelError("r_c must not be below zero")
+    return [replace(pair, p=replace(pair.p, r_c=value), n=replace(pair.n, r_c=value)) for pair in pairs]
+
+
+def with_cc_scale(pairs, scale):
+    """The same pairs with each side's Cc multiplied by scale."""
+    value = _finite(scale, "Cc scale")
+    if value <= 0:
+        raise ModelError("the Cc scale must be above zero")
+    return [replace(pair, p=replace(pair.p, c_c=pair.p.c_c * value), n=replace(pair.n, c_c=pair.n.c_c * value))
+            for pair in pairs]
+
+
+def cm_with_knob(pairs, knob, inphase, vb, frequency, between=None):
+    return cm_to_dm(replace(pairs[vb], knob=knob_at(knob, inphase, vb, frequency, between)), frequency)
+
+
+def sign_change(values):
+    """Fractional code where a list of 16 real values first changes sign, or None."""
+    values = [_finite(value, f"code {code}") for code, value in enumerate(values)]
+    for code in range(1, len(values)):
+        before, after = values[code - 1], values[code]
+        if before == 0:
+            return float(code - 1)
+        if (before < 0) != (after < 0):
+            return code - 1 + before / (before - after)
+    return None
+
+
+def two_step(pairs, knob, f_inphase=F_INPHASE, f_vb=F_VB):
+    """The model's own two-step search: the in-phase code at f_inphase with V_B at code 8, then the
+    V_B code at f_vb beside it, each the least magnitude with the search's tie rule."""
+    inphase = null_code([abs(cm_with_knob(pairs, knob, code, NOMINAL_CODE, f_inphase)) for code in range(CODES)])
+    vb = null_code([abs(cm_with_knob(pairs, knob, inphase, code, f_vb)) for code in range(CODES)])
+    return inphase, vb
+
+
+def rejection_with_knob(pairs, knob, inphase, vb, frequency, between=None):
+    cm = abs(cm_with_knob(pairs, knob, inphase, vb, frequency, between))
+    if cm == 0:
+        raise ModelError("no CM-to-DM current, so the rejection has no finite value")
+    return 20 * math.log10(abs(dm_transconductance(pairs[vb], frequency)) / cm)
+
+
+def knob_table(pairs, knob, f_vb=F_VB):
+    """Rows a in-phase code: the V_B code's quadrature sign change and least reading at f_vb."""
+    rows = []
+    for inphase in range(CODES):
+        values = [cm_with_knob(pairs, knob, inphase, vb, f_vb) for vb in range(CODES)]
+        rows.append({"inphase": inphase, "crossing": sign_change([value.imag for value in values]),
+                     "least_vb": null_code([abs(value) for value in values]),
+                     "g_knob": knob_at(knob, inphase, NOMINAL_CODE, F_INPHASE).g_source,
+                     "c_knob": knob_at(knob, inphase, NOMINAL_CODE, f_vb).c_source})
+    return rows
+
+
+def half_step_depth(pairs, knob, inphase, vb, frequency=F_INPHASE):
+    """Depth in dB of the in-phase null for a part whose own null falls half a step from the kept
+    code: the untrimmed reading (no knob) over the kept reading with half the larger of the two
+    neighbouring steps added in quadrature."""
+    kept = cm_with_knob(pairs, knob, inphase, vb, frequency)
+    steps = [abs(cm_with_knob(pairs, knob, neighbour, vb, frequency) - kept)
+             for neighbour in (inphase - 1, inphase + 1) if 0 <= neighbour < CODES]
+    residual = math.hypot(abs(kept), max(steps) / 2)
+    return 20 * math.log10(abs(cm_to_dm(pairs[vb], frequency)) / residual)
+
+
+def print_knob_case(title, pairs, knob):
+    """The V_B crossing against the in-phase code, then the two-step codes and the band."""
+    rows = knob_table(pairs, knob)
+    print(f"\n{title}; V_B code at {F_VB / 1e6:g} MHz against the in-phase code")
+    print("in-phase  g_knob uS  C_knob fF  quadrature crossing  least V_B code")
+    for row in rows:
+        crossing = "none" if row["crossing"] is None else f"{row['crossing']:.2f}"
+        print(f"{row['inphase']:8d}  {row['g_knob'] * 1e6:9.2f}  {row['c_knob'] * 1e15:9.1f}  "
+              f"{crossing:>19s}  {row['least_vb']:14d}")
+    inphase, vb = two_step(pairs, knob)
+    bands = {frequency: rejection_with_knob(pairs, knob, inphase, vb, frequency)
+             for frequency in knob["frequencies"]}
+    untrimmed = {frequency: rejection_db(pairs[vb], frequency) for frequency in knob["frequencies"]}
+    print(f"two-step codes: in-phase {inphase}, V_B {vb}; half-step depth at "
+          f"{F_INPHASE / 1e6:g} MHz {half_step_depth(pairs, knob, inphase, vb):.1f} dB")
+    print("frequency MHz  rejection dB  without knob dB")
+    for frequency in knob["frequencies"]:
+        print(f"{frequency / 1e6:13g}  {bands[frequency]:12.2f}  {untrimmed[frequency]:15.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.rejection", description=__doc__.splitlines()[0])
     parser.add_argument("parameters", type=Path, help="parameters.json written by the model bench")
+    parser.add_argument("--knob", type=Path, help="knob.json written by itaki.knob, for the two-step trim")
+    parser.add_argument("--rc", type=float, help="R_c in ohms in place of the simulated one (0 removes it)")
+    parser.add_argument("--cc-scale", type=float, help="Cc multiplied by this factor")
     arguments = parser.parse_args(argv)
     try:
         data = read_parameters(arguments.parameters)
+        knob = read_knob(arguments.knob) if arguments.knob else None
         print(f"model at {data['corner']}, from {arguments.parameters}")
         cases = [(f"side {wide} wide", pairs) for wide, pairs in data["imbalance"].items()]
         cases += [(f"inp gates offset {sign}", pairs) for sign, pairs in data.get("offset", {}).items()]
+        if arguments.rc is not None:
+            cases = [(f"{title}, R_c {arguments.rc:g} ohm", with_rc(pairs, arguments.rc)) for title, pairs in cases]
+        if arguments.cc_scale is not None:
+            cases = [(f"{title}, Cc x{arguments.cc_scale:g}", with_cc_scale(pairs, arguments.cc_scale))
+                     for title, pairs in cases]
         for title, pairs in cases:
+            if knob is not None:
+                print_knob_case(title, pairs, knob)
+                continue
             rows = table(pairs, data["ftone"], data["fhigh"])
             least = null_code([abs(row["cm_to_dm"]) for row in rows])
             print(f"\n{title}; ftone {data['ftone'] / 1e6:g} MHz, fhigh {data['fhigh'] / 1e6:g} MHz")

@@ -1,7 +1,7 @@
 * itaki_core: the filter with its CM-loop and follower-loop break points brought out
 * The parent itaki_filter ties n1a to n1b, n2a to outp/outn and vbs to vb. Only the loop-gain
 * testbenches keep them apart.
-.subckt itaki_core vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n n1ap n1an n1bp n1bn n2ap n2an vb vbs
+.subckt itaki_core vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n n1ap n1an n1bp n1bn n2ap n2an vb vbs inphase0 inphase1 inphase2 inphase3
 
 * integrators
 * G2 and G4 are wired with crossed outputs, so they subtract
@@ -38,7 +38,8 @@ xc2n6 outn vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
 * bias, body bias and trim
 xbias vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 seln9 seln10 seln11 seln12 seln13 seln14 seln15 ib1 ib2 ib3 ib4 ibs ibr rdy bias
 xvbgen vdd vss vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 ibs ibr rdy vb vbs vbgen
-xdec trim0 trim1 trim2 trim3 rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 vdd vss trim_decoder
+* ip and ipn reach the in-phase units once the knob is in the ota core, and are open until then
+xdec trim0 trim1 trim2 trim3 rst_n inphase0 inphase1 inphase2 inphase3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 ip0 ip1 ip2 ip3 ipn0 ipn1 ipn2 ipn3 vdd vss trim_decoder
 
 * wire loads, estimated
 cw1ap n1ap vss 20f

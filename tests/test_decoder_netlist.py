@@ -8,6 +8,13 @@ from itaki.synth_decoder import KIT_SPICE, NetlistError, read_kit_pins, write_su
 
 CASES = Path(__file__).parent / "cases" / "decoder"
 
+PORTS = (
+    ["trim0", "trim1", "trim2", "trim3", "rst_n", "inphase0", "inphase1", "inphase2", "inphase3"]
+    + [f"sel{k}" for k in range(16)]
+    + [f"seln{k}" for k in range(16)]
+    + ["ip0", "ip1", "ip2", "ip3", "ipn0", "ipn1", "ipn2", "ipn3", "vdd", "vss"]
+)
+
 
 @pytest.fixture(scope="module")
 def kit_pins():
@@ -25,12 +32,13 @@ def instances(text):
 def test_pins_follow_the_kit_order(kit_pins):
     assert kit_pins["sky130_fd_sc_hd__nand2_1"] == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
     text = netlist("plain.json", kit_pins)
-    header = text.splitlines()[0].split()
-    assert header[:7] == [".subckt", "trim_decoder", "trim0", "trim1", "trim2", "trim3", "rst_n"]
-    assert header[-2:] == ["vdd", "vss"] and header[7] == "sel0" and header[23] == "seln0"
+    assert text.splitlines()[0].split() == [".subckt", "trim_decoder"] + PORTS
     rows = instances(text)
     assert ["x1", "trim0", "vss", "vss", "vdd", "vdd", "sel0", "sky130_fd_sc_hd__buf_1"] in rows
     assert ["x2", "sel0", "vss", "vss", "vdd", "vdd", "seln0", "sky130_fd_sc_hd__inv_1"] in rows
+    assert ["x33", "inphase0", "vss", "vss", "vdd", "vdd", "ip0", "sky130_fd_sc_hd__buf_1"] in rows
+    assert ["x40", "ip3", "vss", "vss", "vdd", "vdd", "ipn3", "sky130_fd_sc_hd__inv_1"] in rows
+    assert len(rows) == 40
 
 
 def test_copies_and_constants_get_cells(kit_pins):
@@ -50,15 +58,16 @@ def test_copies_and_constants_get_cells(kit_pins):
     assert len({row[0] for row in rows}) == len(rows)
 
 
-@pytest.mark.parametrize("name", [
-    "undefined_output.json",
-    "undriven_output.json",
-    "unknown_cell.json",
-    "open_input.json",
-    "wrong_port.json",
+@pytest.mark.parametrize("name, message", [
+    ("undefined_output.json", "output sel3 is undefined"),
+    ("undriven_output.json", "output sel4 has no driver"),
+    ("unknown_cell.json", "sky130_fd_sc_hd__nokit_1 is not in the kit"),
+    ("open_input.json", "input A of inv6"),
+    ("wrong_port.json", "unexpected port trim_code"),
+    ("no_inphase.json", "differ from"),
 ])
-def test_broken_netlists_are_errors(name, kit_pins):
-    with pytest.raises(NetlistError):
+def test_broken_netlists_are_errors(name, message, kit_pins):
+    with pytest.raises(NetlistError, match=message):
         netlist(name, kit_pins)
 
 

@@ -45,10 +45,13 @@ def test_parse_gain_reads_one_value():
 def test_testbench_wiring():
     deck = filter_bench.testbench("* header", ["/a/cells.spice"], vdd=1.62, vcm=0.55, rsrc=50, temp=-40)
     lines = deck.splitlines()
-    assert "xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n itaki_filter" in lines
+    assert ("xf vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n "
+            "inphase0 inphase1 inphase2 inphase3 itaki_filter") in lines
     assert {"rsrcp dmp inp 50", "rsrcn dmn inn 50", "cloadp outp vss 5e-13",
             "cloadn outn vss 5e-13", "vrst rst_n 0 1.62", ".temp -40", ".include /a/cells.spice",
             "vcmin cmin 0 dc 0.55 ac 1", "vtrim3 trim3 0 0"} <= set(lines)
+    pins = [f"vtrim{bit} trim{bit} 0 0" for bit in range(4)] + [f"vinphase{bit} inphase{bit} 0 0" for bit in range(4)]
+    assert all(lines.count(pin) == 1 for pin in pins)
     assert lines[-1] == ".end"
 
 
@@ -200,6 +203,16 @@ def test_code_lines_set_the_bits_in_order():
     for code in (16, -1, 8.0, True):
         with pytest.raises(filter_bench.BenchError):
             filter_bench.code_lines(code, 1.8)
+
+
+def test_inphase_lines_set_the_inphase_bits_only():
+    assert filter_bench.inphase_lines(1, 1.8) == ["alter vinphase0 dc=1.8", "alter vinphase1 dc=0",
+                                                  "alter vinphase2 dc=0", "alter vinphase3 dc=0"]
+    assert filter_bench.inphase_lines(8, 1.62) == ["alter vinphase0 dc=0", "alter vinphase1 dc=0",
+                                                   "alter vinphase2 dc=0", "alter vinphase3 dc=1.62"]
+    for code in (16, -1, None):
+        with pytest.raises(filter_bench.BenchError):
+            filter_bench.inphase_lines(code, 1.8)
 
 
 def test_rejection_lines_start_from_common_mode_under_their_name():

@@ -32,7 +32,7 @@ def test_decoder_pass():
 
 
 def test_decoder_reversed_counts_four_bits_a_vector():
-    assert logic.decoder_failures(case("decoder_reversed.txt")) == 128
+    assert logic.decoder_failures(case("decoder_reversed.txt")) == 2048
 
 
 # reset test
@@ -42,7 +42,7 @@ def test_reset_pass():
 
 
 def test_reset_reversed_is_wrong_not_unknown():
-    assert logic.reset_counts(case("reset_reversed.txt")) == (0, 1024)
+    assert logic.reset_counts(case("reset_reversed.txt")) == (0, 262144)
 
 
 def test_reset_keeps_unknowns_and_wrong_apart():
@@ -75,15 +75,16 @@ def test_figures_need_a_reset_run():
 ])
 def test_garbled_count_fails(line):
     with pytest.raises(LogicError, match="garbled"):
-        logic.decoder_failures(f"vectors = 32\n{line}\n")
+        logic.decoder_failures(f"vectors = 512\n{line}\n")
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "vectors = 32\n",
+    "vectors = 512\n",
     "failures = 0\n",
-    "vectors = 32\nfailures = 0\nfailures = 0\n",
-    "vectors = 31\nfailures = 0\n",
+    "vectors = 512\nfailures = 0\nfailures = 0\n",
+    "vectors = 511\nfailures = 0\n",
+    "vectors = 32\nfailures = 0\n",
 ])
 def test_incomplete_decoder_output_fails(text):
     with pytest.raises(LogicError):
@@ -91,10 +92,11 @@ def test_incomplete_decoder_output_fails(text):
 
 
 @pytest.mark.parametrize("text", [
-    "vectors = 256\nunknowns = 0\n",
-    "vectors = 256\nwrong = 0\n",
-    "vectors = 255\nunknowns = 0\nwrong = 0\n",
-    "vectors = 256\nunknowns = x\nwrong = 0\n",
+    "vectors = 65536\nunknowns = 0\n",
+    "vectors = 65536\nwrong = 0\n",
+    "vectors = 65535\nunknowns = 0\nwrong = 0\n",
+    "vectors = 256\nunknowns = 0\nwrong = 0\n",
+    "vectors = 65536\nunknowns = x\nwrong = 0\n",
 ])
 def test_incomplete_reset_output_fails(text):
     with pytest.raises(LogicError):

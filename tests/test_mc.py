@@ -165,8 +165,10 @@ def test_trim_on_a_recorded_sample_draws_the_same(project, tmp_path):
     sample = tmp_path / "bench" / "sample.spice"
     workdir = tmp_path / "again"
     assert trim.main(["--netlist", str(sample), "--ftone", "30e6", "--workdir", str(workdir)]) == 0
-    again = trim.parse_readings((workdir / trim.READINGS_FILE).read_text())
-    assert again == readings
+    # The V_B step runs after the in-phase step, so its readings match the bench's to round-off
+    # only, far inside the 1e-6 between two draws.
+    again = trim.parse_series((workdir / trim.READINGS_FILE).read_text(), step="vb")["reading"]
+    assert again == pytest.approx(readings, rel=1e-9)
     assert not math.isnan(again[0])
 
 

@@ -29,7 +29,9 @@ set_input_transition -min 0.1 [all_inputs]
 
 # Each sel line drives the gates of its tap switches in vbgen and, for half the codes,
 # a current switch in bias (under 10 fF together). 50 fF adds room for a few hundred
-# micrometres of route across the macro.
+# micrometres of route across the macro. The ip and ip_n lines will drive the switch
+# gates of the in-phase unit in each of the four OTAs, a few short gates per line, so
+# the same load covers them.
 set_load 0.05 [all_outputs]
 
 # derate

@@ -1,4 +1,4 @@
-* Stand-in for itaki_filter: an RC low-pass per side, the trim code picks the capacitor on outn
+* Stand-in for itaki_filter: an RC low-pass per side, the V_B code picks the capacitor on outn and the in-phase code drives nothing
 * tap k sits at (k + 1)/17 of the supply, and vb a quarter step above tap 10
 .subckt standin_vbgen vdd vss vb
 rstring0 vss tap0 1k
@@ -25,8 +25,8 @@ rstring16 tap15 vdd 1k
 xvbgen vdd vss vb standin_vbgen
 .ends standin_core
 
-.subckt itaki_filter vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n
-xdec trim0 trim1 trim2 trim3 rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 vdd vss trim_decoder
+.subckt itaki_filter vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n inphase0 inphase1 inphase2 inphase3
+xdec trim0 trim1 trim2 trim3 rst_n inphase0 inphase1 inphase2 inphase3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 ip0 ip1 ip2 ip3 ipn0 ipn1 ipn2 ipn3 vdd vss trim_decoder
 
 xrp inp outp vss sky130_fd_pr__res_high_po_0p35 l=5.25
 xrn inn outn vss sky130_fd_pr__res_high_po_0p35 l=5.25

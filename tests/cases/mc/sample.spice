@@ -8,5 +8,5 @@
 .param rsrc=50
 .include /kit/sky130_fd_sc_hd.spice
 
-.subckt itaki_filter vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n
+.subckt itaki_filter vdd vss inp inn outp outn vcm trim0 trim1 trim2 trim3 rst_n inphase0 inphase1 inphase2 inphase3
 .ends itaki_filter

@@ -1,0 +1,5 @@
+include = "limits_absent.toml"
+
+[library]
+cells = ["ota", "cmfb"]
+schematic = "spice/{cell}.spice"

@@ -1,0 +1,3 @@
+include = "limits_good.toml"
+[library
+cells = ["ota"]

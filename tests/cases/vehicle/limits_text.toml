@@ -1,0 +1,3 @@
+[[corner]]
+name = "tt"
+params = { imbalance = "1 %" }

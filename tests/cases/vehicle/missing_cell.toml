@@ -1,0 +1,5 @@
+include = "limits_good.toml"
+
+[library]
+cells = ["ota", "cmfb", "bias"]
+schematic = "spice/{cell}.spice"

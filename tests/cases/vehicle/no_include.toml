@@ -1,0 +1,3 @@
+[library]
+cells = ["ota", "cmfb"]
+schematic = "spice/{cell}.spice"

@@ -1,0 +1,5 @@
+include = "limits_good.toml"
+
+[library]
+cells = ["cmfb"]
+schematic = "spice/{cell}.spice"

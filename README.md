@@ -3,7 +3,7 @@
 itaki-filter is a trimmed anti-alias filter hard macro for SKY130 mixed-signal SoCs. It is a fully differential second-order Butterworth gm-C low-pass near 5 MHz, meant to sit in front of an ADC beside noisy logic. Each OTA's pfet_01v8_lvt input pair sits in its own n-well on a DC body bias V_B, and a capacitor Cc from each gate to the pair's common source nulls the common-mode current into the tail node. Common-mode interference from nearby logic then stays common mode up to 30 MHz. One shared production trim of V_B sets the null for all four OTAs.
 
 ```
-              vcm                      trim0..3, rst_n
+              vcm                      trim0..3, inphase0..3, rst_n
                |                              |
  inp --Rs--+--[G1]--+--node1--+--[G3]--+--node2--+-- outp
  inn --Rs--+        |  C1     |        |  C2     |-- outn
@@ -23,7 +23,8 @@ G1 feeds node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop. 
 | outp, outn | out | CM 0.55 V | 0.5 pF per side to vss, counted in C2 |
 | vcm | in | 0.55 V | CMFB reference and replica gate, gates only |
 | trim0 to trim3 | in | CMOS | trim code, static |
-| rst_n | in | CMOS | low selects code 8 whatever the trim pins hold |
+| inphase0 to inphase3 | in | CMOS | in-phase trim code, static; reaches the decoder only for now, because the knob is not yet in the ota core (doc/inphase_trim.md) |
+| rst_n | in | CMOS | low selects code 8 for both codes whatever the trim pins hold |
 
 ## Blocks
 
@@ -33,7 +34,8 @@ G1 feeds node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop. 
 | `cmfb` | spice/cmfb.spice | Differential-difference pair, PMOS lvt, driving the steered sinks |
 | `bias` | spice/bias.spice | Constant-gm core on res_high_po with start-up and a supply-qualified rdy. The four OTA outputs come from their own reference, whose per-code branches are sized for +12 % to -7 % of I0 so that f-3dB does not move with the code |
 | `vbgen` | spice/vbgen.spice | Pair replica, res_high_po string with the replica at tap 6, one-hot transmission-gate mux, NMOS-input follower with long devices (16/3 um inputs, 64/5 um lvt load) so vb holds the top taps at ss, -40 C, 24 pF bypass, hold PMOS released once a sentinel copy of the replica carries a quarter of its current |
-| `trim_decoder` | rtl/trim_decoder.sv | Combinational 4-to-16 one-hot decoder with its complement, synthesised by `make decoder` into build/rtl/trim_decoder.spice |
+| `trim_decoder` | rtl/trim_decoder.sv | Combinational 4-to-16 one-hot decoder with its complement for the V_B code, and the in-phase code's bits with their complements (ip, ip_n), both forced to code 8 while rst_n is low, synthesised by `make decoder` into build/rtl/trim_decoder.spice |
+| `inphase` | spice/inphase.spice | The in-phase knob's first cut: a sense finger on vcm in the pair's well, an NMOS mirror and binary-weighted PMOS units switched back into the common source, DC-return sinks on ib, and MIM capacitors switched off the common source as the conductance rises (Q1). Simulated in place on the extracted core by `make knob`; not yet instanced in `ota` (doc/inphase_trim.md) |
 | `itaki_core` | spice/itaki_core.spice | The four OTAs, C1 and C2, bias, vbgen and decoder, with the loop-break points brought out |
 | `itaki_filter` | spice/itaki_filter.spice | The macro, which ties the break points of itaki_core |
 
@@ -42,6 +44,7 @@ We departed from the plan in these places.
 - The pair uses 6 fingers of 4/1.0 um a side instead of a shorter gate, because the shorter gate put HD3 over its limit at ss, -40 C (doc/failures/hd3_cold.md).
 - There is no MIM Cs. With a width imbalance the trimmed floor is set by the wider device's own drain charge, not by the tail, so each Cc has a series resistor that lines the trim up with that term (doc/failures/null_floor.md). C_s is the tail's drain and its wiring, whose growth at ss -40 C keeps the null inside the codes at all three corners (doc/null_budget.md).
 - `bias` scales the OTAs' current with the code, because the body bias moves the pairs' gm by -7 % to +5 % (doc/failures/f3db_code.md). It takes sel0 to sel7 and seln9 to seln15 from the decoder.
+- The in-phase trim of the plan's next step is built up to its own cell, the pins and the two-step search. Its knob (spice/inphase.spice) is simulated in place on the extracted core but is not yet in the drawn `ota` core, so R_c, Cc and the tail are as before and the inphase pins have no effect; the choices and the eight recorded attempts are in doc/inphase_trim.md, and the items still open are in `signoff/pending`.
 
 ## Trim
 
@@ -53,7 +56,9 @@ A tester's two drives are never balanced well enough for a reading at the null, 
 
 The null that the code sets serves the width imbalance at the trim temperature. A threshold imbalance needs a ratio of capacitances at the common source 14 % away from the width imbalance's, and the width imbalance's own ratio moves with temperature, so neither gets a deep null from the one code (doc/null_kinds.md). After one trim at 27 C and 1.8 V the OTA still keeps 65.7 dB or more from -40 to 125 C at both supplies with either kind (`make overtemp`, tables in doc/datasheet.md). The rows that ask for the null itself in those cases are open in `signoff/pending`.
 
-`make trim NETLIST=... FTONE=...` runs the search on a netlist (default: the schematic filter at tt) and prints the 16 readings and the kept code. A netlist written by `make mc` carries its own corner, temperature, supply and mismatch seed, so `make trim NETLIST=build/mc/seed07.spice FTONE=30e6` repeats that sample's search. `make size FC=5e6` prints G, C1, C2, Cc and each drawn capacitor from the design equations (the netlists use FC=4.77e6).
+The in-phase trim is the second code, for the floor that the V_B code cannot reach (doc/inphase_trim.md). Its search is product code beside the first (`run_two_step_search` in itaki/trim.py): the 16 in-phase codes are read with the CM tone at 1 MHz and V_B at code 8, the least is applied, and the 16 V_B codes are then read at 30 MHz beside it. Both steps keep the tie, open-end and error rules above and take the lead exchange, and both run in one ngspice run, the kept codes set by the run's own control lines. A search whose readings lie more than 200 dB under the passband gain is an error, because its least reading is solver noise and not a null. The knob is not yet in the ota core, so the in-phase readings do not move with the code and the search says so; the benches of the rows still run the one-step search.
+
+`make trim NETLIST=... FINPHASE=1e6 FTONE=30e6` runs the two-step search on a netlist and prints both steps' 16 readings and the kept codes. The default netlist is the width test vehicle, the schematic filter at tt with side p of every OTA pair 1 % wider (build/trim/width_p.spice, written by itaki/width_vehicle.py), because the balanced filter reads only solver noise. On the vehicle the V_B step runs to code 15 with open_end = 1, because the schematic ota lacks the drawn wiring capacitance at the common source that the extracted core has (doc/failures/null_floor.md), and the in-phase step reports that its readings do not move; one run took 70 s at tt. A netlist written by `make mc` carries its own corner, temperature, supply and mismatch seed, so `make trim NETLIST=build/mc/seed07.spice FTONE=30e6` repeats that sample's search. `make size FC=5e6` prints G, C1, C2, Cc and each drawn capacitor from the design equations (the netlists use FC=4.77e6).
 
 ## Verification
 
@@ -166,14 +171,15 @@ make test                       # unit tests, the decoder and the drawn core fro
 | `make layout` | draws the OTA core into build/layout/ota.gds and its picture doc/ota_layout.png |
 | `make coupling` | extracts the core and checks every mirror pair of its wiring capacitance against 0.02 fF |
 | `make size FC=5e6` | G, C1, C2, Cc and each drawn filter capacitor from the design equations |
-| `make trim NETLIST=... FTONE=30e6` | the trim search on a netlist, with its 16 readings |
+| `make trim NETLIST=... FINPHASE=1e6 FTONE=30e6` | the two-step trim search on a netlist (default: the width test vehicle), with both steps' 16 readings |
 | `make mc VDD=1.62` | the 40 mismatch samples of filter_trim at ss_1v62_m40, one netlist a seed in build/mc/seedNN.spice and a summary |
 | `make cmtone` | a 100 mVpp CM tone at ftone at ss_1v62_m40 and ff_1v98_125, codes 0, 8 and 15: tail margin, peak forward bias, vb ripple |
 | `make crossings` | filter_ac, filter_hd3, ota_trim and ota_offset at the corners the specification's ranges allow beyond the locked three, and ota_offset at -40 and 125 C with 1.62 and 1.98 V at each locked corner |
 | `make overtemp` | the model bench's transistor figures at nine temperature and supply points of each locked corner's process: the rejection after one trim at 27 C and 1.8 V against a search at each point, for the datasheet |
 | `make tester` | the trim search on the whole filter at tt under a 0.1 % and a 0.057 degree drive imbalance, each without and with the lead exchange |
 | `make filtermismatch` | the filter's trim search at ss_1v62_m40 with one one-sigma imbalance at a time, sized from the kit's mismatch parameters |
-| `make model CORNER=...` | the model bench at one corner, then the model's table against code |
+| `make model CORNER=...` | the model bench at one corner, then the model's table against code (`python3 -m model.rejection` also takes `--rc`, `--cc-scale` and a knob file, `--knob`) |
+| `make knob CORNER=... KNOB_CASE=p KNOB_OPTIONS=...` | the model bench, then spice/inphase.spice in place on the extracted core's common source at every pair of codes from 1 to 100 MHz, with the two-step codes, the rejection there and the V_B sign change against the in-phase code (doc/inphase_trim.md) |
 | `make logic` | the Verilator testbench and the Icarus reset test of the decoder |
 | `make flow` | the decoder through the stock flow, with its slacks and violations |
 | `make tables` | the electrical-characteristics tables of doc/datasheet.md, from the last `signoff run` of both configurations |

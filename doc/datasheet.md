@@ -7,7 +7,7 @@ The filter is a gm-C loop of four folded-cascode OTAs. Each OTA's pfet_01v8_lvt 
 ## Block diagram
 
 ```
-              vcm                      trim0..3, rst_n
+              vcm                      trim0..3, inphase0..3, rst_n
                |                              |
  inp --Rs--+--[G1]--+--node1--+--[G3]--+--node2--+-- outp
  inn --Rs--+        |  C1     |        |  C2     |-- outn
@@ -27,7 +27,8 @@ G1 drives node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop.
 | outp, outn | output | CM 0.55 V | 0.5 pF per side to vss is part of C2, so that is the load the response was characterised with |
 | vcm | input | 0.55 V | CM reference for the CMFB and the replica, gates only |
 | trim0 to trim3 | input | CMOS, vdd | trim code, trim0 is the LSB, static in use |
-| rst_n | input | CMOS, vdd | low selects code 8 whatever trim0 to trim3 hold |
+| inphase0 to inphase3 | input | CMOS, vdd | in-phase trim code, inphase0 is the LSB; in this release the pins reach the decoder only and have no effect on the filter, so tie them to a fixed level (the in-phase trim is not yet in the OTAs) |
+| rst_n | input | CMOS, vdd | low selects code 8 for both codes whatever trim0 to trim3 and inphase0 to inphase3 hold |
 
 ## Electrical characteristics
 
@@ -158,7 +159,7 @@ After one trim at 27 C and 1.8 V the width imbalance keeps at least 74.7 dB and 
 
 ## Trim procedure
 
-The trim is done once, in production test, and the code is stored outside the macro (fuses or NVM). Every rejection figure in this datasheet is judged after a trim at the same corner. The tester applies the following.
+The trim is done once, in production test, and the code is stored outside the macro (fuses or NVM). Every rejection figure in this datasheet is judged after a trim at the same corner. The pins inphase0 to inphase3 have no effect in this release and are held at a fixed level; the two-tone procedure of the in-phase trim comes with the knob in the OTAs. The tester applies the following.
 
 1. Power the macro up as described below, with rst_n low.
 2. Drive both inputs from 50 ohm sources at 0.55 V DC with the same tone, 100 mVpp at 30 MHz and in phase on inp and inn, with no differential signal. 100 mVpp is the amplitude at which the tail's headroom and the forward body bias were checked (`make cmtone`).
