@@ -150,12 +150,12 @@ The plan was reviewed before design work by reading it against the requirements,
    * - R5.1
      - The 30 MHz figure of the width test vehicle is a notch. In the model at tt, code 8, it reads 76.5 dB at 1 MHz, 77.7 dB at 10 MHz and 63.7 dB at 100 MHz, because R_c cancels the width kind's in-phase part at 30 MHz alone. No row reads below 30 MHz.
      - high
-     - Partly fixed. The in-phase knob and the two-step search are built, and R_c is removed in the in-place runs, where the width kind keeps 86.3 to 100.7 dB at 1 MHz over attempts 4 to 8, and 82.8 dB or more at 1, 10 and 30 MHz at all three corners in attempt 4; at 30 MHz the later attempts fall to 69 to 80 dB where the V_B code runs to an end (doc/inphase_trim.md). R_c is still in the drawn core, because the knob is not yet in it.
+     - Partly fixed. The in-phase knob and the two-step search are built, and R_c is removed in the in-place runs. There the committed cell reads 87.3 dB or more at 1, 10 and 30 MHz for the width kind at all three corners once each corner has its own Cc (a probe, attempt 11); with one Cc for all corners (x1.9, attempt 9) the width kind's 30 MHz figure falls to 76.9 dB at ff, where the V_B code runs to an end (doc/inphase_trim.md). R_c is still in the drawn core, because the knob is not yet in it.
      - In-place runs of spice/inphase.spice on the extracted core at the three corners (`make knob`, doc/attempts/inphase_trim.md). The rows ota_rejection_band and ota_rejection_band_offset are not built yet and are listed in signoff/pending.
    * - R5.2
      - On the mismatch of real parts the rejection is an in-phase floor that no V_B code reaches: the threshold case reads 67.4, 67.9 and 72.4 dB at 1, 10 and 30 MHz at tt, and 16 mismatch samples of the filter at ss have a median of 59.9 dB at 1 MHz after the trim.
      - high
-     - Partly fixed. The second trim reads a 1 MHz tone first (`run_two_step_search`, `make trim`); in place the threshold kind keeps 82.6 to 100.3 dB at 1 MHz at the three corners over attempts 4 to 8. filter_trim does not run it yet.
+     - Partly fixed. The second trim reads a 1 MHz tone first (`run_two_step_search`, `make trim`); in place the threshold kind keeps 82.6 to 107.2 dB at 1 MHz at the three corners over attempts 4 to 11. filter_trim does not run it yet.
      - tests/test_trim_two_step.py (synthetic two-knob response, ties, both orders, missing and garbled readings in either step). filter_rejection_band is not built yet and is listed in signoff/pending.
    * - R5.3
      - A capacitance at the common source moves only the quadrature part of r, so a second trim on C_s cannot reach the in-phase floor. A conductance at the common source can.
@@ -175,7 +175,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - Q1
      - The in-phase knob moves the V_B code's quadrature null, about 0.7 code per uS with a plain conductance.
      - high
-     - Partly fixed. Each bit switches a MIM capacitor off cs as it adds conductance, about 21 fF a code. The two low bits hold the sign change within 0.1 code a step at tt; bits 2 and 3 still move it by 0.4 to 1.2 and 2.5 to 4.1 codes, because their units carry more conductance at 30 MHz than at 1 MHz. At ss and ff the sign change lies outside the codes at every Cc tried, because ss needs a smaller Cc than tt and ff a larger one.
+     - Partly fixed. Each bit switches a MIM capacitor off cs as it adds conductance, about 21 fF a code, through a switch as wide as the capacitor is large, so every bit carries the same conductance a unit at 30 MHz (doc/failures/knob_switch_resistance.md). With Cc x2.2 at tt the sign change moves 1.9 codes (width) and 2.9 codes (threshold) over the in-phase range. The capacitance that holds it scales with Cc, and each corner needs its own Cc (x1.6 at ss, x2.4 at ff), so the sign change moves 3.1 to 6.4 codes there.
      - `make knob` prints the sign change against the in-phase code (attempts 4 to 7). The vb_null_shift row is not built yet and is listed in signoff/pending.
    * - Q2
      - The background master's deliberate offset puts a DC differential current into the detector thousands of times its quadrature signal per code.

@@ -86,16 +86,17 @@ xsws3 cs ipn3 ps3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 
 * capacitance held with the conductance
 * A negative conductance at cs moves the V_B code's quadrature null unless the capacitance at cs
-* falls with it (Q1), so each bit's capacitor is on cs only while the bit is off. About 21 fF a code,
-* 5.4 fF for each uS of knob conductance at 30 MHz, holds the null within 0.1 code a step over the
-* two low bits at tt; the upper bits' units carry more conductance at 30 MHz than at 1 MHz, so the
-* null still moves at bits 2 and 3 (doc/inphase_trim.md). Top plates on cs.
+* falls with it (Q1), so each bit's capacitor is on cs only while the bit is off: about 21 fF a code,
+* 6.3 fF for each uS of knob conductance at 30 MHz, close to what Cc x2.2 needs at tt. A capacitor C
+* behind a switch of resistance R adds (w C)^2 R of conductance at cs, so each switch is as wide as
+* its capacitor is large and every bit then carries the same conductance a unit at 30 MHz
+* (doc/failures/knob_switch_resistance.md). Top plates on cs.
 xcomp0 cs pc0 sky130_fd_pr__cap_mim_m3_1 w=3.58 l=3.58 $ 1 unit
 xcomp1 cs pc1 sky130_fd_pr__cap_mim_m3_1 w=5.07 l=5.07 $ 2 units
 xcomp2 cs pc2 sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15 $ 4 units
 xcomp3 cs pc3 sky130_fd_pr__cap_mim_m3_1 w=10.13 l=10.13 $ 8 units
-xswc0 pc0 ip0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
-xswc1 pc1 ip1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
-xswc2 pc2 ip2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
-xswc3 pc3 ip3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xswc0 pc0 ip0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ width scales with the capacitor: the same RC in every bit
+xswc1 pc1 ip1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xswc2 pc2 ip2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xswc3 pc3 ip3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 .ends inphase

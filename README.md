@@ -44,7 +44,7 @@ We departed from the plan in these places.
 - The pair uses 6 fingers of 4/1.0 um a side instead of a shorter gate, because the shorter gate put HD3 over its limit at ss, -40 C (doc/failures/hd3_cold.md).
 - There is no MIM Cs. With a width imbalance the trimmed floor is set by the wider device's own drain charge, not by the tail, so each Cc has a series resistor that lines the trim up with that term (doc/failures/null_floor.md). C_s is the tail's drain and its wiring, whose growth at ss -40 C keeps the null inside the codes at all three corners (doc/null_budget.md).
 - `bias` scales the OTAs' current with the code, because the body bias moves the pairs' gm by -7 % to +5 % (doc/failures/f3db_code.md). It takes sel0 to sel7 and seln9 to seln15 from the decoder.
-- The in-phase trim of the plan's next step is built up to its own cell, the pins and the two-step search. Its knob (spice/inphase.spice) is simulated in place on the extracted core but is not yet in the drawn `ota` core, so R_c, Cc and the tail are as before and the inphase pins have no effect; the choices and the eight recorded attempts are in doc/inphase_trim.md, and the items still open are in `signoff/pending`.
+- The in-phase trim of the plan's next step is built up to its own cell, the pins and the two-step search. Its knob (spice/inphase.spice) is simulated in place on the extracted core but is not yet in the drawn `ota` core, so R_c, Cc and the tail are as before and the inphase pins have no effect; the choices and the eleven recorded attempts are in doc/inphase_trim.md. In place with R_c removed and the tail's gate held, the knob and the two-step search give 87 dB or more at 1, 10 and 30 MHz for both kinds of imbalance at all three corners when each corner has its own Cc, and no one Cc does that yet; that and the items still open are in `signoff/pending`.
 
 ## Trim
 
@@ -100,7 +100,7 @@ The Cc fault also moves the model: on a patched copy of the sources of commit 71
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e14ff63 (2026-12-24, 8 cores, empty HOME, 23 min 59 s of wall time), read from `build/signoff/itaki/spec/values.csv` and the run folders. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: 34 of the 40 row items were met, the six missed are our own rows listed in `signoff/pending` (best_code_temp, depth_temp, cc_benefit_temp, best_code_offset, depth_offset, filter_trim_gain), and the three planted faults were caught. Every locked row is met. That clone sat outside the project's parent folder, so the run found no lock to compare (N/A). A second `.ci/run` on a clean clone of commit fe54374, whose changes since e14ff63 are comments and documents, sat beside the project, passed the lock check of both configurations, gave the same verdicts and every figure of values.csv to the printed digit, and took 21 min 53 s.
+Every figure in the two tables below comes from one run of `.ci/run` on a clean clone of commit 8c277af (2026-12-24, 8 cores, empty HOME, the clone beside the project so that both configurations compared the lock, 25 min 10 s of wall time), read from `build/signoff/itaki/spec/values.csv`. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (lock, DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: the lock check passed, 34 of the 40 row items were met, the six missed are our own rows listed in `signoff/pending` (best_code_temp, depth_temp, cc_benefit_temp, best_code_offset, depth_offset, filter_trim_gain), and the three planted faults were caught. Every locked row is met. Commit 8c277af added the in-phase pins, whose decoder outputs are still open, so the analog path is that of commit e14ff63: every figure of the two tables is the same to the printed digit as in the CI run of e14ff63 (23 min 59 s), except flow_setup and flow_hold, which moved with the decoder's in-phase outputs. The trim table and the paragraph after the tables were read from the run folders of the e14ff63 run and were not read again from the run of 8c277af.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit e1
 | startup after 1 us and 100 us ramps (us) | at most 10 | 0.003, 0 | 0.141, 0 | 0, 0 |
 | model_agreement (dB) | at most 3 | 0.42 | | |
 | logic_bench, logic_reset | at most 0 | 0, 0 (no analog corner) | | |
-| flow_setup, flow_hold (ns) | at least 0 | 9.867, 0.387 (slow and fast Liberty) | | |
+| flow_setup, flow_hold (ns) | at least 0 | 9.758, 0.378 (slow and fast Liberty) | | |
 | flow_violations | at most 0 | 0 | | |
 | ota_rejection_fhigh (dB, stretch) | at least 40 | 63.8 | 60.5 | 66.1 |
 | cc_benefit (dB, stretch) | at least 15 | 38.3 | | |

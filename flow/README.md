@@ -33,12 +33,12 @@ The bench exits non-zero and prints no figure if the flow fails or if a report o
 
 ## Results
 
-The flow bench in `.ci/run` on a clean clone of commit bd89b4e gave the following. Run alone with `make flow`, the bench takes about 62 s of wall time on 2 cores.
+The flow bench in `.ci/run` on a clean clone of commit 8c277af, whose decoder carries the in-phase code beside the V_B code, gave the following. Run alone with `make flow`, the bench took about 62 s of wall time on 2 cores on commit bd89b4e, before the in-phase outputs; it was not timed alone since.
 
 | Figure | Value | Worst endpoint |
 |---|---|---|
-| setup_slack_ns | 9.8667 | sel_n[8] |
-| hold_slack_ns | 0.3873 | sel[8] |
+| setup_slack_ns | 9.7582 | sel_n[8] |
+| hold_slack_ns | 0.3779 | ip_n[3] |
 | violations | 0 | |
 
 The parasitics come from OpenRCX with the platform's single set of rules, not from the minimum and maximum RC corners. The KLayout DRC deck was not run on the GDS (`make drc` of ORFS), and the flow's LVS was not run either.
