@@ -100,7 +100,7 @@ The Cc fault also moves the model: on a patched copy of the sources of commit 71
 
 ## Results
 
-Every figure in the two tables below comes from one run of `.ci/run` on a clean clone of commit 8c277af (2026-12-24, 8 cores, empty HOME, the clone beside the project so that both configurations compared the lock, 25 min 10 s of wall time), read from `build/signoff/itaki/spec/values.csv`. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (lock, DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: the lock check passed, 34 of the 40 row items were met, the six missed are our own rows listed in `signoff/pending` (best_code_temp, depth_temp, cc_benefit_temp, best_code_offset, depth_offset, filter_trim_gain), and the three planted faults were caught. Every locked row is met. Commit 8c277af added the in-phase pins, whose decoder outputs are still open, so the analog path is that of commit e14ff63: every figure of the two tables is the same to the printed digit as in the CI run of e14ff63 (23 min 59 s), except flow_setup and flow_hold, which moved with the decoder's in-phase outputs. The trim table and the paragraph after the tables were read from the run folders of the e14ff63 run and were not read again from the run of 8c277af.
+Every figure in the two tables below comes from one run of `.ci/run` on a clean clone of commit 8c277af (2026-12-24, 8 cores, empty HOME, the clone beside the project so that both configurations compared the lock, 25 min 10 s of wall time), read from `build/signoff/itaki/spec/values.csv`. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (lock, DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: the lock check passed, 34 of the 40 row items were met, the six missed are our own rows listed in `signoff/pending` (best_code_temp, depth_temp, cc_benefit_temp, best_code_offset, depth_offset, filter_trim_gain), and the three planted faults were caught. Every locked row is met. Commit 8c277af added the in-phase pins, whose decoder outputs are still open, so the analog path is that of commit e14ff63: every figure of the two tables is the same to the printed digit as in the CI run of e14ff63 (23 min 59 s), except flow_setup and flow_hold, which moved with the decoder's in-phase outputs. The trim table and the paragraph after the tables were read from the run folders of the e14ff63 run and were not read again from the run of 8c277af. A second `.ci/run` on a clean clone of commit a7ad2a4, whose changes since 8c277af are the in-phase cell (which no bench includes yet) and documents, sat beside the project, passed the lock check of both configurations, gave the same verdicts and the same figures in every table of doc/datasheet.md (`make tables` on its run changed only the commit named in the captions), and took 24 min 19 s.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|---|
