@@ -11,14 +11,13 @@
 xsense kn vcm cs vb sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ about 0.33 I0
 
 * NMOS mirror, 1:1
-xnd kn kn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L keeps both diode poles near 200 MHz or above
+xnd kn kn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L keeps both diode poles well above 30 MHz (estimated from gm and gate area, not simulated alone)
 xnm kp kn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS mirror back into cs, in units of 0.42/0.5 um
 * Ten units return the sense current to cs, so code 0 leaves cs as it was. Bit k adds 2^k units,
-* a tenth of the sense current each, which turns (m - 1)(gm + gmb) of the sense finger into a
-* negative conductance of about 3.4 uS a code at tt. Units rather than scaled widths keep the bits
-* binary.
+* a tenth of the sense current each, so code n gives -(n / 10)(gm + gmb) of the sense finger: about
+* -3.4 uS a code at tt in place. Units rather than scaled widths keep the bits binary.
 xdiode0 kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdiode1 kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdiode2 kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -13,7 +13,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "analog_benches"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@pytest.fixture(autouse=True)
+def needs_ngspice():
+    """A missing simulator fails these tests; it is never a skip."""
+    assert shutil.which("ngspice") is not None, "ngspice is not installed"
 
 # meas lines may go on with "at= ..." after the value
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?=\s|$)", re.M)
