@@ -197,3 +197,8 @@ The plan was reviewed before design work by reading it against the requirements,
      - medium
      - Both steps run in one ngspice run, the second step's codes set by the run's own control lines (`build_two_step_deck` in itaki/trim.py).
      - tests/test_trim_two_step.py. filter_trim does not run the two-step search yet, so the time of one two-step sample in CI is not measured; listed in signoff/pending.
+   * - R6.1
+     - A ramp under 1 us, or inputs and vcm ahead of vdd, forward-bias G1's pair over 0.3 V at 125 C.
+     - medium
+     - The datasheet's power-up steps and pin table state both conditions.
+     - No bench runs either case.

@@ -23,9 +23,9 @@ G1 drives node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop.
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one analog supply |
-| inp, inn | input | CM 0.55 V | characterised with 50 ohm per side |
+| inp, inn | input | CM 0.55 V | characterised with 50 ohm per side. Apply the inputs' common mode and vcm together with vdd or after it. Ahead of the supply, they forward-bias the pair of G1 by more than 0.3 V at 125 C. |
 | outp, outn | output | CM 0.55 V | 0.5 pF per side to vss is part of C2, so that is the load the response was characterised with |
-| vcm | input | 0.55 V | CM reference for the CMFB and the replica, gates only |
+| vcm | input | 0.55 V | CM reference for the CMFB and the replica, gates only; order at power-up as for inp, inn |
 | trim0 to trim3 | input | CMOS, vdd | trim code, trim0 is the LSB, static in use |
 | inphase0 to inphase3 | input | CMOS, vdd | in-phase trim code, inphase0 is the LSB; in this release the pins reach the decoder only and have no effect on the filter, so tie them to a fixed level (the in-phase trim is not yet in the OTAs) |
 | rst_n | input | CMOS, vdd | low selects code 8 for both codes whatever trim0 to trim3 and inphase0 to inphase3 hold |
@@ -176,10 +176,11 @@ The procedure is the product code in `itaki/trim.py` (with `exchange` for step 4
 
 ## Power-up
 
-1. Hold rst_n low and ramp vdd. Ramps of 1 us and 100 us were simulated. The bias current is within 5 % of its final value 0.14 us or less after the ramp ends (row startup).
-2. While the supply is low the V_B generator holds the pair wells at vdd. It releases them once the supply qualifier and a copy of the replica both say the bias is up. The largest source-to-body forward bias over both ramps and every code is 0.23 V at 125 C (row forward_bias, limit 0.3 V).
-3. With rst_n low the decoder selects code 8. Take rst_n high after the supply has settled (2 us after a 1 us ramp in the function bench) and apply the stored code.
-4. vb then settles to within 5 mV of its tap in 0.9 to 1.9 us over the corners (row vb_settle) and stays nearer its own tap than either neighbour, at most 0.36 of the tap step away (rows vb_tap_step_function, vb_tap_step_fbb and vb_tap_step_fbb_corner).
+1. Apply the inputs' common mode and vcm together with vdd or after it. Ahead of the supply, they forward-bias the pair of G1 by more than 0.3 V at 125 C.
+2. Hold rst_n low and ramp vdd from 0 to its final value in 1 us or longer. A faster ramp (100 ns, say) forward-biases the input pairs by more than 0.3 V at 125 C while the hold lifts the vb bypass. Ramps of 1 us and 100 us were simulated. The bias current is within 5 % of its final value 0.14 us or less after the ramp ends (row startup).
+3. While the supply is low the V_B generator holds the pair wells at vdd. It releases them once the supply qualifier and a copy of the replica both say the bias is up. The largest source-to-body forward bias over both ramps and every code is 0.23 V at 125 C (row forward_bias, limit 0.3 V).
+4. With rst_n low the decoder selects code 8. Take rst_n high after the supply has settled (2 us after a 1 us ramp in the function bench) and apply the stored code.
+5. vb then settles to within 5 mV of its tap in 0.9 to 1.9 us over the corners (row vb_settle) and stays nearer its own tap than either neighbour, at most 0.36 of the tap step away (rows vb_tap_step_function, vb_tap_step_fbb and vb_tap_step_fbb_corner).
 
 ## Area
 
