@@ -202,3 +202,8 @@ The plan was reviewed before design work by reading it against the requirements,
      - medium
      - The datasheet's power-up steps and pin table state both conditions.
      - No bench runs either case.
+   * - R6.2
+     - f-3dB reaches 7.07 MHz at ff, -40 C, 1.98 V: I0 follows vdd and 1/R falls with temperature.
+     - medium
+     - Not fixed; four attempts on the bias, none kept (doc/attempts/f3db_supply.md).
+     - f3db_temp, f3db_code0_temp, f3db_code15_temp; listed in signoff/pending.

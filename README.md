@@ -69,7 +69,7 @@ The in-phase trim is the second code, for the floor that the V_B code cannot rea
 | ota_trim | command | ota_rejection, best_code, ota_rejection_fhigh, cc_benefit, depth, cc_benefit_corners, and best_code_temp, depth_temp, cc_benefit_temp at -40 and 125 C with 1.62 and 1.98 V |
 | ota_offset | command | best_code_offset, depth_offset, ota_rejection_offset (2 mV in series with the side p gates, each sign) |
 | filter_trim | command | filter_rejection, vb_tap_step_trim, filter_trim_gain (40 mismatch samples at ss_1v62_m40) |
-| filter_ac | deck, post | f3db, f3db_code0, f3db_code15, and a printout of the output CM and of the saturation margin of the pairs, tails, CMFB tails and folding devices at codes 0, 8 and 15 |
+| filter_ac | deck, post | f3db, f3db_code0, f3db_code15, the same three at -40 and 125 C with 1.62 and 1.98 V (f3db_temp, f3db_code0_temp, f3db_code15_temp), and a printout of the output CM and of the saturation margin of the pairs, tails, CMFB tails and folding devices at codes 0, 8 and 15 |
 | filter_hd3 | deck, post | hd3, hd3_code0, hd3_code15 |
 | filter_noise | deck, post | noise, noise_code0, noise_code15, with thermal and flicker parts |
 | supply | deck | supply_current |
@@ -87,7 +87,7 @@ The in-phase trim is the second code, for the floor that the V_B code cannot rea
 | response, rejection_sweep | deck, command | none (curves recorded by `make plots`) |
 | filter_mismatch | command | none (recorded by `make filtermismatch`, doc/filter_mismatch.md) |
 
-The rows f3db_code0 to noise_code15, the four vb_tap_step rows, vb_settle, the null rows of ota_trim and ota_offset beyond best_code, filter_trim_gain and model_agreement_offset are our own. vb_settle holds the 5 us that the trim procedure gives each code. The trim may keep any code, so the filter's rows hold at codes 0 and 15 as well as at the default code 8. The vb_tap_step rows divide |vb - tap| by the tap step on vb's side and allow 0.5, so a reversed decoder, a hold that never releases or a follower that lands nearer a neighbouring tap fails them. depth (the largest of the 16 readings over the kept one) and cc_benefit_corners (the kept rejection over the one with Cc removed) fail on a trim that does nothing, which the 50 dB rejection rows do not, and the _temp and _offset rows ask the same of the null at -40 and 125 C and with a gate offset in place of the width imbalance. filter_trim_gain counts the mismatch samples whose kept code beats code 8 by 6 dB or more. signoff has no median statistic, so the row asks for 21 of 40 (a mean of at least 0.525), which puts the median at 6 dB or more.
+The rows f3db_code0 to noise_code15, the four vb_tap_step rows, vb_settle, the null rows of ota_trim and ota_offset beyond best_code, filter_trim_gain and model_agreement_offset are our own. vb_settle holds the 5 us that the trim procedure gives each code. The trim may keep any code, so the filter's rows hold at codes 0 and 15 as well as at the default code 8. The vb_tap_step rows divide |vb - tap| by the tap step on vb's side and allow 0.5, so a reversed decoder, a hold that never releases or a follower that lands nearer a neighbouring tap fails them. depth (the largest of the 16 readings over the kept one) and cc_benefit_corners (the kept rejection over the one with Cc removed) fail on a trim that does nothing, which the 50 dB rejection rows do not, and the _temp and _offset rows ask the same of the null at -40 and 125 C and with a gate offset in place of the width imbalance. f3db_temp, f3db_code0_temp and f3db_code15_temp hold the window at -40 and 125 C with both supplies, because the locked fast corner is hot with 1.98 V, where the supply and temperature slopes of f-3dB partly cancel; they miss at ff, -40 C, 1.98 V (doc/failures/f3db_supply.md). filter_trim_gain counts the mismatch samples whose kept code beats code 8 by 6 dB or more. signoff has no median statistic, so the row asks for 21 of 40 (a mean of at least 0.525), which puts the median at 6 dB or more.
 
 | Planted fault | Configuration | Caught by |
 |---|---|---|

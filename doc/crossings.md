@@ -9,7 +9,7 @@ The locked corners pair slow transistors with high passives, cold and low supply
 | ss, -40 C, 1.62 V, low passives | 5.96, 5.86, 5.74 | -51.2 | 0 | none | 6.5 dB | 23.8 mV |
 | ff, 125 C, 1.98 V, high passives | 3.89, 3.84, 3.92 | -57.2 | 15 | 12.5 | 7.0 dB | 57.0 mV |
 
-f-3dB and HD3 hold their rows at every crossing. The trim does not. At the supply crossings the null follows the tail's headroom, as doc/null_budget.md shows. At the passive crossings Cc, a MIM capacitor, follows the cap corner while C_s, now the tail's drain and its wiring, does not, so the null leaves the codes. The rejection still holds 71 to 94 dB there, but best_code misses at three crossings and cc_benefit at the two passive ones (9.5 and 11.4 dB). At ff, 125 C and 1.62 V the NMOS cascodes run 4.9 mV out of saturation in the operating point (3.0 mV before the sinks went to 8/3 um, which lowered the output CM), with f-3dB and HD3 still in their rows. Each miss is listed in `signoff/pending`.
+f-3dB and HD3 hold their rows at these four crossings. They do not take the fast process cold, or at 1.98 V below 125 C, and there f-3dB fails: at ff, -40 C, 1.98 V it reads 6.85, 6.76 and 7.07 MHz at codes 8, 0 and 15 against at most 6.5 MHz (rows f3db_temp, f3db_code0_temp and f3db_code15_temp; doc/failures/f3db_supply.md). The trim does not hold either. At the supply crossings the null follows the tail's headroom, as doc/null_budget.md shows. At the passive crossings Cc, a MIM capacitor, follows the cap corner while C_s, now the tail's drain and its wiring, does not, so the null leaves the codes. The rejection still holds 71 to 94 dB there, but best_code misses at three crossings and cc_benefit at the two passive ones (9.5 and 11.4 dB). At ff, 125 C and 1.62 V the NMOS cascodes run 4.9 mV out of saturation in the operating point (3.0 mV before the sinks went to 8/3 um, which lowered the output CM), with f-3dB and HD3 still in their rows. Each miss is listed in `signoff/pending`.
 
 ## The threshold case
 

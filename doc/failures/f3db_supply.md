@@ -1,0 +1,9 @@
+# f-3dB above 6.5 MHz at the fast, cold, high-supply corner
+
+Symptom: filter_ac at ff with 1.98 V and -40 C reads 6.85, 6.76 and 7.07 MHz at codes 8, 0 and 15 against the window's 6.5 MHz (`signoff sim signoff/itaki.toml filter_ac` on the sources of commit 5951ed0). The locked fast corner is hot with 1.98 V, where the supply and temperature slopes partly cancel, and the crossing runs never took the fast process cold or at 1.98 V below 125 C, so no row saw it. The rows f3db_temp, f3db_code0_temp and f3db_code15_temp now judge every corner at -40 and 125 C with 1.62 and 1.98 V, and they miss.
+
+Cause: over the binding points f-3dB runs from 3.62 MHz (ss, 125 C, 1.62 V, code 15) to 7.07 MHz, a ratio of 1.95 against the window's 1.86, so no centre fits.
+- Supply: G1's tail current rises 9.4 % (ff) to 14.0 % (ss) from 1.62 to 1.98 V at -40 C. The bias core gives 3.3 to 6.6 % of it: its gm-side NMOS sink sits at vdd less two PMOS Vsg, 0.17 V at ss, -40 C, 1.62 V (0.05 V over its Vdsat), against 0.75 V on its diode-connected partner. The OTA reference's I0 sink and its PMOS outputs, whose drains follow vdd, give 2.9 to 3.5 %. The OTA's own mirrors give 3.2 to 3.6 %, and the V_B string's upper taps, which step by (vdd - V_R)/14, add about 3 % more at code 15.
+- Temperature: res_high_po rises 9 % from -40 to 125 C, and f-3dB, which follows 1/R, falls with it.
+
+Fix: not found. Four recorded attempts on the bias (doc/attempts/f3db_supply.md) cascoded its mirrors and moved the core resistor to res_xhigh_po, which is flat in temperature in the kit's models. The best reached 3.52 to 6.51 MHz, but none is kept: res_xhigh_po's model admits false operating points, the bias core's operating point is solved only to about 1 %, which is more than the margin left, one fbb transient stalled, and the lower I0 at tt moved the tt null to code 14. The rows stay in signoff/pending.
