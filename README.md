@@ -100,7 +100,7 @@ The Cc fault also moves the model: on a patched copy of the sources of commit 71
 
 ## Results
 
-Every figure in the two tables below comes from one run of `.ci/run` on a clean clone of commit 8c277af (2026-12-24, 8 cores, empty HOME, the clone beside the project so that both configurations compared the lock, 25 min 10 s of wall time), read from `build/signoff/itaki/spec/values.csv`. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (lock, DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: the lock check passed, 34 of the 40 row items were met, the six missed are our own rows listed in `signoff/pending` (best_code_temp, depth_temp, cc_benefit_temp, best_code_offset, depth_offset, filter_trim_gain), and the three planted faults were caught. Every locked row is met. Commit 8c277af added the in-phase pins, whose decoder outputs are still open, so the analog path is that of commit e14ff63: every figure of the two tables is the same to the printed digit as in the CI run of e14ff63 (23 min 59 s), except flow_setup and flow_hold, which moved with the decoder's in-phase outputs. The trim table and the paragraph after the tables were read from the run folders of the e14ff63 run and were not read again from the run of 8c277af. A second `.ci/run` on a clean clone of commit a7ad2a4, whose changes since 8c277af are the in-phase cell (which no bench includes yet) and documents, sat beside the project, passed the lock check of both configurations, gave the same verdicts and the same figures in every table of doc/datasheet.md (`make tables` on its run changed only the commit named in the captions), and took 24 min 19 s.
+Every figure in the two tables below comes from one run of `.ci/run` on a clean clone of commit 3c0faea (2026-12-25, 8 cores, empty HOME, the clone beside the project so that both configurations compared the lock, 22 min 45 s of wall time), read from `build/signoff/itaki/spec/values.csv`. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (lock, DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: the lock check passed, 34 of the 43 row items were met, the nine missed are our own rows listed in `signoff/pending` (best_code_temp, depth_temp, cc_benefit_temp, best_code_offset, depth_offset, filter_trim_gain, f3db_temp, f3db_code0_temp, f3db_code15_temp), and the three planted faults were caught. Every locked row is met. No circuit has changed since commit e14ff63: commit 8c277af added the in-phase pins, whose decoder outputs are still open, and the commits since add the in-phase cell (which no bench includes yet), documents and the three f3db rows at -40 and 125 C with both supplies. Every figure of the two tables is the same to the printed digit as in the CI runs of 8c277af and e14ff63, except flow_setup and flow_hold, which moved with the decoder's in-phase outputs at 8c277af; `make tables` on this run changed only the commit named in the captions and added the three new rows. The trim table and the paragraph after the tables were read from the run folders of the e14ff63 run and were not read again from later runs.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|---|
@@ -146,6 +146,9 @@ Our own rows, at the same run:
 | ota_rejection_offset (dB) | at least 50 | 72.9 | 71.9 | 80.3 |
 | model_agreement_offset (dB) | at most 3 | 0.09 | | |
 | filter_trim_gain (share of 40 samples with 6 dB or more) | at least 0.525 | | 0.05 (missed) | |
+| f3db_temp at -40 C with 1.62 and 1.98 V, 125 C with 1.62 and 1.98 V (MHz) | 3.5 to 6.5 | 4.83, 5.24, 4.63, 4.85 | 3.73, 4.15, 3.68, 3.87 | 6.38, 6.85, 5.97, 6.25 (missed) |
+| f3db_code0_temp (MHz), same points | 3.5 to 6.5 | 4.89, 5.22, 4.74, 4.92 | 3.83, 4.18, 3.81, 3.97 | 6.40, 6.76, 5.99, 6.21 (missed) |
+| f3db_code15_temp (MHz), same points | 3.5 to 6.5 | 4.78, 5.36, 4.59, 4.91 | 3.66, 4.19, 3.62, 3.88 | 6.36, 7.07, 5.99, 6.40 (missed) |
 
 The trim on the extracted core, from ota_trim's and ota_offset's printouts:
 
@@ -155,7 +158,7 @@ The trim on the extracted core, from ota_trim's and ota_offset's printouts:
 | ss_1v62_m40 | 4, 4 | 5.2, 5.5 | 16.7, 15.9 dB | 2, 2 | 5.8, 5.7 | 5.3, 5.2 dB |
 | ff_1v98_125 | 6, 7 | 6.0, 6.3 | 20.2, 20.7 dB | 0, 0 | 9.2, 8.9 | 5.0, 5.2 dB |
 
-The model bench at tt put the width null at code 11 with side p wide in the model and the transistors alike, and with side n wide at 11 in the model and 12 in the transistors. The threshold null was at 13 in both with +2 mV, and at 14 in the model and 13 in the transistors with -2 mV. Over the 40 mismatch samples at ss_1v62_m40 the filter rejection ran from 95.3 dB, with a median of 104.4 dB, and 6 samples kept an end code (three at 0, three at 15). The kept code beat code 8 by a median of 1.4 dB and by 6 dB or more in 2 samples. filter_ac printed an output CM 16 to 18 mV above vcm, no device out of saturation at codes 0, 8 and 15, a least folding margin of 7.7 mV (an NMOS folding device of G3 at ff, code 0), and an f-3dB spread over codes 0, 8 and 15 of 1.1 %, 4.7 % and 3.0 % at tt, ss and ff. filter_noise split the tt noise into 122.8 uV thermal and 52.0 uV flicker. Startup reads 0 or a fraction of a microsecond because the bias current is inside its 5 % band at or just after the end of the ramp. The six missed rows and the misses of the plan's aims (best code 6 to 9 at tt, f-3dB spread of 2 %, the null at the other supply of a corner, the crossings, the CM-tone tail margin, the model within 3 dB at the kept code, the width and threshold nulls within one code) are listed in `signoff/pending`.
+The model bench at tt put the width null at code 11 with side p wide in the model and the transistors alike, and with side n wide at 11 in the model and 12 in the transistors. The threshold null was at 13 in both with +2 mV, and at 14 in the model and 13 in the transistors with -2 mV. Over the 40 mismatch samples at ss_1v62_m40 the filter rejection ran from 95.3 dB, with a median of 104.4 dB, and 6 samples kept an end code (three at 0, three at 15). The kept code beat code 8 by a median of 1.4 dB and by 6 dB or more in 2 samples. filter_ac printed an output CM 16 to 18 mV above vcm, no device out of saturation at codes 0, 8 and 15, a least folding margin of 7.7 mV (an NMOS folding device of G3 at ff, code 0), and an f-3dB spread over codes 0, 8 and 15 of 1.1 %, 4.7 % and 3.0 % at tt, ss and ff. filter_noise split the tt noise into 122.8 uV thermal and 52.0 uV flicker. Startup reads 0 or a fraction of a microsecond because the bias current is inside its 5 % band at or just after the end of the ramp. The nine missed rows and the misses of the plan's aims (best code 6 to 9 at tt, f-3dB spread of 2 %, the null at the other supply of a corner, the crossings, the CM-tone tail margin, the model within 3 dB at the kept code, the width and threshold nulls within one code) are listed in `signoff/pending`.
 
 ## Set-up and commands
 
