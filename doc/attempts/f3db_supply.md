@@ -25,7 +25,7 @@ G1's pair gm rose 10.5 %, 8.1 %, 7.3 % and 4.8 %. The core's gm-side NMOS sink s
 
 ## Attempt 1: low-voltage cascodes on every mirror of the bias
 
-NMOS cascodes on vnc under the core's two sides, the OTA reference's I0 sink and the pmirror sink, with ngate taken from the top of the wide side's cascode; the gm side became a plain diode over its NMOS cascode, and the wide device's PMOS cascode took its gate from its own I0/4 replica branch (vpc). The OTA reference's diode and the four ib outputs got PMOS low-voltage cascodes on vpo. vnc's diode was sized 1/3, 1/10, 1/20 and 1/40 (W/L): at 1/3 the unit sinks ran below Vdsat (0.113 V against 0.127 V at ss -40 C), at 1/20 the gm side's cascode left saturation at ff 125 C and 1.98 V, and 1/40 gave no usable operating point; 1/10 leaves the sinks 0.13 V (ss -40 C) to 0.27 V (ff 125 C) above Vdsat. With 1/10, ib moved 1.2 % (ss -40 C) and 0.8 % (ff) over the supply range instead of 10.3 % and 6.2 %.
+NMOS cascodes on vnc under the core's two sides, the OTA reference's I0 sink and the pmirror sink, with ngate taken from the top of the wide side's cascode; the gm side became a plain diode over its NMOS cascode, and the wide device's PMOS cascode took its gate from its own I0/4 replica branch (vpc). The OTA reference's diode and the four ib outputs got PMOS low-voltage cascodes on vpo. vnc's diode was sized 1/3, 1/10, 1/20 and 1/40 (W/L): at 1/3 the unit sinks ran below Vdsat (0.113 V against 0.127 V at ss -40 C), at 1/20 the gm side's cascode left saturation at ff 125 C and 1.98 V, and 1/40 gave no f-3dB figure; 1/10 leaves the sinks 0.13 V (ss -40 C) to 0.27 V (ff 125 C) above Vdsat. With 1/10, ib moved 1.2 % (ss -40 C) and 0.8 % (ff) over the supply range instead of 10.3 % and 6.2 %.
 
 | Point | ss c8 / c0 / c15 | ff c8 / c0 / c15 |
 |---|---|---|
@@ -34,7 +34,7 @@ NMOS cascodes on vnc under the core's two sides, the OTA reference's I0 sink and
 | 125 C, 1.62 V | 3.650 / 3.795 / 3.589 | 5.895 / 5.938 / 5.901 |
 | 125 C, 1.98 V | 3.745 / 3.864 / 3.748 | 6.066 / 6.075 / 6.201 |
 
-Span 3.589 to 6.894 MHz, ratio 1.92: the supply part halved at code 8, but the slow corner's starved cold point rose with it, and f-3dB now falls 7 to 8 % from -40 to 125 C at both corners, the resistor's own +9 % over that range.
+Span 3.589 to 6.894 MHz, ratio 1.92: the supply part halved at code 8, but the slow corner's starved cold point rose with it, and f-3dB now falls 7 to 8.5 % from -40 to 125 C at both corners (code 8, 1.62 V), close to the resistor's own +9 % over that range.
 
 ## Attempt 2: attempt 1 with the resistor raised to recentre
 
@@ -75,17 +75,17 @@ A 1 um2 p+/n-well diode from degen to vdd, reverse-biased by I0 R (about 0.1 V) 
 | 125 C, 1.62 V | 3.686 / 3.830 / 3.625 | 4.588 / 4.713 / 4.549 | 6.061 / 6.067 / 6.073 |
 | 125 C, 1.98 V | 7.976 (false point) / 3.914 / 3.801 | 4.699 / 4.792 / 4.754 | 6.254 / 6.232 / 6.399 |
 
-- Every figure sits about 1 % above attempt 3's at the same length. The diode carries no DC current; removing it from the ff, -40 C, 1.98 V deck alone moved code 15 from 6.551 to 6.480 MHz. The bias core's operating point is solved only to ngspice's default tolerance (reltol 1e-3 of node voltages near 1.8 V, against about 0.12 V across the resistor), so I0 and f-3dB move by about 1 % with any change to the netlist. A span that fits the window by 0.3 % at either end does not hold.
+- Every figure sits about 1 % above those of attempt 3's whole run at the same 8.38 um (ss, -40 C, 1.62 V, code 8: 3.585 against 3.628 MHz; ff, -40 C, 1.98 V, code 15: 6.482 against 6.553 MHz). The diode carries no DC current; removing it from the ff, -40 C, 1.98 V deck alone moved code 15 from 6.551 to 6.480 MHz. The bias core's operating point is solved only to ngspice's default tolerance (reltol 1e-3 of node voltages near 1.8 V, against about 0.12 V across the resistor), so I0 and f-3dB move by about 1 % with any change to the netlist. A span that fits the window by 0.3 % at either end does not hold.
 - At ss, 125 C, 1.98 V, code 8, the bias solved normally, but the V_B follower sat 270 mV from its tap, with a DC gain of -11.7 dB and the outputs' CM 105 mV low.
 - fbb at ss, 125 C, 1.98 V ran 28 minutes of CPU without finishing (the other eight fbb points took about 3 minutes each); the same deck and cells run again by hand finished in 200 s, and with an ideal resistor in place of res_xhigh_po it stalled at the same code step.
 - The null at tt moved: best_code 14 (12 in the CI run of commit 8c277af), ota_rejection 93.7 dB (103.4), depth 14.0 dB (21.1) and cc_benefit 28.9 dB (38.3). I0 at tt fell from 11.6 to 10.7 uA, and with it the tail's headroom, on which C_s depends (doc/null_budget.md). That worsens the listed miss best_code_tt_aim, 12 against the aim of 6 to 9, to the edge of the row.
-- The other rows held near their recorded figures: noise 135.7, 123.8 and 149.3 uV (132.3, 122.3, 149.4), hd3 -54.9, -47.0 and -64.6 dBc, supply_current 0.878 mA (0.976), cmfb and vb margins within 0.1 degree, startup, function and vb_settle met; depth_temp's least 1.72 dB (1.69), cc_benefit_temp's 10.8 dB (10.7), depth_offset 2.86 dB (2.5), filter_trim_gain 0.05 (0.05). The bias block drew 124 uA at tt against 125 uA.
+- The other rows held near their recorded figures: noise 135.7, 123.8 and 149.3 uV (132.3, 122.3, 149.4), hd3 -54.9, -47.0 and -64.6 dBc, supply_current 0.878 mA (0.976), cmfb and vb margins within 0.2 degree, startup, function and vb_settle met; depth_temp's least 1.72 dB (1.69), cc_benefit_temp's 10.8 dB (10.7), depth_offset 2.86 dB (2.5), filter_trim_gain 0.05 (0.05). The bias block drew 124 uA at tt against 125 uA.
 
 Attempt 4 worsens a listed miss and leaves a bias whose operating point and transient a bench cannot trust, so it is not in the sources either.
 
 ## Scratch run: a longer NMOS on ib under the tail's diode
 
-The OTA's NMOS that feeds the tail's diode (xnbt, drain on bt, which follows vdd) at 16/6 um in place of 8/3 um, on attempt 4's tree. `make layout` drew it and signoff/ota.toml passed (DRC, LVS, extraction; area 11,002 um2 against 10,271). From 1.62 to 1.98 V at ff, -40 C, code 8 rose 3.65 % against 3.85 %, and the level rose about 10 % at every point, so the device's channel-length modulation is not the OTA's main supply term. Not kept.
+The OTA's NMOS that feeds the tail's diode (xnbt, drain on bt, which follows vdd) at 16/6 um in place of 8/3 um, on attempt 4's tree. `make layout` drew it and signoff/ota.toml passed (DRC, LVS, extraction; area 11,002 um2 against 10,271). From 1.62 to 1.98 V at ff, -40 C, code 8 rose 3.65 % against 4.06 % without it, and the level rose 6 to 9 %, so the device's channel-length modulation is a small part of the OTA's supply term. Not kept.
 
 ## Where it stands
 
