@@ -10,9 +10,12 @@ DEVICE_DATA = Path(__file__).resolve().parent / "device_data.toml"
 DEVICE_KEYS = ("eta", "cgs_ff", "cgb_ff", "cgd_ff", "cs_ff", "cc_drawn_ff", "output_junction_ff",
                "cmfb_sense_ff", "wire_ff")
 
-# Node capacitances per side, held at these values by the noise budget
-C1 = 6e-12
-C2 = 12e-12
+# Node capacitances per side. The noise budget asked for 6 and 12 pF at least; both are 5.8 % above
+# that, so that f-3dB sits in the middle of its window over temperature and supply with the bias's gm
+# (doc/attempts/f3db_supply.md, attempt 5). A smaller gm would have needed less OTA current, and the
+# null follows the OTA's current.
+C1 = 6.35e-12
+C2 = 12.7e-12
 LOAD = 0.5e-12
 
 FEMTO = 1e-15

@@ -11,29 +11,29 @@ xg2 vdd vss n1bp n1bn n1an n1ap vb vcm ib2 n1bn n1bp ota
 xg3 vdd vss n1bp n1bn n2ap n2an vb vcm ib3 outp outn ota
 xg4 vdd vss outp outn n1an n1ap vb vcm ib4 n1bn n1bp ota
 
-* node 1, 4.422 pF drawn: C1 = 6 pF less 1.58 pF of OTA loads (make size FC=4.77e6)
-xc1p0 n1bp vss sky130_fd_pr__cap_mim_m3_1 w=27.00 l=27.00
-xc1p1 n1bp vss sky130_fd_pr__cap_mim_m3_1 w=27.00 l=27.00
-xc1p2 n1bp vss sky130_fd_pr__cap_mim_m3_1 w=27.00 l=27.00
-xc1n0 n1bn vss sky130_fd_pr__cap_mim_m3_1 w=27.00 l=27.00
-xc1n1 n1bn vss sky130_fd_pr__cap_mim_m3_1 w=27.00 l=27.00
-xc1n2 n1bn vss sky130_fd_pr__cap_mim_m3_1 w=27.00 l=27.00
+* node 1, 4.772 pF drawn: C1 = 6.35 pF less 1.58 pF of OTA loads (make size FC=4.77e6)
+xc1p0 n1bp vss sky130_fd_pr__cap_mim_m3_1 w=28.05 l=28.05
+xc1p1 n1bp vss sky130_fd_pr__cap_mim_m3_1 w=28.05 l=28.05
+xc1p2 n1bp vss sky130_fd_pr__cap_mim_m3_1 w=28.05 l=28.05
+xc1n0 n1bn vss sky130_fd_pr__cap_mim_m3_1 w=28.05 l=28.05
+xc1n1 n1bn vss sky130_fd_pr__cap_mim_m3_1 w=28.05 l=28.05
+xc1n2 n1bn vss sky130_fd_pr__cap_mim_m3_1 w=28.05 l=28.05
 
-* node 2, 10.715 pF drawn: C2 = 12 pF less 1.29 pF of OTA loads and output load (make size FC=4.77e6)
-xc2p0 outp vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2p2 outp vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2p3 outp vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2p4 outp vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2p5 outp vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2p6 outp vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2n0 outn vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2n2 outn vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2n3 outn vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2n4 outn vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2n5 outn vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
-xc2n6 outn vss sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
+* node 2, 11.415 pF drawn: C2 = 12.7 pF less 1.29 pF of OTA loads and output load (make size FC=4.77e6)
+xc2p0 outp vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2p2 outp vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2p3 outp vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2p4 outp vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2p5 outp vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2p6 outp vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2n0 outn vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2n2 outn vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2n3 outn vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2n4 outn vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2n5 outn vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
+xc2n6 outn vss sky130_fd_pr__cap_mim_m3_1 w=28.40 l=28.40
 
 * bias, body bias and trim
 xbias vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 seln9 seln10 seln11 seln12 seln13 seln14 seln15 ib1 ib2 ib3 ib4 ibs ibr rdy bias

@@ -93,7 +93,7 @@ def test_plan_sizes_from_the_kit(extracted_runs):
     assert sizes["pair_beta"].value == pytest.approx(1.689e-2 / 2, rel=1e-9)
     # W grows by (W + dw) / W so that the capacitance moves by the sigma
     assert sizes["cc"].value == pytest.approx(4.7e-3 / 17.945 * math.sqrt(2) * 17.945 / 17.7, rel=1e-9)
-    assert sizes["c1"].value == pytest.approx(4.7e-3 / 27.245 * math.sqrt(2 / 3) * 27.245 / 27, rel=1e-9)
+    assert sizes["c1"].value == pytest.approx(4.7e-3 / 28.295 * math.sqrt(2 / 3) * 28.295 / 28.05, rel=1e-9)
     assert sizes["c2"].count == 7
 
 
@@ -102,7 +102,7 @@ def test_plan_capacitor_on_the_core_only(extracted_runs):
     assert run.cells == EXTRACTED
     old, new = body(CORE, "itaki_core"), body(run.core, "itaki_core")
     assert {name for name in new if new[name].tokens != old[name].tokens} == {"xc1p0", "xc1p1", "xc1p2"}
-    assert netlist.micrometres(new["xc1p1"].parameters["w"]) == pytest.approx(27 * (1 - run.size.value), rel=1e-9)
+    assert netlist.micrometres(new["xc1p1"].parameters["w"]) == pytest.approx(28.05 * (1 - run.size.value), rel=1e-9)
 
 
 def test_plan_schematic_cmfb_gets_its_own_copy():

@@ -10,8 +10,8 @@ DEVICE = {"eta": 0.25, "cgs_ff": 120.0, "cgb_ff": 0.0, "cgd_ff": 12.0, "cs_ff": 
 
 
 def test_g_at_the_target_frequency():
-    # 2 pi 4.77 MHz sqrt(6 pF 12 pF)
-    assert sizing.size(4.77e6, DEVICE)["G"] == pytest.approx(254.3e-6, rel=2e-4)
+    # 2 pi 4.77 MHz sqrt(6.35 pF 12.7 pF)
+    assert sizing.size(4.77e6, DEVICE)["G"] == pytest.approx(269.1e-6, rel=2e-4)
 
 
 def test_g_scales_with_frequency():
@@ -37,16 +37,16 @@ def test_cc_from_the_null_condition():
 def test_drawn_capacitors():
     sizes = sizing.size(5e6, DEVICE)
     # node 1: 2 x (180 + 120 + 12) + 3 x 30 + 3 x 20 + 20 = 794 fF
-    assert sizes["drawn"]["C1"] == pytest.approx(6e-12 - 794e-15, rel=1e-12)
+    assert sizes["drawn"]["C1"] == pytest.approx(6.35e-12 - 794e-15, rel=1e-12)
     # node 2: 312 + 30 + 20 + 20 + 500 = 882 fF
-    assert sizes["drawn"]["C2"] == pytest.approx(12e-12 - 882e-15, rel=1e-12)
+    assert sizes["drawn"]["C2"] == pytest.approx(12.7e-12 - 882e-15, rel=1e-12)
 
 
 def test_drawn_cc_and_gate_body_load():
     # node 1: 2 x (300 + 120 + 40 + 12) + 3 x 30 + 3 x 20 + 20 = 1114 fF
     sizes = sizing.size(5e6, dict(DEVICE, cc_drawn_ff=300.0, cgb_ff=40.0))
     assert sizes["Cc"] == pytest.approx(180e-15, rel=1e-12)
-    assert sizes["drawn"]["C1"] == pytest.approx(6e-12 - 1114e-15, rel=1e-12)
+    assert sizes["drawn"]["C1"] == pytest.approx(6.35e-12 - 1114e-15, rel=1e-12)
 
 
 def test_committed_device_data_reads():
@@ -70,8 +70,8 @@ def test_command_prints_the_sizes(capsys, tmp_path):
     path.write_text("".join(f"{key} = {value}\n" for key, value in DEVICE.items()))
     assert sizing.main(["--fc", "4.77e6", "--device-data", str(path)]) == 0
     out = capsys.readouterr().out
-    assert "G   254.31 uS" in out and "Cc  180.0 fF" in out
-    assert "C1 drawn 5.2060 pF" in out and "C2 drawn 11.1180 pF" in out
+    assert "G   269.15 uS" in out and "Cc  180.0 fF" in out
+    assert "C1 drawn 5.5560 pF" in out and "C2 drawn 11.8180 pF" in out
 
 
 @pytest.mark.parametrize("text", [

@@ -32,7 +32,7 @@ G1 feeds node 1, G2 damps it, G3 integrates into node 2 and G4 closes the loop. 
 |---|---|---|
 | `ota` | spice/ota.spice, layout/ota.py | Folded cascode with a 6-finger pfet_01v8_lvt pair (4/1.0 um fingers) in its own well on vb, Cc = 637 fF from the common source to each gate through a 2 k res_high_po, tail of 6 x 48/4 um pfet_01v8, NMOS sinks of 8/3 um units for low flicker noise, two of five steered by the CMFB. Drawn as two mirror halves, 91 x 112 um |
 | `cmfb` | spice/cmfb.spice | Differential-difference pair, PMOS lvt, driving the steered sinks |
-| `bias` | spice/bias.spice | Constant-gm core on res_high_po with start-up and a supply-qualified rdy. The four OTA outputs come from their own reference, whose per-code branches are sized for +12 % to -7 % of I0 so that f-3dB does not move with the code |
+| `bias` | spice/bias.spice | Constant-gm core on res_high_po with start-up and a supply-qualified rdy. The core resistor is eight short pieces, whose heads halve its rise with temperature, and every mirror from the core to the OTAs is cascoded, so that I0 and the OTAs' current hardly follow vdd. The four OTA outputs come from their own reference, whose per-code branches are sized for +12 % to -7 % of I0 so that f-3dB does not move with the code |
 | `vbgen` | spice/vbgen.spice | Pair replica, res_high_po string with the replica at tap 6, one-hot transmission-gate mux, NMOS-input follower with long devices (16/3 um inputs, 64/5 um lvt load) so vb holds the top taps at ss, -40 C, 24 pF bypass, hold PMOS released once a sentinel copy of the replica carries a quarter of its current |
 | `trim_decoder` | rtl/trim_decoder.sv | Combinational 4-to-16 one-hot decoder with its complement for the V_B code, and the in-phase code's bits with their complements (ip, ip_n), both forced to code 8 while rst_n is low, synthesised by `make decoder` into build/rtl/trim_decoder.spice |
 | `inphase` | spice/inphase.spice | The in-phase knob's first cut: a sense finger on vcm in the pair's well, an NMOS mirror and binary-weighted PMOS units switched back into the common source, DC-return sinks on ib, and MIM capacitors switched off the common source as the conductance rises (Q1). Simulated in place on the extracted core by `make knob`; not yet instanced in `ota` (doc/inphase_trim.md) |
@@ -44,6 +44,7 @@ We departed from the plan in these places.
 - The pair uses 6 fingers of 4/1.0 um a side instead of a shorter gate, because the shorter gate put HD3 over its limit at ss, -40 C (doc/failures/hd3_cold.md).
 - There is no MIM Cs. With a width imbalance the trimmed floor is set by the wider device's own drain charge, not by the tail, so each Cc has a series resistor that lines the trim up with that term (doc/failures/null_floor.md). C_s is the tail's drain and its wiring, whose growth at ss -40 C keeps the null inside the codes at all three corners (doc/null_budget.md).
 - `bias` scales the OTAs' current with the code, because the body bias moves the pairs' gm by -7 % to +5 % (doc/failures/f3db_code.md). It takes sel0 to sel7 and seln9 to seln15 from the decoder.
+- C1 and C2 are 6.35 and 12.7 pF per side, 5.8 % above the 6 and 12 pF of the noise budget. Over the supply and temperature ranges f-3dB spans 1.75 to 1, and the larger capacitors put that span in the middle of the 3.5 to 6.5 MHz window without changing the OTAs' current, on which the null depends (doc/failures/f3db_supply.md).
 - The in-phase trim of the plan's next step is built up to its own cell, the pins and the two-step search. Its knob (spice/inphase.spice) is simulated in place on the extracted core but is not yet in the drawn `ota` core, so R_c, Cc and the tail are as before and the inphase pins have no effect; the choices and the eleven recorded attempts are in doc/inphase_trim.md. In place with R_c removed and the tail's gate held, the knob and the two-step search give 87 dB or more at 1, 10 and 30 MHz for both kinds of imbalance at all three corners when each corner has its own Cc, and no one Cc does that yet; that and the items still open are in `signoff/pending`.
 
 ## Trim

@@ -6,4 +6,11 @@ Cause: over the binding points f-3dB runs from 3.62 MHz (ss, 125 C, 1.62 V, code
 - Supply: G1's tail current rises 9.4 % (ff) to 14.0 % (ss) from 1.62 to 1.98 V at -40 C. The bias core gives 3.3 to 6.6 % of it: its gm-side NMOS sink sits at vdd less two PMOS Vsg, 0.17 V at ss, -40 C, 1.62 V (0.05 V over its Vdsat), against 0.75 V on its diode-connected partner. The OTA reference's I0 sink and its PMOS outputs, whose drains follow vdd, give 2.9 to 3.5 %. The OTA's own mirrors give 3.2 to 3.6 %, and the V_B string's upper taps, which step by (vdd - V_R)/14, add about 3 % more at code 15.
 - Temperature: res_high_po rises 9 % from -40 to 125 C, and f-3dB, which follows 1/R, falls with it.
 
-Fix: not found. Four recorded attempts on the bias (doc/attempts/f3db_supply.md) cascoded its mirrors and moved the core resistor to res_xhigh_po, which is flat in temperature in the kit's models. The best reached 3.52 to 6.51 MHz, but none is kept: res_xhigh_po's model admits false operating points, the bias core's operating point is solved only to about 1 %, which is more than the margin left, one fbb transient stalled, and the lower I0 at tt moved the tt null to code 14. The rows stay in signoff/pending.
+Fix (attempt 5 in doc/attempts/f3db_supply.md), in spice/bias.spice, spice/itaki_core.spice and itaki/sizing.py:
+- The core resistor is eight res_high_po pieces of 0.35 x 0.5 um. Their heads, about half of each piece, do not follow temperature as the body does, so R rises 4.6 % from -40 to 125 C instead of 8.9 %.
+- Every NMOS of the core sits under a cascode on vnc, so the gm side's sink and the wide side's diode see the same Vds at any supply; the wide device's PMOS cascode takes its gate from its own replica branch, with a second start-up device on it. The OTA reference's sink and pmirror's sink are cascoded too, and the reference's diode and the four ib outputs have PMOS low-voltage cascodes.
+- C1 and C2 are 6.35 and 12.7 pF per side instead of 6 and 12 pF, which puts f-3dB in the middle of the new span without changing the OTAs' current, on which the null depends.
+
+The span over the binding points is then 3.61 to 6.30 MHz, 3 % inside the window at each end. Code 15 still rises about 7 % over the supply range at ff, -40 C, because the V_B string's upper taps step by (vdd - V_R)/14, and that is left as it is: the null needs the wider reverse range at high supply.
+
+Earlier attempts 3 and 4 took the core resistor to res_xhigh_po, whose flatness over temperature in the combined models is ngspice dropping the resistor's temperature coefficient; on silicon it falls about 20 % over the range. The tool notes warn of it, and the fix above uses res_high_po alone.
