@@ -206,4 +206,4 @@ The plan was reviewed before design work by reading it against the requirements,
      - f-3dB reaches 7.07 MHz at ff, -40 C, 1.98 V: I0 follows vdd and 1/R falls with temperature.
      - medium
      - Attempt 5 (doc/attempts/f3db_supply.md): the core resistor as eight short res_high_po pieces, whose heads halve its temperature slope; cascodes on every mirror from the core to the OTAs; C1 and C2 5.8 % larger to centre the span. Attempts 3 and 4 had taken res_xhigh_po's flat temperature response from ngspice, which drops that resistor's temperature coefficient; on silicon it falls about 20 % over the range.
-     - f3db_temp, f3db_code0_temp, f3db_code15_temp at -40 and 125 C with 1.62 and 1.98 V, codes 0, 8 and 15; scratch runs of all 16 codes and of 0, -10, 27 and 80 C at the binding points found no figure beyond those ends.
+     - f3db_temp, f3db_code0_temp, f3db_code15_temp at -40 and 125 C with 1.62 and 1.98 V, codes 0, 8 and 15, met in the CI run of commit 67d5ba9 (3.609 to 6.304 MHz); scratch runs of all 16 codes and of 0, -10, 27 and 80 C at the binding points found no figure beyond those ends.

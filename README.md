@@ -55,7 +55,7 @@ When the kept code is 0 or 15 and the readings still fall toward it over the las
 
 A tester's two drives are never balanced well enough for a reading at the null, so the search can take each reading twice, the second time with the drive leads exchanged, and average the two complex readings before the magnitude is taken (`run_search` with `leads` and `exchange`). The source's imbalance then cancels. `make tester` records what an imbalanced drive does to the search with and without the exchange (doc/tester.md).
 
-The null that the code sets serves the width imbalance at the trim temperature. A threshold imbalance needs a ratio of capacitances at the common source 14 % away from the width imbalance's, and the width imbalance's own ratio moves with temperature, so neither gets a deep null from the one code (doc/null_kinds.md). After one trim at 27 C and 1.8 V the OTA still keeps 65.7 dB or more from -40 to 125 C at both supplies with either kind (`make overtemp`, tables in doc/datasheet.md). The rows that ask for the null itself in those cases are open in `signoff/pending`.
+The null that the code sets serves the width imbalance at the trim temperature. A threshold imbalance needs a ratio of capacitances at the common source 14 % away from the width imbalance's, and the width imbalance's own ratio moves with temperature, so neither gets a deep null from the one code (doc/null_kinds.md). After one trim at 27 C and 1.8 V the OTA still keeps 65.4 dB or more from -40 to 125 C at both supplies with either kind (`make overtemp`, tables in doc/datasheet.md). The rows that ask for the null itself in those cases are open in `signoff/pending`.
 
 The in-phase trim is the second code, for the floor that the V_B code cannot reach (doc/inphase_trim.md). Its search is product code beside the first (`run_two_step_search` in itaki/trim.py): the 16 in-phase codes are read with the CM tone at 1 MHz and V_B at code 8, the least is applied, and the 16 V_B codes are then read at 30 MHz beside it. Both steps keep the tie, open-end and error rules above and take the lead exchange, and both run in one ngspice run, the kept codes set by the run's own control lines. A search whose readings lie more than 200 dB under the passband gain is an error, because its least reading is solver noise and not a null. The knob is not yet in the ota core, so the in-phase readings do not move with the code and the search says so; the benches of the rows still run the one-step search.
 
@@ -101,65 +101,65 @@ The Cc fault also moves the model: on a patched copy of the sources of commit 71
 
 ## Results
 
-Every figure in the two tables below comes from one run of `.ci/run` on a clean clone of commit 3c0faea (2026-12-25, 8 cores, empty HOME, the clone beside the project so that both configurations compared the lock, 22 min 45 s of wall time), read from `build/signoff/itaki/spec/values.csv`. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (lock, DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: the lock check passed, 34 of the 43 row items were met, the nine missed are our own rows listed in `signoff/pending` (best_code_temp, depth_temp, cc_benefit_temp, best_code_offset, depth_offset, filter_trim_gain, f3db_temp, f3db_code0_temp, f3db_code15_temp), and the three planted faults were caught. Every locked row is met. No circuit has changed since commit e14ff63: commit 8c277af added the in-phase pins, whose decoder outputs are still open, and the commits since add the in-phase cell (which no bench includes yet), documents and the three f3db rows at -40 and 125 C with both supplies. Every figure of the two tables is the same to the printed digit as in the CI runs of 8c277af and e14ff63, except flow_setup and flow_hold, which moved with the decoder's in-phase outputs at 8c277af; `make tables` on this run changed only the commit named in the captions and added the three new rows. The trim table and the paragraph after the tables were read from the run folders of the e14ff63 run and were not read again from later runs.
+Every figure in the two tables below comes from one run of `.ci/run` on a clean clone of commit 67d5ba9 (2026-12-25, 8 cores, empty HOME, the clone beside the project so that both configurations compared the lock, 34 min 49 s of wall time), read from `build/signoff/itaki/spec/values.csv`. The same run fills the tables of doc/datasheet.md (`make tables`). The OTA is the extracted drawn core in every analog row. `signoff run signoff/ota.toml` gave SIGNOFF PASS (lock, DRC, LVS, extraction, ota_gm and the well-tap fault). `signoff run signoff/itaki.toml` gave SIGNOFF OPEN: the lock check passed, 37 of the 43 row items were met, the six missed are our own rows listed in `signoff/pending` (best_code_temp, depth_temp, cc_benefit_temp, best_code_offset, depth_offset, filter_trim_gain), and the three planted faults were caught. Every locked row is met. Commit 67d5ba9 changed the bias (a core resistor of eight short pieces and cascodes on its mirrors), raised C1 and C2 by 5.8 % and gave cmfb_loop 1000 Newton iterations (doc/attempts/f3db_supply.md, attempt 5), so the figures moved from those of the CI run of 3c0faea: f-3dB now meets its rows at -40 and 125 C with both supplies, and at ss_1v62_m40 the null moved from code 4 to 2 with the OTAs' higher current there. The trim table and the paragraph after the tables were read from the run folders of this run. The wall time grew from 22 min 45 s (3c0faea) to 34 min 49 s; the spec check took 1699 s against 1159 s, and the faults 224 s against 46 s.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|---|
-| ota_rejection (dB) | at least 50 | 103.4 | 91.0 | 105.7 |
+| ota_rejection (dB) | at least 50 | 103.1 | 84.8 | 103.9 |
 | filter_rejection (share of 40 samples at or above 50 dB) | at least 0.9 | | 1.0 | |
-| best_code | 1 to 14 | 12 | 4 | 6 |
-| f3db (MHz) | 3.5 to 6.5 | 5.01 | 3.73 | 6.25 |
-| hd3 (dBc) | at most -40 | -56.3 | -47.6 | -64.9 |
-| noise (uV rms) | at most 200 | 132.3 | 122.3 | 149.4 |
-| supply_current (mA) | at most 1.6 | 0.976 | | |
-| forward_bias at 125 C, 1.62 V and 1.98 V (V) | at most 0.3 | 0.214, 0.221 | 0.228, 0.231 | 0.198, 0.213 |
-| function_typical (dB) | -1 to 1 | 0.005 | | |
-| function (dB) | -1 to 1 | 0.005 | -0.023 | -0.017 |
-| cmfb_margin (deg) | at least 45 | 81.2 | 81.1 | 83.1 |
-| vb_margin (deg) | at least 45 | 85.4 | 87.6 | 82.9 |
-| startup after 1 us and 100 us ramps (us) | at most 10 | 0.003, 0 | 0.141, 0 | 0, 0 |
+| best_code | 1 to 14 | 12 | 2 | 7 |
+| f3db (MHz) | 3.5 to 6.5 | 4.73 | 3.80 | 5.77 |
+| hd3 (dBc) | at most -40 | -56.0 | -48.4 | -64.0 |
+| noise (uV rms) | at most 200 | 132.6 | 119.0 | 151.1 |
+| supply_current (mA) | at most 1.6 | 0.987 | | |
+| forward_bias at 125 C, 1.62 V and 1.98 V (V) | at most 0.3 | 0.214, 0.220 | 0.228, 0.231 | 0.198, 0.211 |
+| function_typical (dB) | -1 to 1 | 0.003 | | |
+| function (dB) | -1 to 1 | 0.003 | -0.020 | -0.015 |
+| cmfb_margin (deg) | at least 45 | 81.7 | 81.8 | 83.3 |
+| vb_margin (deg) | at least 45 | 85.4 | 87.7 | 83.0 |
+| startup after 1 us and 100 us ramps (us) | at most 10 | 0, 0 | 0.125, 0 | 0, 0 |
 | model_agreement (dB) | at most 3 | 0.42 | | |
 | logic_bench, logic_reset | at most 0 | 0, 0 (no analog corner) | | |
 | flow_setup, flow_hold (ns) | at least 0 | 9.758, 0.378 (slow and fast Liberty) | | |
 | flow_violations | at most 0 | 0 | | |
-| ota_rejection_fhigh (dB, stretch) | at least 40 | 63.8 | 60.5 | 66.1 |
-| cc_benefit (dB, stretch) | at least 15 | 38.3 | | |
+| ota_rejection_fhigh (dB, stretch) | at least 40 | 63.8 | 60.8 | 66.0 |
+| cc_benefit (dB, stretch) | at least 15 | 38.1 | | |
 
 Our own rows, at the same run:
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|---|
-| f3db_code0, f3db_code15 (MHz) | 3.5 to 6.5 | 5.06, 5.03 | 3.83, 3.66 | 6.21, 6.40 |
-| hd3_code0, hd3_code15 (dBc) | at most -40 | -58.9, -54.8 | -50.4, -46.5 | -66.4, -63.5 |
-| noise_code0, noise_code15 (uV rms) | at most 200 | 136.9, 128.8 | 126.4, 121.7 | 154.4, 143.6 |
-| vb_tap_step_fbb at 125 C, 1.62 V and 1.98 V | at most 0.5 | 0.26, 0.31 | 0.22, 0.28 | 0.31, 0.36 |
-| vb_tap_step_fbb_corner | at most 0.5 | 0.17 | 0.29 | 0.36 |
-| vb_tap_step_function | at most 0.5 | 0.07 | 0.10 | 0.13 |
-| vb_settle (us) | at most 5 | 1.40 | 1.85 | 0.93 |
+| f3db_code0, f3db_code15 (MHz) | 3.5 to 6.5 | 4.80, 4.74 | 3.90, 3.71 | 5.77, 5.90 |
+| hd3_code0, hd3_code15 (dBc) | at most -40 | -58.7, -54.5 | -51.3, -47.4 | -65.7, -62.6 |
+| noise_code0, noise_code15 (uV rms) | at most 200 | 137.0, 129.2 | 122.9, 118.5 | 155.8, 145.2 |
+| vb_tap_step_fbb at 125 C, 1.62 V and 1.98 V | at most 0.5 | 0.25, 0.31 | 0.22, 0.28 | 0.31, 0.37 |
+| vb_tap_step_fbb_corner | at most 0.5 | 0.17 | 0.33 | 0.37 |
+| vb_tap_step_function | at most 0.5 | 0.07 | 0.12 | 0.13 |
+| vb_settle (us) | at most 5 | 1.38 | 1.71 | 0.97 |
 | vb_tap_step_trim (worst of 40 samples) | at most 0.5 | | 0.36 | |
-| depth (dB) | at least 10 | 21.1 | 15.9 | 20.2 |
-| cc_benefit_corners (dB) | at least 15 | 38.3 | 29.6 | 38.8 |
-| best_code_temp at -40 C with 1.62 and 1.98 V, 125 C with 1.62 and 1.98 V | 1 to 14 | 2, 13, 15, 15 (missed) | 4, 15, 15, 15 (missed) | 1, 9, 2, 6 |
-| depth_temp (dB), same points | at least 10 | 5.3, 10.1, 10.1, 10.2 (missed) | 15.9, 8.6, 7.6, 7.2 (missed) | 1.7, 1.9, 12.7, 20.2 (missed) |
-| cc_benefit_temp (dB), same points | at least 15 | 17.9, 25.0, 19.5, 17.9 | 29.6, 19.1, 12.9, 11.0 (missed) | 10.7, 12.9, 28.0, 38.8 (missed) |
-| best_code_offset | 1 to 14 | 13 | 2 | 0 (missed) |
-| depth_offset (dB) | at least 10 | 2.5 (missed) | 5.2 (missed) | 5.0 (missed) |
-| ota_rejection_offset (dB) | at least 50 | 72.9 | 71.9 | 80.3 |
+| depth (dB) | at least 10 | 20.7 | 12.6 | 19.8 |
+| cc_benefit_corners (dB) | at least 15 | 38.1 | 23.3 | 37.2 |
+| best_code_temp at -40 C with 1.62 and 1.98 V, 125 C with 1.62 and 1.98 V | 1 to 14 | 1, 13, 15, 15 (missed) | 2, 15, 15, 15 (missed) | 2, 9, 2, 7 |
+| depth_temp (dB), same points | at least 10 | 5.0, 11.7, 9.98, 10.1 (missed) | 12.6, 8.7, 8.1, 7.2 (missed) | 1.6, 2.3, 12.2, 19.8 (missed) |
+| cc_benefit_temp (dB), same points | at least 15 | 16.9, 26.5, 20.1, 18.0 | 23.3, 19.4, 14.1, 11.2 (missed) | 11.2, 14.3, 27.9, 37.2 (missed) |
+| best_code_offset | 1 to 14 | 13 | 1 | 0 (missed) |
+| depth_offset (dB) | at least 10 | 2.6 (missed) | 4.6 (missed) | 4.5 (missed) |
+| ota_rejection_offset (dB) | at least 50 | 72.9 | 69.6 | 79.7 |
 | model_agreement_offset (dB) | at most 3 | 0.09 | | |
-| filter_trim_gain (share of 40 samples with 6 dB or more) | at least 0.525 | | 0.05 (missed) | |
-| f3db_temp at -40 C with 1.62 and 1.98 V, 125 C with 1.62 and 1.98 V (MHz) | 3.5 to 6.5 | 4.83, 5.24, 4.63, 4.85 | 3.73, 4.15, 3.68, 3.87 | 6.38, 6.85, 5.97, 6.25 (missed) |
-| f3db_code0_temp (MHz), same points | 3.5 to 6.5 | 4.89, 5.22, 4.74, 4.92 | 3.83, 4.18, 3.81, 3.97 | 6.40, 6.76, 5.99, 6.21 (missed) |
-| f3db_code15_temp (MHz), same points | 3.5 to 6.5 | 4.78, 5.36, 4.59, 4.91 | 3.66, 4.19, 3.62, 3.88 | 6.36, 7.07, 5.99, 6.40 (missed) |
+| filter_trim_gain (share of 40 samples with 6 dB or more) | at least 0.525 | | 0.025 (missed) | |
+| f3db_temp at -40 C with 1.62 and 1.98 V, 125 C with 1.62 and 1.98 V (MHz) | 3.5 to 6.5 | 4.66, 4.85, 4.48, 4.60 | 3.80, 3.97, 3.67, 3.76 | 5.89, 6.11, 5.61, 5.77 |
+| f3db_code0_temp (MHz), same points | 3.5 to 6.5 | 4.74, 4.86, 4.60, 4.68 | 3.90, 4.02, 3.80, 3.87 | 5.94, 6.08, 5.64, 5.77 |
+| f3db_code15_temp (MHz), same points | 3.5 to 6.5 | 4.61, 4.95, 4.45, 4.65 | 3.71, 4.00, 3.61, 3.77 | 5.87, 6.30, 5.61, 5.90 |
 
 The trim on the extracted core, from ota_trim's and ota_offset's printouts:
 
 | Corner | Kept code, side p and side n wide | Quadrature sign change | Depth | Kept code, +2 mV and -2 mV | Quadrature sign change | Depth |
 |---|---|---|---|---|---|---|
-| tt_1v80_27 | 11, 12 | 10.7, 11.0 | 21.1, 22.3 dB | 13, 13 | 13.0, 12.8 | 2.5, 2.6 dB |
-| ss_1v62_m40 | 4, 4 | 5.2, 5.5 | 16.7, 15.9 dB | 2, 2 | 5.8, 5.7 | 5.3, 5.2 dB |
-| ff_1v98_125 | 6, 7 | 6.0, 6.3 | 20.2, 20.7 dB | 0, 0 | 9.2, 8.9 | 5.0, 5.2 dB |
+| tt_1v80_27 | 11, 12 | 10.7, 11.0 | 20.7, 21.9 dB | 13, 13 | 13.0, 12.8 | 2.6, 2.7 dB |
+| ss_1v62_m40 | 2, 2 | 4.6, 4.8 | 13.0, 12.6 dB | 1, 1 | 5.2, 5.1 | 4.7, 4.6 dB |
+| ff_1v98_125 | 7, 7 | 6.3, 6.6 | 19.8, 20.7 dB | 0, 0 | 9.4, 9.1 | 4.5, 4.7 dB |
 
-The model bench at tt put the width null at code 11 with side p wide in the model and the transistors alike, and with side n wide at 11 in the model and 12 in the transistors. The threshold null was at 13 in both with +2 mV, and at 14 in the model and 13 in the transistors with -2 mV. Over the 40 mismatch samples at ss_1v62_m40 the filter rejection ran from 95.3 dB, with a median of 104.4 dB, and 6 samples kept an end code (three at 0, three at 15). The kept code beat code 8 by a median of 1.4 dB and by 6 dB or more in 2 samples. filter_ac printed an output CM 16 to 18 mV above vcm, no device out of saturation at codes 0, 8 and 15, a least folding margin of 7.7 mV (an NMOS folding device of G3 at ff, code 0), and an f-3dB spread over codes 0, 8 and 15 of 1.1 %, 4.7 % and 3.0 % at tt, ss and ff. filter_noise split the tt noise into 122.8 uV thermal and 52.0 uV flicker. Startup reads 0 or a fraction of a microsecond because the bias current is inside its 5 % band at or just after the end of the ramp. The nine missed rows and the misses of the plan's aims (best code 6 to 9 at tt, f-3dB spread of 2 %, the null at the other supply of a corner, the crossings, the CM-tone tail margin, the model within 3 dB at the kept code, the width and threshold nulls within one code) are listed in `signoff/pending`.
+The model bench at tt put the width null at code 11 with side p wide in the model and the transistors alike, and with side n wide at 11 in the model and 12 in the transistors. The threshold null was at 14 in the model and 13 in the transistors with either sign of the 2 mV. Over the 40 mismatch samples at ss_1v62_m40 the filter rejection ran from 93.6 dB, with a median of 102.0 dB, and 7 samples kept an end code (four at 0, three at 15). The kept code beat code 8 by a median of 1.3 dB and by 6 dB or more in 1 sample. filter_ac printed an output CM 15 to 18 mV above vcm, no device out of saturation at codes 0, 8 and 15 at the three corners, a least folding margin of 19.5 mV there (an NMOS folding device of G3 at ff, code 0), and an f-3dB spread over codes 0, 8 and 15 of 1.6 %, 5.0 % and 2.2 % at tt, ss and ff; at the f3db rows' point ff, 125 C, 1.62 V, 16 NMOS folding devices sit 3.3 mV out of saturation. filter_noise split the tt noise into 123 uV thermal and 52 uV flicker. Startup reads 0 or a fraction of a microsecond because the bias current is inside its 5 % band at or just after the end of the ramp. The six missed rows and the misses of the plan's aims (best code 6 to 9 at tt, f-3dB spread of 2 %, the null at the other supply of a corner, the crossings, the CM-tone tail margin, the model within 3 dB at the kept code, the width and threshold nulls within one code) are listed in `signoff/pending`.
 
 ## Set-up and commands
 

@@ -63,7 +63,7 @@ Real pairs mismatch mostly in threshold, which shifts current from one side to t
 | ff_1v98_125 | 76.71 | 76.72 | 0 | 0 |
 | ff_1v98_125 at -40 C | 68.04 | 68.07 | 13 | 14 |
 
-The row model_agreement_offset (code 8, tt, at most 3 dB) read 0.09 dB, and the error stayed under 0.24 dB at the nine temperature and supply points of tt in `make overtemp`. The threshold null is shallow: its readings span 2.7 dB at tt. doc/null_kinds.md explains why with the model's own parameters.
+The row model_agreement_offset (code 8, tt, at most 3 dB) read 0.09 dB, and the error stayed under 0.26 dB (0.251 dB at -40 C, 1.98 V) at the nine temperature and supply points of tt in `make overtemp` on a work tree of commit 67d5ba9, against 0.24 dB on 7b9977a. The threshold null is shallow: its readings span 2.7 dB at tt. doc/null_kinds.md explains why with the model's own parameters.
 
 ## Limits of the model
 

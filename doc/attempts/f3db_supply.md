@@ -105,7 +105,7 @@ What is kept (spice/bias.spice, spice/itaki_core.spice, itaki/sizing.py):
 
 A first cut had vnc's diode at 1/10, vpo's at 1/3 and the PMOS cascodes at 8/0.5 um. Its span was 3.610 to 6.297 MHz, but a probe of the new devices' Vds against their Vdsat found the output cascodes 18 mV into triode at ff, 125 C, 1.62 V and the reference's own cascode 0.3 V into triode there; with the PMOS cascodes at 16/0.5 um and vnc's diode still at 1/10, the wide side's NMOS cascode kept 17 mV over its Vdsat at ff, 125 C, 1.98 V. With the sizes above, an operating-point probe at the eight ends of ss and ff and at tt finds every cascode, sink and mirror device of the core and the reference at least 0.07 V over its Vdsat, with three exceptions. The vpc branch's own sink keeps 33 mV at ss, -40 C, 1.62 V, which only moves vpc. The wide side's PMOS cascode keeps 14 mV at ss, -40 C, 1.62 V; raising vpc by 0.06 V gave it 75 mV but left the wide device 28 mV at ff, 125 C and moved f-3dB there down 4.8 %, since the wide device's Vds sets I0. The reference's own cascode cannot saturate at ff, 125 C, where the lvt threshold is lower than the two overdrives it must hold; the reference's Vsd is then 0.46 V against the outputs' 0.53 to 0.55 V, and the outputs carry 0.8 % (1.62 V) and 1.0 % (1.98 V) more than the reference, which leaves the supply term alone.
 
-`signoff run signoff/itaki.toml` on the work tree of attempt 5 (filter_ac):
+`signoff run signoff/itaki.toml` on the work tree of attempt 5 (filter_ac); the CI run of commit 67d5ba9, which carries it, gave the same figures to the printed digit:
 
 | Point | ss c8 / c0 / c15 | tt c8 / c0 / c15 | ff c8 / c0 / c15 |
 |---|---|---|---|
@@ -119,7 +119,7 @@ The span is 3.609 to 6.304 MHz, a ratio of 1.747, with 3.1 % to spare at the low
 
 Over the supply range, code 8 now rises 3.7 % at ff, -40 C (7.4 % before) and 4.5 % at ss, -40 C (11.1 %); code 15 still rises 7.3 % at ff, -40 C, because the V_B string's upper taps step by (vdd - V_R)/14. A scratch run with the string's top on its own 1.62 V rail at ff, -40 C, 1.98 V read codes 8, 0 and 15 at 6.755, 6.755 and 6.744 MHz instead of 6.847, 6.758 and 7.067 (sources of 5951ed0), so the taps are the whole of code 15's extra; the top follows vdd because the null needs the wider reverse range at high supply (doc/null_budget.md), and it is left so.
 
-The same whole run against the CI run of commit 3c0faea, row by row where a figure moved. At tt every row of the null is unchanged (kept codes 11 and 12, sign changes 10.7 and 11.0, 103.1 dB). At ss_1v62_m40 the OTAs now carry more current, because the old core's starved sink had lowered I0 there (code 8 reads 3.796 MHz with 5.8 % more capacitance against 3.733 MHz before, so gm rose about 7.5 %), and the null follows the tail's headroom (doc/null_budget.md): the kept code went from 4 to 2, the sign changes from 5.2 and 5.5 to 4.6 and 4.8, depth from 15.9 to 12.6 dB, ota_rejection from 91.0 to 84.8 dB, cc_benefit_corners from 29.6 to 23.3 dB, and the threshold case keeps code 1 instead of 2 (69.6 dB against 71.9). At ff_1v98_125 the kept code went from 6 to 7 (103.9 dB against 105.7). Every one of these rows is still met; best_code_offset at ss sits at the row's lower end. HD3 read -56.0, -48.4 and -64.0 dBc (-56.3, -47.6, -64.9), noise 132.6, 119.0 and 151.1 uV (132.3, 122.3, 149.4), the supply current 0.987 mA (0.976), cmfb_margin 81.7, 81.8 and 83.3 deg, and filter_trim_gain 0.025 (0.05): one of the 40 samples at ss gains 6 dB or more from the trim, median 1.3 dB, at most 8.6 dB. The planted fault cmfb_sense_swapped was not caught in this run; doc/failures/cmfb_loop_latch.md has the cause and the bench's fix, after which it reads -97.1, -97.8 and -95.0 deg.
+The same whole run against the CI run of commit 3c0faea, row by row where a figure moved (the CI run of 67d5ba9 repeated every figure of the work tree's run except cmfb_margin, 81.70 and 81.79 deg at tt and ss after the bench's fix below). At tt every row of the null is unchanged (kept codes 11 and 12, sign changes 10.7 and 11.0, 103.1 dB). At ss_1v62_m40 the OTAs now carry more current, because the old core's starved sink had lowered I0 there (code 8 reads 3.796 MHz with 5.8 % more capacitance against 3.733 MHz before, so gm rose about 7.5 %), and the null follows the tail's headroom (doc/null_budget.md): the kept code went from 4 to 2, the sign changes from 5.2 and 5.5 to 4.6 and 4.8, depth from 15.9 to 12.6 dB, ota_rejection from 91.0 to 84.8 dB, cc_benefit_corners from 29.6 to 23.3 dB, and the threshold case keeps code 1 instead of 2 (69.6 dB against 71.9). At ff_1v98_125 the kept code went from 6 to 7 (103.9 dB against 105.7). Every one of these rows is still met; best_code_offset at ss sits at the row's lower end. HD3 read -56.0, -48.4 and -64.0 dBc (-56.3, -47.6, -64.9), noise 132.6, 119.0 and 151.1 uV (132.3, 122.3, 149.4), the supply current 0.987 mA (0.976), cmfb_margin 81.7, 81.8 and 83.3 deg, and filter_trim_gain 0.025 (0.05): one of the 40 samples at ss gains 6 dB or more from the trim, median 1.3 dB, at most 8.6 dB. The planted fault cmfb_sense_swapped was not caught in this run; doc/failures/cmfb_loop_latch.md has the cause and the bench's fix, after which it reads -97.1, -97.8 and -95.0 deg.
 
 ## Where it stands
 

@@ -11,6 +11,6 @@ Fix (attempt 5 in doc/attempts/f3db_supply.md), in spice/bias.spice, spice/itaki
 - Every NMOS of the core sits under a cascode on vnc, so the gm side's sink and the wide side's diode see the same Vds at any supply; the wide device's PMOS cascode takes its gate from its own replica branch, with a second start-up device on it. The OTA reference's sink and pmirror's sink are cascoded too, and the reference's diode and the four ib outputs have PMOS low-voltage cascodes.
 - C1 and C2 are 6.35 and 12.7 pF per side instead of 6 and 12 pF, which puts f-3dB in the middle of the new span without changing the OTAs' current, on which the null depends.
 
-The span over the binding points is then 3.61 to 6.30 MHz, 3 % inside the window at each end. Code 15 still rises about 7 % over the supply range at ff, -40 C, because the V_B string's upper taps step by (vdd - V_R)/14, and that is left as it is: the null needs the wider reverse range at high supply.
+The span over the binding points is then 3.61 to 6.30 MHz, 3 % inside the window at each end (CI run of commit 67d5ba9). Code 15 still rises about 7 % over the supply range at ff, -40 C, because the V_B string's upper taps step by (vdd - V_R)/14, and that is left as it is: the null needs the wider reverse range at high supply.
 
 Earlier attempts 3 and 4 took the core resistor to res_xhigh_po, whose flatness over temperature in the combined models is ngspice dropping the resistor's temperature coefficient; on silicon it falls about 20 % over the range. The tool notes warn of it, and the fix above uses res_high_po alone.
