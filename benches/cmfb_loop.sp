@@ -37,10 +37,11 @@ cloadn outn 0 0.5p
 
 * start from the intended operating point, so that a loop of the wrong sign is measured there and not latched at a rail
 .nodeset v(n1ap)={vcm} v(n1an)={vcm} v(n1bp)={vcm} v(n1bn)={vcm} v(outp)={vcm} v(outn)={vcm} v(n2ap)={vcm} v(n2an)={vcm}
-* Newton must reach the operating point from there. With ngspice's default of 100 iterations the cascoded
-* bias core's start took longer, ngspice fell back to gmin stepping, which ignores the nodeset, and a CMFB
-* with its sense swapped latched node 1 at 0.10 V at tt, where the loop gain is under 1 at 1 kHz and no
-* margin can be read. 1000 iterations reach the nodeset's point; a loop of the right sign has only that one.
+* Newton must reach the operating point from there. With ngspice's default of 100 iterations it fell back
+* to dynamic gmin stepping, with the old bias and with the cascoded one alike. With the cascoded bias that
+* path latched a CMFB with its sense swapped at tt (node 1 at 0.10 V), where the loop gain is under 1 at
+* 1 kHz and no margin can be read. With 1000 iterations Newton converges without gmin stepping to the
+* nodeset's point; the correct circuit reads the same margins either way.
 .options itl1=1000
 
 .control

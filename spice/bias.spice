@@ -18,8 +18,8 @@ xwidef drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 
 xwideg drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xwideh drain pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * The resistor is eight short res_high_po pieces in series. About half of each piece is its two heads,
-* whose resistance does not rise with temperature the way the body does (+0.514e-3/K), so 1/R falls
-* 4.6 % from -40 to 125 C against 8.9 % for one long piece, and the pairs' gm with it.
+* whose resistance does not rise with temperature the way the body does (+0.514e-3/K), so R rises
+* 4.6 % from -40 to 125 C against 8.9 % for one long piece, and the pairs' gm falls with 1/R.
 xr0 vdd r1 vss sky130_fd_pr__res_high_po w=0.35 l=0.5 $ 1.46 k at tt, narrowest width for the largest head share
 xr1 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
 xr2 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
@@ -32,7 +32,7 @@ xr7 r7 degen vss sky130_fd_pr__res_high_po w=0.35 l=0.5
 * cascodes
 * Every NMOS of the core runs under a cascode on vnc, so the gm side's sink and the wide side's diode
 * see the same Vds whatever vdd is. In the first core the sink sat at vdd less two PMOS Vsg (0.16 V at
-* ss_1v62_m40) against 0.75 V on the diode, and I0 moved 6 to 11 % over the supply range.
+* ss_1v62_m40) against 0.75 V on the diode, and I0 moved 2 to 7 % over the supply range.
 * The wide device's PMOS cascode takes its gate from a replica branch (vpc) at vdd less the gm device's
 * and a cascode finger's Vsg, so the wide device's drain sits near pgate.
 xcascwidea ngate vpc drain drain sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 8 fingers at I0, low Vsg

@@ -44,7 +44,7 @@ We departed from the plan in these places.
 - The pair uses 6 fingers of 4/1.0 um a side instead of a shorter gate, because the shorter gate put HD3 over its limit at ss, -40 C (doc/failures/hd3_cold.md).
 - There is no MIM Cs. With a width imbalance the trimmed floor is set by the wider device's own drain charge, not by the tail, so each Cc has a series resistor that lines the trim up with that term (doc/failures/null_floor.md). C_s is the tail's drain and its wiring, whose growth at ss -40 C keeps the null inside the codes at all three corners (doc/null_budget.md).
 - `bias` scales the OTAs' current with the code, because the body bias moves the pairs' gm by -7 % to +5 % (doc/failures/f3db_code.md). It takes sel0 to sel7 and seln9 to seln15 from the decoder.
-- C1 and C2 are 6.35 and 12.7 pF per side, 5.8 % above the 6 and 12 pF of the noise budget. Over the supply and temperature ranges f-3dB spans 1.75 to 1, and the larger capacitors put that span in the middle of the 3.5 to 6.5 MHz window without changing the OTAs' current, on which the null depends (doc/failures/f3db_supply.md).
+- C1 and C2 are 6.35 and 12.7 pF per side, 5.8 % above the 6 and 12 pF of the noise budget. Over the supply and temperature ranges f-3dB spans 1.75 to 1 (CI run of commit 67d5ba9), and the larger capacitors put that span in the middle of the 3.5 to 6.5 MHz window without changing the OTAs' current, on which the null depends (doc/failures/f3db_supply.md).
 - The in-phase trim of the plan's next step is built up to its own cell, the pins and the two-step search. Its knob (spice/inphase.spice) is simulated in place on the extracted core but is not yet in the drawn `ota` core, so R_c, Cc and the tail are as before and the inphase pins have no effect; the choices and the eleven recorded attempts are in doc/inphase_trim.md. In place with R_c removed and the tail's gate held, the knob and the two-step search give 87 dB or more at 1, 10 and 30 MHz for both kinds of imbalance at all three corners when each corner has its own Cc, and no one Cc does that yet; that and the items still open are in `signoff/pending`.
 
 ## Trim

@@ -1,15 +1,15 @@
 # Crossing runs
 
-The locked corners pair slow transistors with high passives, cold and low supply, and fast transistors with low passives, hot and high supply. `make crossings` runs filter_ac, filter_hd3, ota_trim and ota_offset at the four crossings the specification's ranges also allow, with the extracted core. The figures below are from the run on the sources of commit 7b9977a, whose OTA core is that of commit 0dfa2f6, and the width figures repeat those of the earlier run on 0dfa2f6 to the printed digit. It writes a copy of `signoff/itaki.toml` with these corners into build/crossings and never touches the locked file. The f3db column was taken again after the bias and filter capacitors changed for f-3dB over temperature and supply (doc/attempts/f3db_supply.md, attempt 5): `signoff sim` of filter_ac alone with the crossing configuration that `make crossings` writes, on the sources of that change. The other columns are still those of the run on 7b9977a; filter_hd3, ota_trim and ota_offset were not run at the crossings on the new bias, whose OTA current at tt is within 1 % of the old.
+The locked corners pair slow transistors with high passives, cold and low supply, and fast transistors with low passives, hot and high supply. `make crossings` runs filter_ac, filter_hd3, ota_trim and ota_offset at the four crossings the specification's ranges also allow, with the extracted core. The figures below are from the run on the sources of commit 7b9977a, whose OTA core is that of commit 0dfa2f6, and the width figures repeat those of the earlier run on 0dfa2f6 to the printed digit. It writes a copy of `signoff/itaki.toml` with these corners into build/crossings and never touches the locked file. The f3db and folding-margin columns, both from filter_ac, were taken again after the bias and filter capacitors changed for f-3dB over temperature and supply (doc/attempts/f3db_supply.md, attempt 5): `signoff sim` of filter_ac alone with the crossing configuration that `make crossings` writes, on the sources of that change. The other columns are still those of the run on 7b9977a; filter_hd3, ota_trim and ota_offset were not run at the crossings on the new bias, whose OTA current at tt is within 1 % of the old.
 
 | Crossing | f3db codes 0, 8, 15 (MHz) | hd3 worst (dBc) | best_code | Quadrature sign change | Depth | Least folding margin |
 |---|---|---|---|---|---|---|
-| ss, -40 C, 1.98 V, high passives | 4.02, 3.97, 4.00 | -47.0 | 15 (open end) | none | 8.5 dB | 47.0 mV |
-| ff, 125 C, 1.62 V, low passives | 5.64, 5.61, 5.61 | -63.1 | 2 | none | 12.4 dB | -4.9 mV, 16 devices |
-| ss, -40 C, 1.62 V, low passives | 6.29, 6.17, 6.04 | -51.2 | 0 | none | 6.5 dB | 23.8 mV |
-| ff, 125 C, 1.98 V, high passives | 3.61, 3.54, 3.61 | -57.2 | 15 | 12.5 | 7.0 dB | 57.0 mV |
+| ss, -40 C, 1.98 V, high passives | 4.02, 3.97, 4.00 | -47.0 | 15 (open end) | none | 8.5 dB | 47.6 mV |
+| ff, 125 C, 1.62 V, low passives | 5.64, 5.61, 5.61 | -63.1 | 2 | none | 12.4 dB | -3.3 mV, 16 devices |
+| ss, -40 C, 1.62 V, low passives | 6.29, 6.17, 6.04 | -51.2 | 0 | none | 6.5 dB | 2.2 mV |
+| ff, 125 C, 1.98 V, high passives | 3.61, 3.54, 3.61 | -57.2 | 15 | 12.5 | 7.0 dB | 54.4 mV |
 
-f-3dB holds its rows at these four crossings, and HD3 held them in the run on 7b9977a. The same filter_ac run also takes each crossing at -40 and 125 C with 1.62 and 1.98 V, as the rows f3db_temp, f3db_code0_temp and f3db_code15_temp do for the locked corners. There the passive crossings leave the window at two points: fast transistors with high passives at 125 C and 1.62 V read 3.54, 3.44 and 3.44 MHz at codes 0, 8 and 15, and slow transistors with low passives at -40 C and 1.98 V read 6.53 MHz at code 15. Over those points f-3dB spans 3.44 to 6.53 MHz, 1.90 to 1 against the window's 1.86, because the passive crossings add the whole R C spread to the temperature and supply terms, so no centre holds them all; the filter capacitors put the centre of the locked corners' span in the middle of the window. At slow transistors with low passives the NMOS cascodes also leave saturation at 125 C (26 mV at 1.62 V, 8.9 mV at 1.98 V). The trim does not hold either. At the supply crossings the null follows the tail's headroom, as doc/null_budget.md shows. At the passive crossings Cc, a MIM capacitor, follows the cap corner while C_s, now the tail's drain and its wiring, does not, so the null leaves the codes. The rejection still holds 71 to 94 dB there, but best_code misses at three crossings and cc_benefit at the two passive ones (9.5 and 11.4 dB). At ff, 125 C and 1.62 V the NMOS cascodes run 4.9 mV out of saturation in the operating point (3.0 mV before the sinks went to 8/3 um, which lowered the output CM; 3.3 mV with the new bias), with f-3dB and HD3 still in their rows. Each miss is listed in `signoff/pending`.
+f-3dB holds its rows at these four crossings, and HD3 held them in the run on 7b9977a. The same filter_ac run also takes each crossing at -40 and 125 C with 1.62 and 1.98 V, as the rows f3db_temp, f3db_code0_temp and f3db_code15_temp do for the locked corners. There the passive crossings leave the window at two points: fast transistors with high passives at 125 C and 1.62 V read 3.54, 3.44 and 3.44 MHz at codes 0, 8 and 15, and slow transistors with low passives at -40 C and 1.98 V read 6.53 MHz at code 15. Over those points f-3dB spans 3.44 to 6.53 MHz, 1.90 to 1 against the window's 1.86, because the passive crossings add the whole R C spread to the temperature and supply terms, so no centre holds them all; the filter capacitors put the centre of the locked corners' span in the middle of the window. At slow transistors with low passives the NMOS cascodes also leave saturation at 125 C (26 mV at 1.62 V, 8.9 mV at 1.98 V). The trim does not hold either. At the supply crossings the null follows the tail's headroom, as doc/null_budget.md shows. At the passive crossings Cc, a MIM capacitor, follows the cap corner while C_s, now the tail's drain and its wiring, does not, so the null leaves the codes. The rejection still holds 71 to 94 dB there, but best_code misses at three crossings and cc_benefit at the two passive ones (9.5 and 11.4 dB). At ff, 125 C and 1.62 V the NMOS cascodes run 4.9 mV out of saturation in the operating point (3.0 mV before the sinks went to 8/3 um, which lowered the output CM; 3.3 mV with the new bias), with f-3dB and HD3 still in their rows. At ss, -40 C, 1.62 V with low passives the least folding margin fell from 23.8 to 2.2 mV with the new bias, whose current there is no longer starved. Each miss is listed in `signoff/pending`.
 
 ## The threshold case
 
